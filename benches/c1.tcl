@@ -103,6 +103,7 @@ close $channel
 set core [read_subckt $netlist colpitts_core]
 set has_varactor [regexp -nocase {\n\.subckt\s+varactor\s} "\n$netlist"]
 set has_tail [regexp -nocase {\n\.subckt\s+tail_mirror\s} "\n$netlist"]
+set has_band [regexp -nocase {\n\.subckt\s+band_step\s} "\n$netlist"]
 
 # DECK
 set vbias [expr {$vdd - $base_headroom}]
@@ -115,11 +116,12 @@ lappend deck [network_subckt $core core_bases {basep basen gnd}]
 lappend deck "vdd vdd 0 $vdd"
 lappend deck "vbias vbias 0 $vbias"
 lappend deck "vtune vtune 0 $vtune"
+lappend deck "xvgate vgate vdd 0 varactor_bias"
 lappend deck "vemitter vemitter 0 [expr {$vbias - 0.9}]"
 
 # a 1 uH choke biases each node and is open at 76.5 GHz
 proc emitter_load {suffix} {
-    global has_tail has_varactor tail_reference
+    global has_tail has_varactor has_band tail_reference
     set lines {}
     if {$has_tail} {
         lappend lines "iref$suffix vdd ref$suffix $tail_reference"
@@ -129,7 +131,10 @@ proc emitter_load {suffix} {
         lappend lines "isinkn$suffix en$suffix 0 [expr {2 * $tail_reference}]"
     }
     if {$has_varactor} {
-        lappend lines "xvaractor$suffix ep$suffix en$suffix vtune vdd 0 varactor"
+        lappend lines "xvaractor$suffix ep$suffix en$suffix vtune vgate vdd 0 varactor"
+    }
+    if {$has_band} {
+        lappend lines "xband$suffix ep$suffix en$suffix 0 vdd 0 band_step"
     }
     return $lines
 }

@@ -12,9 +12,11 @@ ireference 0 iref exp({iref*(1-step)} {iref} 100p {edge} 10n 1)
 rreference iref 0 50k
 vtsource tsource 0 0.9
 rtune tsource vtune 1k
+vbsource bsource 0 0
+rband bsource band 1k
 
 * DUT AND LOADS
-xdut vtune iref outp outn vdd 0 vco
+xdut vtune band iref outp outn vdd 0 vco
 rloadp outp 0 50
 rloadn outn 0 50
 

@@ -1,8 +1,11 @@
 .subckt colpitts_core basep basen emitp emitn vdd gnd c1_side=8u c2_side=2u
 * PAIR
-* Nx = 2 at 4 mA: 2 mA per Nx, 99% of the peak fT of 345 GHz at 2.5 mA per Nx
-xq1 vdd basep emitp gnd npn13G2 Nx=2
-xq2 vdd basen emitn gnd npn13G2 Nx=2
+* 4 mA per side in two Nx = 1 halves, 2 mA each, 99% of the peak fT of 345 GHz at 2.5 mA.
+* The halves are drawn common-centroid, so the schematic holds them as separate devices.
+xq1a vdd basep emitp gnd npn13G2 Nx=1
+xq1b vdd basep emitp gnd npn13G2 Nx=1
+xq2a vdd basen emitn gnd npn13G2 Nx=1
+xq2b vdd basen emitn gnd npn13G2 Nx=1
 
 * C1 ACROSS EACH BASE-EMITTER JUNCTION
 * 98 fF shunts rb of about 56 ohm. The c1 bench puts the small-signal R_NEG peak near 10 fF, but

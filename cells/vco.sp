@@ -1,8 +1,8 @@
 .include vco_core.sp
 
-.subckt vco vtune iref outp outn vdd gnd
+.subckt vco vtune band iref outp outn vdd gnd
 * CORE
-xcore basep basen emitp emitn vtune iref vdd gnd vco_core
+xcore basep basen emitp emitn vtune vgate band iref vdd gnd vco_core
 
 * TANK INDUCTORS
 * LB sets the band; it lies outside the drawn core and recentres the band after extraction
@@ -13,7 +13,8 @@ xlbn tap basen tank_inductor l=66p
 * no capacitor on the tap: the common mode sees 2 Rcm in series with each LB and cannot oscillate
 xrcm tap vbias gnd rppd w=1u l=1.2u
 
-* BASE BIAS AND BUFFER
+* BIAS AND BUFFER
 xbias vbias vdd gnd base_bias
+xvgate vgate vdd gnd varactor_bias
 xbuffer basep basen outp outn vdd gnd buffer
 .ends vco

@@ -1,9 +1,10 @@
-.subckt vco_core basep basen emitp emitn vtune iref vdd gnd
+.subckt vco_core basep basen emitp emitn vtune vgate band iref vdd gnd
 * PAIR, C1 AND C2
 xpair basep basen emitp emitn vdd gnd colpitts_core
 
-* VARACTORS
-xvaractor emitp emitn vtune vdd gnd varactor
+* VARACTORS AND BAND STEP
+xvaractor emitp emitn vtune vgate vdd gnd varactor
+xband emitp emitn band vdd gnd band_step
 
 * TAIL
 xtail iref emitp emitn gnd tail_mirror
