@@ -82,19 +82,24 @@ proc network_subckt {core name nodes} {
     join [list ".subckt $name [join $ports]" {*}$kept ".ends $name"] \n
 }
 
-# the transistor on basep and emitp, copied with its own model and parameters
-proc lone_transistor {core name base emitter} {
+# the transistors on basep and emitp (the pair's halves), copied with their own models and parameters
+proc lone_transistors {core name base emitter} {
     lassign $core header lines
+    set copies {}
     foreach words $lines {
         set nodes [element_nodes $words]
-        if {[string index [lindex $words 0] 0] eq "x" && "basep" in $nodes && "emitp" in $nodes} {
+        if {[string index [lindex $words 0] 0] eq "x" && "basep" in $nodes && "emitp" in $nodes
+                && [lsearch -glob $words npn*] >= 0} {
             set mapped [lmap node $nodes {
                 dict get [dict create basep $base emitp $emitter gnd 0 vdd vdd] $node
             }]
-            return "$name [join $mapped] [join [lrange $words [llength $nodes]+1 end]]"
+            lappend copies "$name[llength $copies] [join $mapped] [join [lrange $words [llength $nodes]+1 end]]"
         }
     }
-    fail "colpitts_core has no transistor from basep to emitp"
+    if {[llength $copies] == 0} {
+        fail "colpitts_core has no transistor from basep to emitp"
+    }
+    return $copies
 }
 
 set channel [open $::env(SIGNOFF_NETLIST) r]
@@ -159,7 +164,8 @@ lappend deck {*}[emitter_load e]
 
 # lone transistors at the core's base and emitter voltages, driven at the base and at the emitter
 foreach port {a b} {
-    lappend deck [lone_transistor $core xlone$port lb$port le$port]
+    set copies [lone_transistors $core xlone$port lb$port le$port]
+    lappend deck {*}$copies
     lappend deck "llb$port vbias lb$port 1u"
     lappend deck "lle$port vemitter le$port 1u"
 }
@@ -183,7 +189,11 @@ foreach {name vector} {z11 v(lba) z21 v(lea) z12 v(lbb) z22 v(leb)} {
 foreach name {z11 z12 z21 z22} {
     lappend fields "\$&${name}_re" "\$&${name}_im"
 }
-lappend control "let gm = @[c1::device xlonea]\[gm\]"
+set gm_terms {}
+for {set half 0} {$half < [llength $copies]} {incr half} {
+    lappend gm_terms "@[c1::device xlonea$half]\[gm\]"
+}
+lappend control "let gm = [join $gm_terms +]"
 lappend control "echo \"transistor [join $fields] \$&gm\" >> $out"
 lappend control "let ye = 2 / (v(epe) - v(ene))" "let ye_re = real(ye)" "let ye_im = imag(ye)"
 lappend control "echo \"emitter \$&ye_re \$&ye_im\" >> $out"
