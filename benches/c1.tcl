@@ -5,7 +5,7 @@ source [file join $root measure c1.tcl]
 set frequency 76.5e9
 set quality 15.0
 set sides {1.5 2.0 2.5 3.0 3.5 4.0 4.5 5.0 5.5 6.0 6.5 7.0 7.5 8.0 9.0 10.0}   ;# c1_side in um
-set tail_reference 2.0e-3
+set tail_reference 2.25e-3
 set base_headroom 0.15   ;# vbias below vdd, near 1.65 V at 1.8 V
 set vtune 0.9
 

@@ -4,7 +4,7 @@ source [file join $root measure leeson.tcl]
 # SETTINGS
 set vtunes {0.2 0.9 1.6}
 set offset 1e6
-set reference 2e-3
+set reference 2.25e-3
 set sweep_start 50e9
 set sweep_stop 110e9
 set sweep_points 601

@@ -1,7 +1,7 @@
 ANDOC supply pushing at 0.9 V tuning
 .include ../cells/vco.sp
 
-.param vdd=1.8 iref=2m inoise=19u
+.param vdd=1.8 iref=2.25m inoise=19u
 
 * SUPPLY, REFERENCE AND TUNING SOURCES
 vsupply supply 0 {vdd}

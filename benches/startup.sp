@@ -1,7 +1,7 @@
 ANDOC start-up after a supply step
 .include ../cells/vco.sp
 
-.param vdd=1.8 iref=2m inoise=19u step=0 commonseed=0 edge=22.8p
+.param vdd=1.8 iref=2.25m inoise=19u step=0 commonseed=0 edge=22.8p
 
 * SUPPLY, REFERENCE AND TUNING SOURCES
 * With step = 1 the supply and the reference rise together from zero at 100 ps, 10 to 90% in 50 ps.

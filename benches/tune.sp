@@ -1,7 +1,7 @@
 ANDOC tuning curve at nine tuning voltages
 .include ../cells/vco.sp
 
-.param vdd=1.8 iref=2m inoise=19u
+.param vdd=1.8 iref=2.25m inoise=19u
 
 * SUPPLY, REFERENCE AND TUNING SOURCES
 * iref is a Norton source so that the reference sees a finite source resistance

@@ -1,6 +1,6 @@
 .subckt colpitts_core basep basen emitp emitn vdd gnd c1_side=8u c2_side=2u
 * PAIR
-* 4 mA per side in two Nx = 1 halves, 2 mA each, 99% of the peak fT of 345 GHz at 2.5 mA.
+* 4.5 mA per side in two Nx = 1 halves at 2.25 mA each, near the peak fT of 345 GHz at 2.47 mA.
 * The halves are drawn common-centroid, so the schematic holds them as separate devices.
 xq1a vdd basep emitp gnd npn13G2 Nx=1
 xq1b vdd basep emitp gnd npn13G2 Nx=1
