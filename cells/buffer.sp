@@ -8,12 +8,13 @@ xre1p e1p gnd gnd rppd w=5u l=4.06u
 xre1n e1n gnd gnd rppd w=5u l=4.06u
 
 * INTERSTAGE COUPLING
-* 0.88 pF against about 25 fF at the output follower's base
-xcc1p e1p b2p cap_cmim w=24u l=24u
-xcc1n e1n b2n cap_cmim w=24u l=24u
-* 3 kohm to vdd: at 700 ohm the bias shunted the interstage and cost 1 dB of pout at slow_hot
-xrb2p vdd b2p gnd rppd w=1u l=11.2u
-xrb2n vdd b2n gnd rppd w=1u l=11.2u
+* 0.6 pF against about 25 fF at the output follower's base
+xcc1p e1p b2p cap_cmim w=20u l=20u
+xcc1n e1n b2n cap_cmim w=20u l=20u
+* 1.5 kohm to vdd. At 700 ohm the bias shunted the interstage and cost 0.7 dB of pout at
+* slow_hot; more would slow the supply step, since the pair charges through it (0.9 ns).
+xrb2p vdd b2p gnd rppd w=1u l=5.5u
+xrb2n vdd b2n gnd rppd w=1u l=5.5u
 
 * OUTPUT FOLLOWERS
 * about 7.5 mA at typical, 1.25 mA per Nx so that the current peaks stay below 3 mA per Nx
