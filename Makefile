@@ -32,3 +32,21 @@ corners:
 
 ft c1 noise:
 	$(SIGNOFF) sim signoff/vco.toml $@ --corner tt
+
+# LAYOUT
+# vco_core is drawn by a Magic script; the GDS and the schematic that LVS reads stay under build/
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_CELLS := cells/vco_core.sp cells/colpitts_core.sp cells/varactor.sp cells/band_step.sp cells/tail_mirror.sp
+
+.PHONY: layout
+layout: build/layout/vco_core.gds build/layout/vco_core.sp
+
+build/layout/vco_core.gds: layout/vco_core.tcl layout/extblock.py
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/vco_core.tcl raw.gds > magic.log 2>&1
+	klayout -b -r layout/extblock.py -rd source=build/layout/raw.gds -rd target=$@
+
+# the drawn block is judged without the schematic's estimated wire loads
+build/layout/vco_core.sp: $(CORE_CELLS)
+	@mkdir -p build/layout
+	awk '/^\* ESTIMATED WIRE LOADS/ {loads = 1} /^\.ends/ {loads = 0} !(loads && /^c/)' $(CORE_CELLS) > $@
