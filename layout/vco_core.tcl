@@ -6,6 +6,7 @@ set c2_side 2.0
 set mos_finger_w 1.0
 set mos_l 0.4
 set mos_fingers 10
+set mos_row_fingers 5
 set gate_w 1.0
 set columns {
     early {cap 11.0 units 4 rgate 5.9 to gnd source vtune}
@@ -19,18 +20,18 @@ set rout {w 8.0 l 0.5}
 
 # TRACKS
 set basen_y 6.5
-set basep_y 8.5
+set basep_y 9.5
 set emitp_y -6.5
-set emitn_y -8.5
-set bus_w 1.0
+set emitn_y -9.5
+set bus_w 0.8
 set vdd_x 25.0
-set column_x0 26.5
+set column_x0 26.0
 set column_gap 1.0
-set tail_y -16.5
-set rcref_y -11.0
-set rout_y -22.0
-set ep_y -19.2
-set en_y -20.4
+set rcref_y [expr {$emitn_y - 2.0}]
+set tail_y [expr {$rcref_y - 5.5}]
+set rout_y [expr {$tail_y - 5.5}]
+set ep_y [expr {$tail_y - 2.7}]
+set en_y [expr {$tail_y - 3.9}]
 
 # HELPERS
 
@@ -167,87 +168,94 @@ paint via1
 pin iref metal2 [expr {$iref_x / 2.0}] [expr {$rcref_y + $rcref_pad}]
 
 # VARACTOR AND BAND COLUMNS
-# each side mirrors the other; u runs outward from the axis
+# the coupling capacitors sit side by side under the emitter bus, their top plates joined on
+# TopMetal1, so that only the innermost one needs a via stack; u runs outward from the axis
 set finger_pitch [expr {$mos_l + 0.38}]
 set row_pitch [expr {$mos_finger_w + 0.94}]
+set span [expr {$mos_row_fingers * $finger_pitch / 2.0}]
+set g [expr {$span + 2.0}]
+set cap_top [expr {min($emitp_y, $emitn_y) - 2.2}]
 set column_bottom 0.0
 set drops {}
 foreach sx {-1 1} side {p n} {
     set emitter_y [set emit${side}_y]
     set start $column_x0
+    set previous {}
     foreach {name column} $columns {
         set s [dict get $column cap]
-        set m [dict get $column units]
+        set rows [expr {[dict get $column units] * $mos_fingers / $mos_row_fingers}]
         set lr [dict get $column rgate]
         set hc [expr {$s / 2.0 + 0.6}]
-        set g [expr {max(5.9, $s / 2.0 + 1.6)}]
-        set uc [expr {$start + max(6.2, $hc)}]
-        set start [expr {$uc + max($g + 0.35, $hc, 5.18) + $column_gap}]
+        set uc [expr {$start + $hc}]
+        set start [expr {$uc + $hc + $column_gap}]
         set xc [expr {$sx * $uc}]
         set xg [expr {$sx * ($uc + $g)}]
-        set xs [expr {$sx * ($uc - 5.9)}]
+        set xs [expr {$sx * ($uc - $g)}]
 
         # coupling capacitor
-        set yc [expr {-10.5 - $hc}]
-        set cell [gencell cap_cmim w $s l $s]
-        place $cell $xc $yc
-        rect metal6 [expr {$xc - 1.35}] $yc [expr {$xc + 1.35}] $emitter_y
-        stack $xc $emitter_y 3 6
-        rect metal5 [expr {$sx * ($uc + $s / 2.0 + 0.5)}] [expr {$yc - 0.5}] [expr {$xg + $sx * 0.5}] [expr {$yc + 0.5}]
-        stack $xg $yc 3 5
+        set yc [expr {$cap_top - $hc}]
+        place [gencell cap_cmim w $s l $s] $xc $yc
+        if {$previous eq ""} {
+            rect metal6 [expr {$xc - 1.35}] $yc [expr {$xc + 1.35}] $emitter_y
+            stack $xc $emitter_y 3 6
+            set bus_x $uc
+        } else {
+            rect metal6 $previous [expr {$cap_top - 2.8}] $xc [expr {$cap_top - 0.8}]
+        }
+        set previous $xc
+        set plate [expr {$yc - $hc}]
+        rect metal5 [expr {$xg - 0.5}] [expr {$plate + 0.1}] [expr {$xg + 0.5}] [expr {$plate - 0.95}]
+        stack $xg [expr {$plate - 0.6}] 3 5
 
-        # hv pMOS units, one row each
-        set hm [expr {0.97 * $m + 0.89}]
-        set ym [expr {$yc - $hc - 1.0 - $hm}]
-        set cell [gencell sg13_hv_pmos w $mos_finger_w l $mos_l nf $mos_fingers m $m guard 1 conn_gates 1]
-        place $cell $xc $ym
-        set span [expr {($mos_fingers / 2.0) * $finger_pitch}]
-        for {set row 0} {$row < $m} {incr row} {
-            set c [expr {$ym + ($row - ($m - 1) / 2.0) * $row_pitch}]
+        # hv pMOS, the schematic's units split into rows
+        set hm [expr {0.97 * $rows + 0.89}]
+        set ym [expr {$plate - 1.3 - $hm}]
+        place [gencell sg13_hv_pmos w $mos_finger_w l $mos_l nf $mos_row_fingers m $rows guard 1 conn_gates 1] $xc $ym
+        for {set row 0} {$row < $rows} {incr row} {
+            set c [expr {$ym + ($row - ($rows - 1) / 2.0) * $row_pitch}]
             rect metal3 [expr {$xs - $sx * 0.3}] [expr {$c - 0.2}] [expr {$xc + $sx * ($span + 0.1)}] [expr {$c + 0.2}]
-            for {set i 0} {$i <= $mos_fingers} {incr i} {
+            for {set i 0} {$i <= $mos_row_fingers} {incr i} {
                 set x [expr {$xc - $span + $i * $finger_pitch}]
                 rect via2 [expr {$x - 0.1}] [expr {$c - 0.1}] [expr {$x + 0.1}] [expr {$c + 0.1}]
             }
             foreach dy {-0.72 0.72} {
                 set y [expr {$c + $dy}]
                 rect metal3 [expr {$xc - $sx * ($span + 0.1)}] [expr {$y - 0.105}] [expr {$xg + $sx * 0.3}] [expr {$y + 0.105}]
-                for {set i 0} {$i < $mos_fingers} {incr i} {
+                for {set i 0} {$i < $mos_row_fingers} {incr i} {
                     set x [expr {$xc - $span + ($i + 0.5) * $finger_pitch}]
                     rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
                 }
             }
         }
-        for {set row 1} {$row < $m} {incr row} {
-            set y [expr {$ym + ($row - $m / 2.0) * $row_pitch}]
+        for {set row 1} {$row < $rows} {incr row} {
+            set y [expr {$ym + ($row - $rows / 2.0) * $row_pitch}]
             rect metal3 [expr {$xc - $sx * ($span + 0.1)}] [expr {$y - 0.355}] [expr {$xg + $sx * 0.3}] [expr {$y + 0.355}]
         }
 
         # well tap to vdd below the guard ring
-        set ring [expr {$ym - 0.97 * $m}]
+        set ring [expr {$ym - 0.97 * $rows}]
         rect metal1 [expr {$xc - 0.5}] [expr {$ring - 1.0}] [expr {$xc + 0.5}] [expr {$ring - 0.04}]
         stack $xc [expr {$ring - 0.6}] 1 3
 
-        # gate resistor below the units
+        # gate resistor below the pMOS
         set yr [expr {$ym - $hm - 0.8 - $lr / 2.0 - 0.61}]
-        set cell [gencell rppd w $gate_w l $lr bar 0 guard 0]
-        place $cell $xg $yr
+        place [gencell rppd w $gate_w l $lr bar 0 guard 0] $xg $yr
         set r1 [expr {$yr + $lr / 2.0 + 0.24}]
         set r2 [expr {$yr - $lr / 2.0 - 0.24}]
-        rect metal3 [expr {$xg - 0.3}] $r1 [expr {$xg + 0.3}] [expr {$yc + 0.35}]
+        rect metal3 [expr {$xg - 0.3}] $r1 [expr {$xg + 0.3}] [expr {$plate - 0.6}]
         stack $xg $r1 2 3 0.3
         stack $xg $r2 2 3 0.3
         set column_bottom [expr {min($column_bottom, $yr - $lr / 2.0 - 0.61)}]
 
         lappend drops $xc [expr {$ring - 0.6}] vdd
-        lappend drops $xs [expr {$ym + (($m - 1) / 2.0) * $row_pitch + 0.2}] [dict get $column source]
+        lappend drops $xs [expr {$ym + (($rows - 1) / 2.0) * $row_pitch + 0.2}] [dict get $column source]
         lappend drops $xg $r2 [dict get $column to]
     }
-    set column_end [expr {$uc}]
+    set column_end $start
 }
 
 # EMITTER BUSES
-set emitter_end [expr {$column_end + 0.35}]
+set emitter_end [expr {$bus_x + 0.35}]
 rect metal3 [expr {-$emitter_end}] [expr {$emitp_y - $half_bus}] $tail_edge [expr {$emitp_y + $half_bus}]
 rect metal3 [expr {-$tail_edge}] [expr {$emitn_y - $half_bus}] $emitter_end [expr {$emitn_y + $half_bus}]
 pin emitp metal3 0 $emitp_y
@@ -257,7 +265,7 @@ pin emitn metal3 0 $emitn_y
 # metal4 along the bottom; every drop is metal3 and lands with one via3
 set bus_top [expr {min($column_bottom, $rout_y - 1.0) - 1.5}]
 set bus_names {vdd vtune band vgate gnd}
-set bus_end [expr {$emitter_end + 6.0}]
+set bus_end $column_end
 foreach name $bus_names {
     set y [expr {$bus_top - 2.0 * [lsearch $bus_names $name]}]
     set bus_y($name) $y
@@ -285,8 +293,11 @@ set y [expr {$bus_y(gnd) - 2.0}]
 rect psd [expr {-$bus_end}] [expr {$y - 0.5}] $bus_end [expr {$y + 0.5}]
 rect psc [expr {-$bus_end + 0.2}] [expr {$y - 0.3}] [expr {$bus_end - 0.2}] [expr {$y + 0.3}]
 rect metal1 [expr {-$bus_end}] [expr {$y - 0.4}] $bus_end [expr {$bus_y(gnd)}]
+set landings [concat $tail_x [lmap {x y name} $drops {set x}]]
 for {set x [expr {-$bus_end + 2.0}]} {$x < $bus_end - 1.0} {set x [expr {$x + 10.0}]} {
-    stack $x $bus_y(gnd) 1 4
+    if {[llength [lmap other $landings {expr {abs($other - $x) < 1.5 ? 1 : [continue]}}]] == 0} {
+        stack $x $bus_y(gnd) 1 4
+    }
 }
 
 # OUTPUT

@@ -1,0 +1,34 @@
+ANDOC drawn core: net negative resistance between the bases at 76.5 GHz
+
+.param vdd=1.8 iref=2m vtune=0.9
+
+* SOURCES
+* biased as the c1 sweep: bases 0.15 V below vdd through 1 uH chokes, band step off
+vsupply vdd 0 {vdd}
+ireference vdd iref {iref}
+vtsource vtune 0 {vtune}
+vbsource band 0 0
+vbsource2 bias 0 {vdd-0.15}
+xvgate vgate vdd 0 varactor_bias
+
+* CORE
+xcore basep basen emitp emitn vtune vgate band iref vdd 0 vco_core
+lbp bias basep 1u
+lbn bias basen 1u
+idrive basen basep dc 0 ac 1
+
+* R_NEG
+* per side, with the series loss of the 66 pH tank inductor (Q = 15) added
+.control
+op
+ac lin 1 76.5e9 76.5e9
+let z = (v(basep) - v(basen)) / 2
+let zre = real(z)
+let zim = imag(z)
+let rloss = 2 * 3.14159265 * 77e9 * 66e-12 / 15
+let rneg = -(zre + rloss)
+echo "core_re_ohm = $&zre"
+echo "core_im_ohm = $&zim"
+echo "rneg_net_ohm = $&rneg"
+.endc
+.end
