@@ -13,7 +13,7 @@ tcltest:
 	tclsh tests/all.tcl
 
 # SIGNOFF OPEN passes while every miss stands in signoff/pending
-signoff:
+signoff: layout
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	    log=build/$$(basename $$config .toml).signoff.log; \

@@ -18,14 +18,15 @@ lbn bias basen 1u
 idrive basen basep dc 0 ac 1
 
 * R_NEG
-* per side, with the series loss of the 66 pH tank inductor (Q = 15) added
+* differential, with the series loss of both 66 pH tank inductors (Q = 15 at 77 GHz) added;
+* printed as a magnitude, positive while the core still overcomes that loss
 .control
 op
 ac lin 1 76.5e9 76.5e9
-let z = (v(basep) - v(basen)) / 2
+let z = v(basep) - v(basen)
 let zre = real(z)
 let zim = imag(z)
-let rloss = 2 * 3.14159265 * 77e9 * 66e-12 / 15
+let rloss = 2 * 2 * 3.14159265 * 77e9 * 66e-12 / 15
 let rneg = -(zre + rloss)
 echo "core_re_ohm = $&zre"
 echo "core_im_ohm = $&zim"

@@ -205,50 +205,50 @@ foreach sx {-1 1} side {p n} {
         set previous $xc
         set plate [expr {$yc - $hc}]
         rect metal5 [expr {$xg - 0.5}] [expr {$plate + 0.1}] [expr {$xg + 0.5}] [expr {$plate - 0.95}]
-        stack $xg [expr {$plate - 0.6}] 3 5
+        stack $xg [expr {$plate - 0.6}] 2 5
 
         # hv pMOS, the schematic's units split into rows
-        set hm [expr {0.97 * $rows + 0.89}]
+        # The gate bars leave on metal2 to the outer side, and sources and drains rise on metal3
+        # to a bar above the guard ring, so that little vtune metal runs beside the gate node.
+        set ring [expr {0.97 * $rows + 0.2}]
+        set hm [expr {$ring + 0.69}]
         set ym [expr {$plate - 1.3 - $hm}]
         place [gencell sg13_hv_pmos w $mos_finger_w l $mos_l nf $mos_row_fingers m $rows guard 1 conn_gates 1] $xc $ym
-        for {set row 0} {$row < $rows} {incr row} {
-            set c [expr {$ym + ($row - ($rows - 1) / 2.0) * $row_pitch}]
-            rect metal3 [expr {$xs - $sx * 0.3}] [expr {$c - 0.2}] [expr {$xc + $sx * ($span + 0.1)}] [expr {$c + 0.2}]
-            for {set i 0} {$i <= $mos_row_fingers} {incr i} {
-                set x [expr {$xc - $span + $i * $finger_pitch}]
+        set bottom_row [expr {$ym - $ring + 1.17}]
+        set top_row [expr {$bottom_row + ($rows - 1) * $row_pitch}]
+        set sd_bar [expr {$ym + $ring + 0.3}]
+        for {set i 0} {$i <= $mos_row_fingers} {incr i} {
+            set x [expr {$xc - $span + $i * $finger_pitch}]
+            rect metal3 [expr {$x - 0.1}] [expr {$bottom_row - 0.2}] [expr {$x + 0.1}] $sd_bar
+            for {set row 0} {$row < $rows} {incr row} {
+                set c [expr {$bottom_row + $row * $row_pitch}]
                 rect via2 [expr {$x - 0.1}] [expr {$c - 0.1}] [expr {$x + 0.1}] [expr {$c + 0.1}]
             }
-            foreach dy {-0.72 0.72} {
-                set y [expr {$c + $dy}]
-                rect metal3 [expr {$xc - $sx * ($span + 0.1)}] [expr {$y - 0.105}] [expr {$xg + $sx * 0.3}] [expr {$y + 0.105}]
-                for {set i 0} {$i < $mos_row_fingers} {incr i} {
-                    set x [expr {$xc - $span + ($i + 0.5) * $finger_pitch}]
-                    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-                }
-            }
         }
-        for {set row 1} {$row < $rows} {incr row} {
-            set y [expr {$ym + ($row - $rows / 2.0) * $row_pitch}]
-            rect metal3 [expr {$xc - $sx * ($span + 0.1)}] [expr {$y - 0.355}] [expr {$xg + $sx * 0.3}] [expr {$y + 0.355}]
+        rect metal3 [expr {$xs - $sx * 0.3}] $sd_bar [expr {$xc + $sx * ($span + 0.1)}] [expr {$sd_bar + 0.4}]
+        for {set row 0} {$row < $rows} {incr row} {
+            foreach dy {-0.72 0.72} {
+                set y [expr {$bottom_row + $row * $row_pitch + $dy}]
+                rect metal2 [expr {$xc + $sx * $span}] [expr {$y - 0.1}] $xg [expr {$y + 0.1}]
+            }
         }
 
         # well tap to vdd below the guard ring
-        set ring [expr {$ym - 0.97 * $rows}]
-        rect metal1 [expr {$xc - 0.5}] [expr {$ring - 1.0}] [expr {$xc + 0.5}] [expr {$ring - 0.04}]
-        stack $xc [expr {$ring - 0.6}] 1 3
+        set ring_bottom [expr {$ym - $ring}]
+        rect metal1 [expr {$xc - 0.5}] [expr {$ring_bottom - 1.0}] [expr {$xc + 0.5}] [expr {$ring_bottom + 0.16}]
+        stack $xc [expr {$ring_bottom - 0.6}] 1 3
 
         # gate resistor below the pMOS
         set yr [expr {$ym - $hm - 0.8 - $lr / 2.0 - 0.61}]
         place [gencell rppd w $gate_w l $lr bar 0 guard 0] $xg $yr
         set r1 [expr {$yr + $lr / 2.0 + 0.24}]
         set r2 [expr {$yr - $lr / 2.0 - 0.24}]
-        rect metal3 [expr {$xg - 0.3}] $r1 [expr {$xg + 0.3}] [expr {$plate - 0.6}]
-        stack $xg $r1 2 3 0.3
+        rect metal2 [expr {$xg - 0.3}] $r1 [expr {$xg + 0.3}] [expr {$plate - 0.6}]
         stack $xg $r2 2 3 0.3
         set column_bottom [expr {min($column_bottom, $yr - $lr / 2.0 - 0.61)}]
 
-        lappend drops $xc [expr {$ring - 0.6}] vdd
-        lappend drops $xs [expr {$ym + (($rows - 1) / 2.0) * $row_pitch + 0.2}] [dict get $column source]
+        lappend drops $xc [expr {$ring_bottom - 0.6}] vdd
+        lappend drops $xs [expr {$sd_bar + 0.4}] [dict get $column source]
         lappend drops $xg $r2 [dict get $column to]
     }
     set column_end $start
