@@ -50,3 +50,11 @@ build/layout/vco_core.gds: layout/vco_core.tcl layout/extblock.py
 build/layout/vco_core.sp: $(CORE_CELLS)
 	@mkdir -p build/layout
 	awk '/^\* ESTIMATED WIRE LOADS/ {loads = 1} /^\.ends/ {loads = 0} !(loads && /^c/)' $(CORE_CELLS) > $@
+
+# PICTURE
+doc/vco_core.png: build/layout/vco_core.gds layout/picture.py
+	klayout -b -r layout/picture.py -rd gds=$< -rd png=$@ -rd width=900 -rd height=480 \
+	    -rd props=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+.PHONY: picture
+picture: doc/vco_core.png
