@@ -39,12 +39,17 @@ MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_CELLS := cells/vco_core.sp cells/colpitts_core.sp cells/varactor.sp cells/band_step.sp cells/tail_mirror.sp
 
 .PHONY: layout
-layout: build/layout/vco_core.gds build/layout/vco_core.sp
+layout: build/layout/vco_core.gds build/layout/vco_core.sp build/layout/vco_core.spice
 
 build/layout/vco_core.gds: layout/vco_core.tcl layout/extblock.py
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/vco_core.tcl raw.gds > magic.log 2>&1
 	klayout -b -r layout/extblock.py -rd source=build/layout/raw.gds -rd target=$@
+
+# the netlist that the benches simulate: Magic's extraction with the MOS fingers joined
+build/layout/vco_core.spice: build/layout/vco_core.gds build/layout/vco_core.sp layout/merge_fingers.tcl
+	$(SIGNOFF) extract signoff/core.toml vco_core -D extracted= --out build/layout/extract --to build/layout/magic
+	tclsh layout/merge_fingers.tcl build/layout/magic/vco_core.spice build/layout/vco_core.sp > $@
 
 # the drawn block is judged without the schematic's estimated wire loads
 build/layout/vco_core.sp: $(CORE_CELLS)
