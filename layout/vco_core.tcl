@@ -240,7 +240,6 @@ foreach sx {-1 1} side {p n} {
         set ym [expr {$plate - 1.3 - $hm}]
         place [gencell sg13_hv_pmos w $mos_finger_w l $mos_l nf $mos_row_fingers m $rows guard 1 conn_gates 1] $xc $ym
         set bottom_row [expr {$ym - $ring + 0.2 + $row_pitch / 2.0}]
-        set top_row [expr {$bottom_row + ($rows - 1) * $row_pitch}]
         set sd_bar [expr {$ym + $ring + 0.3}]
         for {set i 0} {$i <= $mos_row_fingers} {incr i} {
             set x [expr {$xc - $span + $i * $finger_pitch}]
@@ -319,7 +318,13 @@ rect psc [expr {-$bus_end + 0.2}] [expr {$y - 0.3}] [expr {$bus_end - 0.2}] [exp
 rect metal1 [expr {-$bus_end}] [expr {$y - 0.4}] $bus_end [expr {$bus_y(gnd)}]
 set landings [concat $tail_x [lmap {x y name} $drops {set x}]]
 for {set x [expr {-$bus_end + 2.0}]} {$x < $bus_end - 1.0} {set x [expr {$x + 10.0}]} {
-    if {[llength [lmap other $landings {expr {abs($other - $x) < 1.5 ? 1 : [continue]}}]] == 0} {
+    set clear 1
+    foreach other $landings {
+        if {abs($other - $x) < 1.5} {
+            set clear 0
+        }
+    }
+    if {$clear} {
         stack $x $bus_y(gnd) 1 4
     }
 }
