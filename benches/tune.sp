@@ -31,7 +31,7 @@ bseedp 0 xdut.basep i = i(vsensep)*0.5*(1-tanh((time-1n)/20p))
 bseedn 0 xdut.basen i = i(vsensen)*0.5*(1-tanh((time-1n)/20p))
 
 .control
-save v(xdut.basep) v(xdut.basen) v(outp) v(outn) v(vdd) v(xdut.emitp) v(xdut.emitn) v(xdut.xcore.xtail.ep) v(xdut.xcore.xtail.en) i(vsupply) v(iref)
+save v(xdut.basep) v(xdut.basen) v(outp) v(outn) v(vdd) v(xdut.emitp) v(xdut.emitn) v(xdut.xcore.xtail_ep) v(xdut.xcore.xtail_en) i(vsupply) v(iref)
 let vtunes = vector(9)*0.175 + 0.2
 let freqs = vector(9)*0
 let pouts = vector(9)*0
@@ -88,8 +88,8 @@ repeat 9
   * PAIR AND TAIL HEADROOM
   let vcep = v(vdd)-v(xdut.emitp)
   let vcen = v(vdd)-v(xdut.emitn)
-  let tailp = v(xdut.emitp)-v(xdut.xcore.xtail.ep)
-  let tailn = v(xdut.emitn)-v(xdut.xcore.xtail.en)
+  let tailp = v(xdut.emitp)-v(xdut.xcore.xtail_ep)
+  let tailn = v(xdut.emitn)-v(xdut.xcore.xtail_en)
   meas tran vcepavg avg vcep from=tstart to=tstop
   meas tran vcenavg avg vcen from=tstart to=tstop
   meas tran vcepmax max vcep from=tstart to=tstop
