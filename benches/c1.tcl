@@ -1,5 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root measure c1.tcl]
+source [file join $root measure core.tcl]
 
 # SETTINGS
 set frequency 76.5e9
@@ -22,93 +23,79 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_
 set vdd $::env(SIGNOFF_VDD)
 set temperature $::env(SIGNOFF_TEMP)
 
-# NETWORKS BESIDE THE PAIR
-# The emitter and base loads are the core's own elements that touch only those nodes and
-# ground, copied into subcircuits of their own, so that their admittance is measured on
-# exactly what the core holds, estimated wire loads or extracted capacitance alike.
-
-proc read_subckt {text name} {
-    set lines {}
-    set inside 0
-    foreach line [split [string map [list "\n+" " "] $text] \n] {
-        set words [regexp -all -inline {\S+} [string tolower $line]]
-        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq $name} {
-            set inside 1
-            set header $words
-            continue
-        }
-        if {$inside && [lindex $words 0] eq ".ends"} {
-            return [list $header $lines]
-        }
-        if {$inside && [llength $words] > 0 && ![string match {[*;]*} [lindex $words 0]]} {
-            lappend lines $words
-        }
-    }
-    fail "subcircuit $name not found in $::env(SIGNOFF_NETLIST)"
-}
-
-proc element_nodes {words} {
-    set kind [string index [lindex $words 0] 0]
-    if {$kind eq "x"} {
-        set ends [lsearch -all -not -glob [lrange $words 1 end] *=*]
-        return [lrange $words 1 [lindex $ends end]]
-    }
-    if {$kind in {c r l}} {
-        return [lrange $words 1 2]
-    }
-    return {}
-}
-
-proc network_subckt {core name nodes} {
-    lassign $core header lines
-    set ports [lrange $header 2 end]
-    set kept {}
-    foreach words $lines {
-        set touched [element_nodes $words]
-        if {[llength $touched] == 0} continue
-        set inside 1
-        foreach node $touched {
-            if {$node ni $nodes} {
-                set inside 0
-            }
-        }
-        if {$inside} {
-            lappend kept [join $words]
-        }
-    }
-    if {[llength $kept] == 0} {
-        fail "colpitts_core has no element on $nodes alone"
-    }
-    join [list ".subckt $name [join $ports]" {*}$kept ".ends $name"] \n
-}
-
-# the transistors on basep and emitp (the pair's halves), copied with their own models and parameters
-proc lone_transistors {core name base emitter} {
-    lassign $core header lines
-    set copies {}
-    foreach words $lines {
-        set nodes [element_nodes $words]
-        if {[string index [lindex $words 0] 0] eq "x" && "basep" in $nodes && "emitp" in $nodes
-                && [lsearch -glob $words npn*] >= 0} {
-            set mapped [lmap node $nodes {
-                dict get [dict create basep $base emitp $emitter gnd 0 vdd vdd] $node
-            }]
-            lappend copies "$name[llength $copies] [join $mapped] [join [lrange $words [llength $nodes]+1 end]]"
-        }
-    }
-    if {[llength $copies] == 0} {
-        fail "colpitts_core has no transistor from basep to emitp"
-    }
-    return $copies
-}
+# CORE
+# The core is taken flat, extracted or schematic alike, and split into the pair, C1, the base
+# network and the emitter network. Wiring from a base to its own emitter is counted with C1.
 
 set channel [open $::env(SIGNOFF_NETLIST) r]
 set netlist [read $channel]
 close $channel
-set core [read_subckt $netlist colpitts_core]
-set has_varactor [regexp -nocase {\n\.subckt\s+varactor\s} "\n$netlist"]
-set has_tail [regexp -nocase {\n\.subckt\s+tail_mirror\s} "\n$netlist"]
-set has_band [regexp -nocase {\n\.subckt\s+band_step\s} "\n$netlist"]
+if {[catch {
+    set cells [core::read_cells $netlist]
+    set core [core::flatten $cells vco_core]
+    set groups [core::partition $core]
+    set design_side [core::c1_side $groups]
+    foreach group {bridge cross} {
+        set $group [dict create p 0.0 n 0.0]
+        foreach words [dict get $groups $group] {
+            set side [expr {"basep" in [core::nodes $words] ? "p" : "n"}]
+            dict set $group $side [expr {[dict get [set $group] $side] + [core::plain_capacitance $words]}]
+        }
+    }
+} message]} {
+    fail $message
+}
+set ports [dict get $cells vco_core ports]
+set c1p [lindex [dict get $groups c1] 0]
+set bridge_c1 [expr {([dict get $bridge p] + [dict get $bridge n]) / 2.0}]
+
+# Capacitance from a base to the other side's emitter stays in the core's .ac but is left out
+# of the equations. It is printed so that any disagreement can be weighed against it.
+puts stderr [format "c1: pair %s, C1 %s, base-emitter wiring %.2f fF beside C1, %.3f fF across the sides" \
+    [join [lmap words [dict get $groups pair] {lindex $words 0}] ,] \
+    [join [lmap words [dict get $groups c1] {lindex $words 0}] ,] \
+    [expr {$bridge_c1 * 1e15}] [expr {([dict get $cross p] + [dict get $cross n]) * 1e15}]]
+
+proc subckt {name elements} {
+    join [list ".subckt $name [join $::ports]" {*}[lmap words $elements {join $words}] ".ends $name"] \n
+}
+
+# a call of a copy of the core, its ports by name
+proc call {instance cell connections} {
+    set nodes [lmap port $::ports {
+        if {![dict exists $connections $port]} {
+            fail "vco_core port $port has no node in the c1 bench"
+        }
+        dict get $connections $port
+    }]
+    return "$instance [join $nodes] $cell"
+}
+
+proc sized_core {side} {
+    lmap words $::core {
+        if {$words in [dict get $::groups c1]} {
+            set words [core::set_parameter [core::set_parameter $words w ${side}u] l ${side}u]
+        }
+        set words
+    }
+}
+
+# the pair's halves on basep, copied with their own models and parameters
+proc lone_transistors {name base emitter} {
+    set copies {}
+    foreach words [core::pair_halves $::core p] {
+        set nodes [core::nodes $words]
+        set mapped [lmap node $nodes {
+            set map [dict create basep $base emitp $emitter gnd 0 vdd vdd]
+            if {![dict exists $map $node]} {
+                fail "pair half [lindex $words 0] has a node $node beyond its base, emitter, vdd and gnd"
+            }
+            dict get $map $node
+        }]
+        lappend copies "$name[llength $copies] [join $mapped] [join [lrange $words [llength $nodes]+1 end]]"
+    }
+    return $copies
+}
 
 # DECK
 set vbias [expr {$vdd - $base_headroom}]
@@ -116,55 +103,42 @@ set deck {}
 lappend deck "* c1 sweep, $::env(SIGNOFF_CORNER)"
 lappend deck ".include $::env(SIGNOFF_HEADER)"
 lappend deck ".include $::env(SIGNOFF_NETLIST)"
-lappend deck [network_subckt $core core_emitters {emitp emitn gnd}]
-lappend deck [network_subckt $core core_bases {basep basen gnd}]
+lappend deck [subckt c1_emitters [dict get $groups emitter]]
+set has_base [expr {[llength [dict get $groups base]] > 0}]
+if {$has_base} {
+    lappend deck [subckt c1_bases [dict get $groups base]]
+}
 lappend deck "vdd vdd 0 $vdd"
 lappend deck "vbias vbias 0 $vbias"
 lappend deck "vtune vtune 0 $vtune"
 lappend deck "xvgate vgate vdd 0 varactor_bias"
 lappend deck "vemitter vemitter 0 [expr {$vbias - 0.9}]"
 
-# a 1 uH choke biases each node and is open at 76.5 GHz
-proc emitter_load {suffix} {
-    global has_tail has_varactor has_band tail_reference
-    set lines {}
-    if {$has_tail} {
-        lappend lines "iref$suffix vdd ref$suffix $tail_reference"
-        lappend lines "xtail$suffix ref$suffix ep$suffix en$suffix 0 tail_mirror"
-    } else {
-        lappend lines "isinkp$suffix ep$suffix 0 [expr {2 * $tail_reference}]"
-        lappend lines "isinkn$suffix en$suffix 0 [expr {2 * $tail_reference}]"
-    }
-    if {$has_varactor} {
-        lappend lines "xvaractor$suffix ep$suffix en$suffix vtune vgate vdd 0 varactor"
-    }
-    if {$has_band} {
-        lappend lines "xband$suffix ep$suffix en$suffix 0 vdd 0 band_step"
-    }
-    return $lines
-}
-
+# a 1 uH choke biases each node and is open at 76.5 GHz; the band step sits at band = 0
 set index 0
 foreach side $sides {
-    lappend deck "xcore$index bp$index bn$index ep$index en$index vdd 0 colpitts_core c1_side=${side}u"
+    lappend deck [subckt c1_core$index [sized_core $side]]
+    lappend deck [call xcore$index c1_core$index [dict create basep bp$index basen bn$index \
+        emitp ep$index emitn en$index vtune vtune vgate vgate band 0 iref ref$index vdd vdd gnd 0]]
+    lappend deck "iref$index vdd ref$index $tail_reference"
     lappend deck "lbp$index vbias bp$index 1u"
     lappend deck "lbn$index vbias bn$index 1u"
     lappend deck "idrive$index bn$index bp$index dc 0 ac 1"
-    lappend deck {*}[emitter_load $index]
     lappend deck ".nodeset v(ep$index)=[expr {$vbias - 0.9}] v(en$index)=[expr {$vbias - 0.9}]"
     incr index
 }
 
 # emitter network alone, biased at the core's emitter voltage once the operating point is known
-lappend deck "xemitters 0 0 epe ene vdd 0 core_emitters"
+lappend deck [call xemitters c1_emitters [dict create basep 0 basen 0 emitp epe emitn ene \
+    vtune vtune vgate vgate band 0 iref refe vdd vdd gnd 0]]
+lappend deck "irefe vdd refe $tail_reference"
 lappend deck "lbpe vemitter epe 1u"
 lappend deck "lbne vemitter ene 1u"
 lappend deck "idrivee ene epe dc 0 ac 1"
-lappend deck {*}[emitter_load e]
 
 # lone transistors at the core's base and emitter voltages, driven at the base and at the emitter
 foreach port {a b} {
-    set copies [lone_transistors $core xlone$port lb$port le$port]
+    set copies [lone_transistors xlone$port lb$port le$port]
     lappend deck {*}$copies
     lappend deck "llb$port vbias lb$port 1u"
     lappend deck "lle$port vemitter le$port 1u"
@@ -172,10 +146,13 @@ foreach port {a b} {
 lappend deck "ilonea 0 lba dc 0 ac 1"
 lappend deck "iloneb 0 leb dc 0 ac 1"
 
-lappend deck "xbases bpb bnb 0 0 vdd 0 core_bases"
-lappend deck "lbpb 0 bpb 1u"
-lappend deck "lbnb 0 bnb 1u"
-lappend deck "idriveb bnb bpb dc 0 ac 1"
+if {$has_base} {
+    lappend deck [call xbases c1_bases [dict create basep bpb basen bnb emitp 0 emitn 0 \
+        vtune 0 vgate 0 band 0 iref 0 vdd vdd gnd 0]]
+    lappend deck "lbpb 0 bpb 1u"
+    lappend deck "lbnb 0 bnb 1u"
+    lappend deck "idriveb bnb bpb dc 0 ac 1"
+}
 
 set out sweep.txt
 set control {}
@@ -197,11 +174,15 @@ lappend control "let gm = [join $gm_terms +]"
 lappend control "echo \"transistor [join $fields] \$&gm\" >> $out"
 lappend control "let ye = 2 / (v(epe) - v(ene))" "let ye_re = real(ye)" "let ye_im = imag(ye)"
 lappend control "echo \"emitter \$&ye_re \$&ye_im\" >> $out"
-lappend control "let yb = 2 / (v(bpb) - v(bnb))" "let yb_re = real(yb)" "let yb_im = imag(yb)"
-lappend control "echo \"base \$&yb_re \$&yb_im\" >> $out"
+if {$has_base} {
+    lappend control "let yb = 2 / (v(bpb) - v(bnb))" "let yb_re = real(yb)" "let yb_im = imag(yb)"
+    lappend control "echo \"base \$&yb_re \$&yb_im\" >> $out"
+} else {
+    lappend control "echo \"base 0 0\" >> $out"
+}
 for {set index 0} {$index < [llength $sides]} {incr index} {
     lappend control "let z = (v(bp$index) - v(bn$index)) / 2" "let zr = real(z)" "let zi = imag(z)"
-    lappend control "let c1 = @[c1::c1_device xcore$index]\[capacitance\]"
+    lappend control "let c1 = @[c1::c1_device xcore$index [lindex $c1p 0]]\[capacitance\] + $bridge_c1"
     lappend control "echo \"point \$&c1 \$&zr \$&zi\" >> $out"
 }
 lappend control ".endc"
@@ -261,14 +242,10 @@ dict for {name value} $figures {
 puts "c1_opt_side_um = $best_side"
 
 # DESIGN POINT
-# the core's own c1_side, which must be one of the swept sizes
-lassign $core header
-if {![regexp -nocase {c1_side=([0-9.]+)u} [join $header] -> design_side]} {
-    fail "colpitts_core gives no c1_side in um"
-}
+# the core's own C1 side, which must be one of the swept sizes
 set design_index [lsearch -exact -real $sides $design_side]
 if {$design_index < 0} {
-    fail "c1_side $design_side um of colpitts_core is not among the swept sizes"
+    fail "C1 side $design_side um of vco_core is not among the swept sizes"
 }
 set design_row [lindex $rows $design_index]
 set best_row [lindex $rows [lsearch -exact -real $sides $best_side]]

@@ -120,7 +120,7 @@ proc c1::effective_capacitance {pi c1 emitter base omega} {
 # DEVICE NAMES
 
 proc c1::device {instance} { return "q.$instance.qnpn13g2" }
-proc c1::c1_device {core} { return "c.$core.xc1p.c1" }
+proc c1::c1_device {core element} { return "c.$core.$element.c1" }
 
 # SWEEP FILE
 
