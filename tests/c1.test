@@ -128,23 +128,26 @@ test read-8 {too few points} -body {
     c1::read_sweep [write_case few.sweep [join [lrange [split $good \n] 0 4] \n]]
 } -returnCodes error -match glob -result {*fewer than 3*}
 
-# RECORDED SWEEP OF THE CORE
+# RECORDED SWEEPS OF THE CORE
 # R_NEG and C_EFF from the equations must match the recorded .ac within 2% at every point.
-# The agreement is near 0.7% (R_NEG) and 0.1% (C_EFF) at tt, so 2% still catches a small slip.
+# The agreement is near 0.9% (R_NEG) and 0.1% (C_EFF) at tt, so 2% still catches a small slip.
+# core_tt.sweep was recorded on the schematic core, core_extracted_tt.sweep on the extracted one.
 set tolerance 0.02
 
-test core-1 {equations against the recorded core sweep} -body {
-    set rows [c1::compare [c1::read_sweep [file join $here cases core_tt.sweep]] 15.0]
-    set misses [c1::disagreements $rows $tolerance]
-    if {[llength $misses] > 0} {
-        puts "c1 sweep disagrees at [llength $misses] of [llength $rows] points"
-    }
-    llength $misses
-} -result 0
+foreach {label sweep_file} {schematic core_tt.sweep extracted core_extracted_tt.sweep} {
+    test core-$label-1 "equations against the recorded $label core sweep" -body {
+        set rows [c1::compare [c1::read_sweep [file join $here cases $sweep_file]] 15.0]
+        set misses [c1::disagreements $rows $tolerance]
+        if {[llength $misses] > 0} {
+            puts "c1 sweep disagrees at [llength $misses] of [llength $rows] points"
+        }
+        llength $misses
+    } -result 0
 
-test core-2 {optimum of the recorded core sweep} -body {
-    set figures [c1::figures [c1::compare [c1::read_sweep [file join $here cases core_tt.sweep]] 15.0]]
-    expr {[dict get $figures c1_opt_eq_ff] == [dict get $figures c1_opt_sim_ff]}
-} -result 1
+    test core-$label-2 "optimum of the recorded $label core sweep" -body {
+        set figures [c1::figures [c1::compare [c1::read_sweep [file join $here cases $sweep_file]] 15.0]]
+        expr {[dict get $figures c1_opt_eq_ff] == [dict get $figures c1_opt_sim_ff]}
+    } -result 1
+}
 
 cleanupTests
