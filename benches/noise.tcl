@@ -1,5 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root measure leeson.tcl]
+source [file join $root measure core.tcl]
 
 # SETTINGS
 set vtunes {0.2 0.9 1.6}
@@ -25,45 +26,11 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_
 set vdd $::env(SIGNOFF_VDD)
 set temperature [leeson::kelvin $::env(SIGNOFF_TEMP)]
 
-# TANK WITHOUT THE PAIR'S GAIN
-# For the tank's Q the pair's collectors are tied to their own emitters at RF by 1 nF and fed
-# from vdd through a 1 uH choke. The collector current then circulates inside each transistor,
-# so the negative resistance is gone while the bias, the junction capacitances and rb stay.
-
 proc read_text {path} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
     return $text
-}
-
-proc fold_pair {netlist} {
-    set lines [split [string map [list "\n+" " "] $netlist] \n]
-    set inside 0
-    set folded 0
-    set result {}
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} [string tolower $line]]
-        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq "colpitts_core"} {
-            set inside 1
-        } elseif {$inside && [lindex $words 0] eq ".ends"} {
-            set inside 0
-        } elseif {$inside && [string index [lindex $words 0] 0] eq "x"
-                  && [lsearch -glob $words npn13g2*] >= 0} {
-            lassign $words name collector base emitter
-            set node fold_$name
-            lappend result [join [lreplace $words 1 1 $node]]
-            lappend result "lfold_$name $collector $node 1u"
-            lappend result "cfold_$name $node $emitter 1n"
-            incr folded
-            continue
-        }
-        lappend result $line
-    }
-    if {$folded != 2} {
-        fail "found $folded transistors in colpitts_core, not the pair"
-    }
-    join $result \n
 }
 
 # DECKS
@@ -173,8 +140,18 @@ file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spice
 set channel [open .spiceinit a]
 puts $channel "set num_threads=1"
 close $channel
+
+# tank without the pair's gain
+# For the tank's Q the pair's collectors are tied to their own emitters at RF by 1 nF and fed
+# from vdd through a 1 uH choke. The collector current then circulates inside each transistor,
+# so the negative resistance is gone while the bias, the junction capacitances and rb stay.
+if {[catch {core::fold_pair [read_text $::env(SIGNOFF_NETLIST)]} folded]} {
+    fail $folded
+}
+lassign $folded text halves
+puts stderr "noise: $halves halves of the pair folded"
 set channel [open folded.spice w]
-puts $channel [fold_pair [read_text $::env(SIGNOFF_NETLIST)]]
+puts $channel $text
 close $channel
 
 foreach vtune $vtunes {
