@@ -11,10 +11,10 @@ set gate_w 1.0
 set columns {
     early {cap 11.0 units 4 rgate 5.9 to gnd source vtune}
     late  {cap 8.5  units 2 rgate 8.2 to vgate source vtune}
-    band  {cap 8.0  units 2 rgate 5.9 to gnd source band}
+    band  {cap 10.0 units 3 rgate 5.9 to gnd source band}
 }
 set tail_pitch 9.5
-set rcref {w 2.0 l 1.08}
+set rcref {w 2.0 l 0.94}
 set rref {w 8.0 l 0.5}
 set rout {w 8.0 l 0.5}
 
