@@ -6,7 +6,7 @@ set c2_side 2.0
 set mos_finger_w 1.0
 set mos_l 0.4
 set mos_fingers 10
-set mos_row_fingers 10
+set mos_row_fingers 5
 set gate_w 1.0
 set columns {
     early {cap 11.0 units 4 rgate 5.9 to gnd source vtune}
