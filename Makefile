@@ -51,10 +51,10 @@ build/layout/vco_core.spice: build/layout/vco_core.gds build/layout/vco_core.sp 
 	$(SIGNOFF) extract signoff/core.toml vco_core -D extracted= --out build/layout/extract --to build/layout/magic
 	tclsh layout/merge_fingers.tcl build/layout/magic/vco_core.spice build/layout/vco_core.sp > $@
 
-# the drawn block is judged without the schematic's estimated wire loads
+# the LVS schematic: vco_core with its children in one file
 build/layout/vco_core.sp: $(CORE_CELLS)
 	@mkdir -p build/layout
-	awk '/^\* ESTIMATED WIRE LOADS/ {loads = 1} /^\.ends/ {loads = 0} !(loads && /^c/)' $(CORE_CELLS) > $@
+	cat $(CORE_CELLS) > $@
 
 # PICTURE
 doc/vco_core.png: build/layout/vco_core.gds layout/picture.py

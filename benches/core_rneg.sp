@@ -7,12 +7,13 @@ ANDOC drawn core: net negative resistance between the bases at 76.5 GHz
 vsupply vdd 0 {vdd}
 ireference vdd iref {iref}
 vtsource vtune 0 {vtune}
-vbsource band 0 0
+vbsource0 band0 0 0
+vbsource1 band1 0 0
 vbsource2 bias 0 {vdd-0.15}
 xvgate vgate vdd 0 varactor_bias
 
 * CORE
-xcore basep basen emitp emitn vtune vgate band iref vdd 0 vco_core
+xcore basep basen emitp emitn vtune vgate band0 band1 iref vdd 0 vco_core
 lbp bias basep 1u
 lbn bias basen 1u
 idrive basen basep dc 0 ac 1

@@ -18,11 +18,4 @@ xc1n basen emitn cap_cmim w={c1_side} l={c1_side}
 * floating, so the common mode sees no emitter feedback; kept small (2 x 6 fF per side) because
 * every fixed femtofarad on the emitter dilutes the varactor
 xc2 emitp emitn cap_cmim w={c2_side} l={c2_side}
-
-* ESTIMATED WIRE LOADS
-* not devices: removed once the core is drawn and extracted
-cwbp basep gnd 5f
-cwbn basen gnd 5f
-cwep emitp gnd 5f
-cwen emitn gnd 5f
 .ends colpitts_core

@@ -21,10 +21,4 @@ xmbn vtune gbn vtune vdd sg13_hv_pmos w=10u l=0.4u ng=10 m=2 rfmode=1
 + as=2.2p ad=1.9p ps=16.4u pd=13.8u
 xrgbp vgate gbp gnd rppd w=1u l=8.2u    ; 2.2 kohm
 xrgbn vgate gbn gnd rppd w=1u l=8.2u
-
-* ESTIMATED WIRE LOADS
-cwgap gap gnd 1.5f
-cwgan gan gnd 1.5f
-cwgbp gbp gnd 1.5f
-cwgbn gbn gnd 1.5f
 .ends varactor

@@ -11,7 +11,8 @@ set gate_w 1.0
 set columns {
     early {cap 11.0 units 4 rgate 5.9 to gnd source vtune}
     late  {cap 8.5  units 2 rgate 8.2 to vgate source vtune}
-    band  {cap 10.0 units 3 rgate 5.9 to gnd source band}
+    band0 {cap 5.8  units 1 rgate 5.9 to gnd source band0}
+    band1 {cap 8.2  units 2 rgate 5.9 to gnd source band1}
 }
 set tail_pitch 7.2
 set rcref {w 2.0 l 0.94}
@@ -296,9 +297,9 @@ pin emitn metal3 7.0 $emitter_near
 
 # SUPPLY AND CONTROL BUSES
 # metal4 along the bottom; every drop is metal3 and lands with one via3
-# vtune, band and vgate carry DC only, so their buses and drops are drawn narrow
+# vtune, band0, band1 and vgate carry DC only, so their buses and drops are drawn narrow
 set bus_top [expr {min($column_bottom, $rout_y - $rout_step - 1.0) - 1.5}]
-set bus_names {vdd vtune band vgate gnd}
+set bus_names {vdd vtune band0 band1 vgate gnd}
 set bus_end [expr {$column_end + 0.5}]
 foreach name $bus_names {
     set y [expr {$bus_top - 2.0 * [lsearch $bus_names $name]}]
