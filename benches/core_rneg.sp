@@ -1,25 +1,23 @@
 ANDOC drawn core: net negative resistance between the bases at 76.5 GHz
 
-.param vdd=1.8 iref=2m vtune=0.9
+.param vdd=1.8 iref=2.25m vtune=0.9
 
 * SOURCES
-* biased as the c1 sweep: bases 0.15 V below vdd through 1 uH chokes, band step off
+* biased as the c1 sweep: bases 0.15 V below vdd through 1 uH chokes
 vsupply vdd 0 {vdd}
 ireference vdd iref {iref}
 vtsource vtune 0 {vtune}
-vbsource0 band0 0 0
-vbsource1 band1 0 0
-vbsource2 bias 0 {vdd-0.15}
+vbias bias 0 {vdd-0.15}
 xvgate vgate vdd 0 varactor_bias
 
 * CORE
-xcore basep basen emitp emitn vtune vgate band0 band1 iref vdd 0 vco_core
+xcore basep basen emitp emitn vtune vgate iref vdd 0 vco_core
 lbp bias basep 1u
 lbn bias basen 1u
 idrive basen basep dc 0 ac 1
 
 * R_NEG
-* differential, with the series loss of both 66 pH tank inductors (Q = 15 at 77 GHz) added;
+* differential, with the series loss of both 59 pH tank inductors (Q = 15 at 77 GHz) added;
 * printed as a magnitude, positive while the core still overcomes that loss
 .control
 op
@@ -27,7 +25,7 @@ ac lin 1 76.5e9 76.5e9
 let z = v(basep) - v(basen)
 let zre = real(z)
 let zim = imag(z)
-let rloss = 2 * 2 * 3.14159265 * 77e9 * 66e-12 / 15
+let rloss = 2 * 2 * 3.14159265 * 77e9 * 59e-12 / 15
 let rneg = -(zre + rloss)
 echo "core_re_ohm = $&zre"
 echo "core_im_ohm = $&zim"

@@ -1,4 +1,4 @@
-.subckt colpitts_core basep basen emitp emitn vdd gnd c1_side=8u c2_side=2u
+.subckt colpitts_core basep basen emitp emitn vdd gnd c1_side=8u
 * PAIR
 * 4.5 mA per side in two Nx = 1 halves at 2.25 mA each, near the peak fT of 345 GHz at 2.47 mA.
 * The halves are drawn common-centroid, so the schematic holds them as separate devices.
@@ -14,8 +14,8 @@ xq2b vdd basen emitn gnd npn13G2 Nx=1
 xc1p basep emitp cap_cmim w={c1_side} l={c1_side}
 xc1n basen emitn cap_cmim w={c1_side} l={c1_side}
 
-* C2 FLOATING BETWEEN THE EMITTERS
-* floating, so the common mode sees no emitter feedback; kept small (2 x 6 fF per side) because
-* every fixed femtofarad on the emitter dilutes the varactor
-xc2 emitp emitn cap_cmim w={c2_side} l={c2_side}
+* EMITTER FEEDBACK
+* The varactor branches are the emitter capacitors. The floating C2 of the first cut is gone,
+* because with its wiring it cost 1.2 GHz of span on the extracted core, and Rcm alone keeps the
+* common mode from oscillating.
 .ends colpitts_core
