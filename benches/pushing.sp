@@ -3,6 +3,23 @@ ANDOC supply pushing at 0.9 V tuning
 
 .param vdd=1.8 iref=2m inoise=19u
 
+* BAND CALIBRATION
+* the same short count as the tune bench, at the nominal supply
+.param vcal=1.1 fcal=77.5e9 calrun=1.4n calcount=0.2n
+
+* RUN LENGTH
+* as in the tune bench: the count starts five gate time constants after the amplitude has settled
+.param tamp=1.4n gatetau=0.7n count=0.8n amptol=0.03
+
+.csparam vcal={vcal}
+.csparam fcal={fcal}
+.csparam calrun={calrun}
+.csparam calstart={calrun-calcount}
+.csparam amptol={amptol}
+.csparam tamp={tamp}
+.csparam tcount={tamp+5*gatetau}
+.csparam trun={tamp+5*gatetau+count}
+
 * SUPPLY, REFERENCE AND TUNING SOURCES
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.2
@@ -10,7 +27,11 @@ ireference 0 iref {iref}
 rreference iref 0 50k
 vtsource tsource 0 0.9
 rtune tsource vtune 1k
-vbsource bsource 0 0
+
+* BAND DRIVER
+* the driver's high level follows the supply, as a logic output on vdd would
+vcode code 0 0
+bband bsource 0 v = v(code)*v(supply)
 rband bsource band 1k
 
 * DUT AND LOADS
@@ -32,22 +53,57 @@ save v(xdut.basep) v(xdut.basen)
 let nominal = @vsupply[dc]
 let supplies = vector(2)*0.1*nominal + 0.95*nominal
 let freqs = vector(2)*0
+let settle = vector(2)*0
+let drift = vector(2)*0
+let band_code = 0
+let band_cal_ghz = 0
+let unsettled = 0
 let point = 0
+
+* BAND CODE
+alter vtsource dc = $&vcal
+tran 0.05p $&calrun 0 0.05p
+meas tran calfirst when v(xdut.basep)=v(xdut.basen) rise=1 td=$&calstart
+meas tran callast when v(xdut.basep)=v(xdut.basen) rise=11 td=$&calstart
+let band_cal_ghz = 10/(callast-calfirst)/1e9
+if band_cal_ghz*1e9 > fcal
+  let band_code = 1
+end
+alter vcode dc = $&band_code
+alter vtsource dc = 0.9
 
 * FREQUENCY AT 5% BELOW AND ABOVE THE NOMINAL SUPPLY
 repeat 2
   let supply = supplies[point]
   alter vsupply dc = $&supply
-  tran 0.05p 3n 0 0.05p
-  meas tran tstart when v(xdut.basep)=v(xdut.basen) rise=1 td=2.2n
-  meas tran tstop when v(xdut.basep)=v(xdut.basen) rise=51 td=2.2n
+  tran 0.05p $&trun 0 0.05p
+  meas tran tstart when v(xdut.basep)=v(xdut.basen) rise=1 td=$&tcount
+  meas tran tmiddle when v(xdut.basep)=v(xdut.basen) rise=26 td=$&tcount
+  meas tran tstop when v(xdut.basep)=v(xdut.basen) rise=51 td=$&tcount
   let freqs[point] = 50/(tstop-tstart)
+  let settle[point] = abs(25/(tmiddle-tstart) - 25/(tstop-tmiddle))/1e6
+  let vbdiff = v(xdut.basep)-v(xdut.basen)
+  let tearly = tamp - 0.2n
+  meas tran ampearly pp vbdiff from=$&tearly to=$&tamp
+  meas tran ampcount pp vbdiff from=tstart to=tstop
+  let drift[point] = abs(ampcount/ampearly - 1)*100
+  if settle[point] > 10 | drift[point] > amptol*100
+    let unsettled = 1
+  end
   let point = point + 1
 end
 
 let flow_ghz = freqs[0]/1e9
 let fhigh_ghz = freqs[1]/1e9
+let settle_mhz = vecmax(settle)
+let amp_drift_pct = vecmax(drift)
 let pushing_mhz_per_v = abs(freqs[1]-freqs[0])/(supplies[1]-supplies[0])/1e6
-print flow_ghz fhigh_ghz pushing_mhz_per_v
+print band_code band_cal_ghz flow_ghz fhigh_ghz settle_mhz amp_drift_pct
+* an unsettled count leaves pushing without a value, and settle_mhz or amp_drift_pct says why
+if unsettled
+  echo "pushing_mhz_per_v = nan"
+else
+  print pushing_mhz_per_v
+end
 .endc
 .end

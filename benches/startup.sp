@@ -1,7 +1,29 @@
 ANDOC start-up after a supply step
 .include ../cells/vco.sp
 
-.param vdd=1.8 iref=2m inoise=19u step=0 commonseed=0 edge=22.8p
+.param vdd=1.8 iref=2m inoise=19u step=0 commonseed=0 edge=22.8p tuning=0.9 code=0
+
+* BAND CALIBRATION
+* the same short count as the tune bench: band 0 at vcal, then band 1 if it reads above fcal
+.param vcal=1.1 fcal=77.5e9 calrun=1.4n calcount=0.2n
+
+* RUN LENGTHS
+* probe: short op-started runs that rank the candidates for the least gain margin
+* reference: op-started, settled if its last two windows agree within amptol
+.param proberun=0.5n refrun=3n refwindow=0.3n amptol=0.03 steprun=3n
+
+.csparam vcal={vcal}
+.csparam fcal={fcal}
+.csparam calrun={calrun}
+.csparam calstart={calrun-calcount}
+.csparam proberun={proberun}
+.csparam probestart={proberun-0.1n}
+.csparam refrun={refrun}
+.csparam refmiddle={refrun-refwindow}
+.csparam refstart={refrun-2*refwindow}
+.csparam amptol={amptol}
+.csparam steprun={steprun}
+.csparam edge={edge}
 
 * SUPPLY, REFERENCE AND TUNING SOURCES
 * With step = 1 the supply and the reference rise together from zero at 100 ps, 10 to 90% in 50 ps.
@@ -10,9 +32,12 @@ vsupply supply 0 exp({vdd*(1-step)} {vdd} 100p {edge} 10n 1)
 rsupply supply vdd 0.2
 ireference 0 iref exp({iref*(1-step)} {iref} 100p {edge} 10n 1)
 rreference iref 0 50k
-vtsource tsource 0 0.9
+vtsource tsource 0 {tuning}
 rtune tsource vtune 1k
-vbsource bsource 0 0
+
+* BAND DRIVER
+* the driver's high level follows the supply, as a logic output on vdd would
+bband bsource 0 v = {code}*v(supply)
 rband bsource band 1k
 
 * DUT AND LOADS
@@ -37,33 +62,121 @@ rtie xdut.basep xdut.basen {commonseed > 0.5 ? 1m : 1T}
 .control
 save v(xdut.basep) v(xdut.basen) v(outp) v(outn)
 
+* Vectors made before the first run live in the constant plot and outlast every reset.
+let code = 0
+let vt = 0
+let calghz = 0
+let candidates = vector(4)*0.175 + 1.075
+let weakest = candidates[0]
+let lowest = 1e3
+let tunings = vector(2)*0 + 0.9
+let settled = vector(2)*0
+let cmpp = vector(2)*0
+let cmfund = vector(2)*0
+let startups = vector(2)*0
+let unsettled = 0
+let missed = 0
+let point = 0
+
+* BAND CODE
+alterparam tuning=$&vcal
+reset
+tran 0.05p $&calrun 0 0.05p
+meas tran calfirst when v(xdut.basep)=v(xdut.basen) rise=1 td=$&calstart
+meas tran callast when v(xdut.basep)=v(xdut.basen) rise=11 td=$&calstart
+let calghz = 10/(callast-calfirst)/1e9
+if calghz*1e9 > fcal
+  let code = 1
+end
+alterparam code=$&code
+
+* LEAST GAIN MARGIN
+* The weakest tuning voltage moves with the corner and the band code, so the deck ranks the grid
+* points above 0.9 V by the base amplitude that a short op-started run reaches. A weak point is
+* still growing there and a strong one has settled lower, so both read low. Below 0.9 V the
+* varactor is depleted, where its Q is highest.
+repeat 4
+  let vt = candidates[point]
+  alterparam tuning=$&vt
+  reset
+  tran 0.05p $&proberun 0 0.05p
+  let vbdm = v(xdut.basep)-v(xdut.basen)
+  meas tran probepp pp vbdm from=$&probestart to=$&proberun
+  echo "probe at $&vt V: base amplitude $&probepp V pp"
+  if probepp < lowest
+    let lowest = probepp
+    let weakest = vt
+  end
+  let point = point + 1
+end
+let tunings[1] = weakest
+
 * SETTLED AMPLITUDE
 * from the operating point with the supply on, where the HBTs are already at their temperature
-tran 0.05p 2.3n 0 0.05p
-let vout = v(outp)-v(outn)
-let vbcm = (v(xdut.basep)+v(xdut.basen))/2
-let vbdm = v(xdut.basep)-v(xdut.basen)
-meas tran settled max vout from=1.5n to=2.3n
-meas tran cmpp pp vbcm from=1.5n to=2.3n
-meas tran dmpp pp vbdm from=1.5n to=2.3n
-let cmratio = 20*log10(cmpp/dmpp)
-set settledamplitude = $&settled
-set cmratio = $&cmratio
+let point = 0
+repeat 2
+  let vt = tunings[point]
+  alterparam tuning=$&vt
+  reset
+  tran 0.05p $&refrun 0 0.05p
+  let vout = v(outp)-v(outn)
+  let vbcm = (v(xdut.basep)+v(xdut.basen))/2
+  let vbdm = v(xdut.basep)-v(xdut.basen)
+  meas tran earlier max vout from=$&refstart to=$&refmiddle
+  meas tran later max vout from=$&refmiddle to=$&refrun
+  let change = abs(later/earlier - 1)
+  if change > amptol
+    let unsettled = 1
+  end
+  let settled[point] = later
+  let percent = change*100
+  echo "reference at $&vt V: $&later V, $&percent % over the last window"
+
+  * COMMON MODE AGAINST DIFFERENTIAL MODE
+  meas tran cmwindow pp vbcm from=$&refmiddle to=$&refrun
+  meas tran dmwindow pp vbdm from=$&refmiddle to=$&refrun
+  let cmpp[point] = 20*log10(cmwindow/dmwindow)
+  meas tran cmfirst when v(xdut.basep)=v(xdut.basen) rise=1 td=$&refmiddle
+  meas tran cmlast when v(xdut.basep)=v(xdut.basen) rise=11 td=$&refmiddle
+  let omegat = 2*pi*10/(cmlast-cmfirst)*time
+  let cmcos = vbcm*cos(omegat)
+  let cmsin = vbcm*sin(omegat)
+  let dmcos = vbdm*cos(omegat)
+  let dmsin = vbdm*sin(omegat)
+  meas tran cmcosint integ cmcos from=cmfirst to=cmlast
+  meas tran cmsinint integ cmsin from=cmfirst to=cmlast
+  meas tran dmcosint integ dmcos from=cmfirst to=cmlast
+  meas tran dmsinint integ dmsin from=cmfirst to=cmlast
+  let cmfund[point] = 10*log10((cmcosint^2+cmsinint^2)/(dmcosint^2+dmsinint^2))
+  let point = point + 1
+end
 
 * SUPPLY STEP
-alterparam step=1
-reset
-tran 0.05p 3n 0 0.05p
-let vout = v(outp)-v(outn)
-let target = 0.9*$settledamplitude
-meas tran t90 when vout=target rise=1
 * the supply edge passes 50% at 100 ps + edge ln 2
-let startup = (t90-100e-12-22.8e-12*ln(2))*1e9
-set startup = $&startup
+alterparam step=1
+let point = 0
+repeat 2
+  let vt = tunings[point]
+  alterparam tuning=$&vt
+  reset
+  tran 0.05p $&steprun 0 0.05p
+  let vout = v(outp)-v(outn)
+  let target = 0.9*settled[point]
+  let t90 = 0
+  meas tran t90 when vout=target rise=1
+  if t90 = 0
+    let missed = 1
+  end
+  let startups[point] = (t90-100e-12-edge*ln(2))*1e9
+  let s = startups[point]
+  echo "start-up at $&vt V: $&s ns"
+  let point = point + 1
+end
 
 * COMMON-MODE SEED ONLY
 * the common mode must not grow; an unstable one would fill the base swing within a few hundred ps
 alterparam step=0
+alterparam tuning=0.9
 alterparam commonseed=1
 reset
 tran 0.05p 0.6n 0 0.05p
@@ -76,8 +189,21 @@ let growth = 20*log10(cmlate/cmearly)
 let cmseed = cmlate*1e3
 let dmseed = dmlate*1e3
 
-echo "t90_ns = $startup"
-echo "cm_pp_ratio_db = $cmratio"
+* FIGURES
+* t90 has no value unless both references settled and both runs reached 90% of them
+let t90_ns = vecmax(startups)
+let cm_pp_ratio_db = vecmax(cmpp)
+let cm_fund_ratio_db = vecmax(cmfund)
+echo "band_code = $&code"
+echo "band_cal_ghz = $&calghz"
+echo "weakest_v = $&weakest"
+if unsettled | missed
+  echo "t90_ns = nan"
+else
+  echo "t90_ns = $&t90_ns"
+end
+echo "cm_pp_ratio_db = $&cm_pp_ratio_db"
+echo "cm_fund_ratio_db = $&cm_fund_ratio_db"
 echo "cm_seed_growth_db = $&growth"
 echo "cm_seed_pp_mv = $&cmseed"
 echo "dm_seed_pp_mv = $&dmseed"

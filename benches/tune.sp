@@ -3,6 +3,24 @@ ANDOC tuning curve at nine tuning voltages
 
 .param vdd=1.8 iref=2m inoise=19u
 
+* BAND CALIBRATION
+* a short count at vcal with band 0, then band 1 if it reads above fcal
+.param vcal=1.1 fcal=77.5e9 calrun=1.4n calcount=0.2n
+
+* RUN LENGTH
+* The amplitude has settled by tamp, and the count starts five gate time constants later.
+* gatetau is the slowest varactor gate at slow_hot, so that one run length serves every corner.
+.param tamp=1.4n gatetau=0.7n count=0.8n amptol=0.03
+
+.csparam vcal={vcal}
+.csparam fcal={fcal}
+.csparam calrun={calrun}
+.csparam calstart={calrun-calcount}
+.csparam amptol={amptol}
+.csparam tamp={tamp}
+.csparam tcount={tamp+5*gatetau}
+.csparam trun={tamp+5*gatetau+count}
+
 * SUPPLY, REFERENCE AND TUNING SOURCES
 * iref is a Norton source so that the reference sees a finite source resistance
 vsupply supply 0 {vdd}
@@ -11,7 +29,11 @@ ireference 0 iref {iref}
 rreference iref 0 50k
 vtsource tsource 0 0.2
 rtune tsource vtune 1k
-vbsource bsource 0 0
+
+* BAND DRIVER
+* the driver's high level follows the supply, as a logic output on vdd would
+vcode code 0 0
+bband bsource 0 v = v(code)*v(supply)
 rband bsource band 1k
 
 * DUT AND LOADS
@@ -32,27 +54,44 @@ bseedn 0 xdut.basen i = i(vsensen)*0.5*(1-tanh((time-1n)/20p))
 
 .control
 save v(xdut.basep) v(xdut.basen) v(outp) v(outn) v(vdd) v(xdut.emitp) v(xdut.emitn) v(xdut.xcore.xtail.ep) v(xdut.xcore.xtail.en) i(vsupply) v(iref)
+
 let vtunes = vector(9)*0.175 + 0.2
 let freqs = vector(9)*0
 let pouts = vector(9)*0
 let settle = vector(9)*0
+let drift = vector(9)*0
 let cmratio = vector(9)*0
 let vcedc = vector(9)*0
 let vcepeak = vector(9)*0
 let tailvce = vector(9)*0
 let powers = vector(9)*0
 let unsettled = 0
+let growing = 0
 let point = 0
+let band_code = 0
+let band_cal_ghz = 0
+
+* BAND CODE
+alter vtsource dc = $&vcal
+tran 0.05p $&calrun 0 0.05p
+meas tran calfirst when v(xdut.basep)=v(xdut.basen) rise=1 td=$&calstart
+meas tran callast when v(xdut.basep)=v(xdut.basen) rise=11 td=$&calstart
+let band_cal_ghz = 10/(callast-calfirst)/1e9
+if band_cal_ghz*1e9 > fcal
+  let band_code = 1
+end
+alter vcode dc = $&band_code
+print band_code band_cal_ghz
 
 repeat 9
   let vt = vtunes[point]
   alter vtsource dc = $&vt
-  tran 0.05p 3n 0 0.05p
+  tran 0.05p $&trun 0 0.05p
 
-  * FREQUENCY OVER 50 PERIODS AFTER START-UP
-  meas tran tstart when v(xdut.basep)=v(xdut.basen) rise=1 td=2.2n
-  meas tran tmiddle when v(xdut.basep)=v(xdut.basen) rise=26 td=2.2n
-  meas tran tstop when v(xdut.basep)=v(xdut.basen) rise=51 td=2.2n
+  * FREQUENCY OVER 50 PERIODS AFTER THE GATE WAIT
+  meas tran tstart when v(xdut.basep)=v(xdut.basen) rise=1 td=$&tcount
+  meas tran tmiddle when v(xdut.basep)=v(xdut.basen) rise=26 td=$&tcount
+  meas tran tstop when v(xdut.basep)=v(xdut.basen) rise=51 td=$&tcount
   let firsthalf = 25/(tmiddle-tstart)
   let secondhalf = 25/(tstop-tmiddle)
   let freq = 50/(tstop-tstart)
@@ -61,12 +100,22 @@ repeat 9
     let unsettled = 1
   end
 
+  * AMPLITUDE AT TAMP AGAINST THE COUNT
+  * The count is five gate time constants after tamp only if the amplitude had settled by then.
+  let vbdiff = v(xdut.basep)-v(xdut.basen)
+  let tearly = tamp - 0.2n
+  meas tran ampearly pp vbdiff from=$&tearly to=$&tamp
+  meas tran ampcount pp vbdiff from=tstart to=tstop
+  let drift[point] = abs(ampcount/ampearly - 1)*100
+  if drift[point] > amptol*100
+    let growing = 1
+  end
+
   * FUNDAMENTALS
   let omegat = 2*pi*freq*time
   let vdiff = v(outp)-v(outn)
   let vdcos = vdiff*cos(omegat)
   let vdsin = vdiff*sin(omegat)
-  let vbdiff = v(xdut.basep)-v(xdut.basen)
   let vbcm = (v(xdut.basep)+v(xdut.basen))/2
   let bdcos = vbdiff*cos(omegat)
   let bdsin = vbdiff*sin(omegat)
@@ -125,7 +174,8 @@ repeat 9
   let vt = vtunes[point]
   let f = freqs[point]
   let p = pouts[point]
-  echo "vtune $&vt V  f $&f GHz  pout $&p dBm"
+  let d = drift[point]
+  echo "vtune $&vt V  f $&f GHz  pout $&p dBm  amplitude drift $&d %"
   let point = point + 1
 end
 
@@ -143,8 +193,11 @@ let vce_peak_v = vecmax(vcepeak)
 let tail_vce_min_v = vecmin(tailvce)
 let cm_ratio_db = vecmax(cmratio)
 let settle_mhz = vecmax(settle)
-* An unsettled count leaves the band figures without a value, and settle_mhz says why.
-if unsettled
+let amp_drift_pct = vecmax(drift)
+
+* An unsettled count or a still moving amplitude leaves the band figures without a value,
+* and settle_mhz or amp_drift_pct says why. pout needs the settled amplitude alone.
+if unsettled | growing
   echo "fmin_ghz = nan"
   echo "fmax_ghz = nan"
   echo "span_ghz = nan"
@@ -152,6 +205,11 @@ if unsettled
 else
   print fmin_ghz fmax_ghz span_ghz band_margin_mhz
 end
-print pout_dbm power_mw vce_dc_max_v vce_peak_v tail_vce_min_v cm_ratio_db settle_mhz
+if growing
+  echo "pout_dbm = nan"
+else
+  print pout_dbm
+end
+print power_mw vce_dc_max_v vce_peak_v tail_vce_min_v cm_ratio_db settle_mhz amp_drift_pct
 .endc
 .end

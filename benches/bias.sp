@@ -1,0 +1,35 @@
+ANDOC operating point of the pair and the tail
+.include ../cells/vco.sp
+
+.param vdd=1.8 iref=2m
+
+* SUPPLY, REFERENCE AND TUNING SOURCES
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.2
+ireference 0 iref {iref}
+rreference iref 0 50k
+vtsource tsource 0 0.9
+rtune tsource vtune 1k
+vbsource bsource 0 0
+rband bsource band 1k
+
+* DUT AND LOADS
+xdut vtune band iref outp outn vdd 0 vco
+rloadp outp 0 50
+rloadn outn 0 50
+
+.control
+* The tail's DC Vce must hold the tune bench's 0.2 V trough limit plus the emitter swing.
+op
+let tailp = v(xdut.emitp)-v(xdut.xcore.xtail.ep)
+let tailn = v(xdut.emitn)-v(xdut.xcore.xtail.en)
+let tail_vce_dc_min_v = tailp
+if tailn < tailp
+  let tail_vce_dc_min_v = tailn
+end
+let vbias_v = v(xdut.vbias)
+let emitter_v = v(xdut.emitp)
+let pair_vce_dc_v = v(vdd)-v(xdut.emitp)
+print vbias_v emitter_v pair_vce_dc_v tail_vce_dc_min_v
+.endc
+.end
