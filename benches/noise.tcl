@@ -60,8 +60,8 @@ proc fold_pair {netlist} {
         }
         lappend result $line
     }
-    if {$folded != 2} {
-        fail "found $folded transistors in colpitts_core, not the pair"
+    if {$folded == 0 || $folded % 2} {
+        fail "found $folded transistors in colpitts_core, not the two sides of the pair"
     }
     join $result \n
 }

@@ -160,12 +160,54 @@ tt (from the noise bench's tank .ac), which is sqrt(4kT / 232 ohm) = 8.5 pA/rtHz
 Varactor gate bias
 ------------------
 
-A hand-run deck of the lone varactor at tt steps both emitters by 0.6 V and
-watches the gates recover. The early segment's gate settles with a time
-constant of 0.06 ns at 0.2 V and 0.16 ns at 1.6 V, the late segment's with
-0.05 and 0.08 ns. At 1.6 V this is a little over the plan's 0.15 ns; the
-count starts at 2.2 ns, about 10 time constants after the oscillation has
-built up (near 0.5 ns), and the ``settle`` row checks the result.
+The gate resistors are now 1.6 kohm (early segment) and 2.2 kohm (late
+segment). A hand-run deck of the lone varactor with its varactor_bias steps
+both emitters by 0.6 V in 5 ps and watches the gates recover. The table gives
+the time to the first 1/e and, in parentheses, the time constant of the tail
+(from 1/e to 1/e^3), in ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - early, 0.2 V
+     - early, 1.6 V
+     - late, 0.2 V
+     - late, 1.6 V
+   * - tt
+     - 0.32 (0.36)
+     - 0.40 (0.46)
+     - 0.33 (0.51)
+     - 0.37 (0.59)
+   * - slow_hot
+     - 0.39 (0.43)
+     - 0.47 (0.53)
+     - 0.40 (0.61)
+     - 0.44 (0.69)
+   * - slow_cold
+     - 0.38 (0.42)
+     - 0.46 (0.52)
+     - 0.39 (0.59)
+     - 0.42 (0.68)
+   * - fast_cold
+     - 0.27 (0.30)
+     - 0.34 (0.39)
+     - 0.27 (0.42)
+     - 0.32 (0.50)
+
+The late segment's tail is slow because both late gates share the decoupled
+divider of varactor_bias (0.6 pF on 444 ohm), which takes up their charge.
+The plan's 0.15 ns is no longer met, so the benches wait instead. The tune and
+pushing benches take 0.7 ns, the slowest tail at slow_hot, for every corner:
+the amplitude must have settled by 1.4 ns, and the count starts five time
+constants later, at 4.9 ns, in 5.7 ns runs. Each point checks that the base
+amplitude at 1.2 to 1.4 ns is within 3% of the amplitude in the count, and
+prints no band figures and no pout if it is not.
+
+Op-started hand runs of the tune deck at slow_hot with band 0 show the
+margin. At 1.425 and 1.6 V the base amplitude reached 95% of its final value
+near 1.3 ns and was within 0.1% of it from 1.5 ns, and the frequency moved by
+17 MHz between 1.5 and 3.5 ns and by less than 1 MHz after that.
 
 Common-mode case
 ----------------
@@ -178,6 +220,51 @@ unstable common mode would grow by tens of dB in that time. The bases are tied
 in this case only. Without the tie, numerical asymmetry alone started the
 differential mode at fast_cold within 0.45 ns (2.7 V peak to peak), and its
 second harmonic read as 37 dB of common-mode growth.
+
+Band code
+---------
+
+The tune, startup and pushing benches choose the band code as a PLL's
+calibration would, and each does it on its own because benches share no
+results. From the operating point at vcal = 1.1 V with band 0, a 1.4 ns run
+counts 10 periods from 1.2 ns, and band 1 is chosen if that count reads above
+fcal = 77.5 GHz. Both are parameters at the top of each deck and must be kept
+equal in all three. The band driver's high level follows the supply. In the
+startup runs below the count read 74.82 GHz at tt and 71.25 GHz at slow_hot,
+so both chose band 0.
+
+Start-up bench
+--------------
+
+The startup bench steps the supply at 0.9 V and at the tuning voltage with
+the least gain margin, and t90_ns is the worse of the two. The bench finds
+that voltage itself: it runs each grid point above 0.9 V for 0.5 ns from the
+operating point and takes the one with the lowest base amplitude at the end.
+A weak point is still growing there and a strong one has settled lower, so
+both read low. Below 0.9 V the varactor is depleted and its Q is highest.
+Four such runs cost about as much as one reference run. From ``signoff sim
+signoff/vco.toml startup`` at tt and slow_hot, on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - base amplitude at 0.5 ns, 1.075 / 1.25 / 1.425 / 1.6 V (V pp)
+     - chosen
+     - t90 at 0.9 V and at the chosen voltage (ns)
+   * - tt
+     - 2.46 / 2.11 / 1.90 / 1.83
+     - 1.6 V
+     - 0.62 and 0.79
+   * - slow_hot
+     - 0.30 / 0.046 / 0.026 / 0.036
+     - 1.425 V
+     - 0.99 and 1.57
+
+Each reference amplitude comes from a 3 ns op-started run and counts only if
+the output peak over its last 0.3 ns is within 3% of the peak over the 0.3 ns
+before. Otherwise, or if a supply-step run never reaches 90% of it, t90_ns
+prints no value. In the runs above the two windows agreed within 0.07%.
 
 Design failures
 ---------------

@@ -88,11 +88,13 @@ First review
      - t90 near 2 ns: a 2.5 ns run could not hold start-up and 50 periods,
        and a slow varactor gate bias drifted after start-up.
      - medium
-     - 3 ns runs from the operating point, counting from 2.2 ns. The
-       varactor gate's time constant is 0.06 to 0.16 ns at tt, a little over
-       the plan's 0.15 ns at 1.6 V, and the count starts about 10 time
-       constants after the oscillation has built up.
-     - ``settle``.
+     - Runs from the operating point whose count starts five varactor gate
+       time constants after the amplitude has settled: 0.7 ns, the slowest
+       gate at slow_hot, after 1.4 ns, so the count starts at 4.9 ns in
+       5.7 ns runs. Each point compares the amplitude at 1.4 ns with the
+       amplitude in the count.
+     - ``settle``; the tune bench prints no band figures and no pout unless
+       the two amplitudes agree within 3%.
    * - 10
      - model_kvco at every corner: a C(V) of one variable cannot follow a
        varactor whose tuning voltage moves both gate drive and body bias.
