@@ -71,6 +71,7 @@ if band_cal_ghz*1e9 > fcal
 end
 alter vcode dc = $&band_code
 alter vtsource dc = 0.9
+print band_code band_cal_ghz
 
 * FREQUENCY AT 5% BELOW AND ABOVE THE NOMINAL SUPPLY
 repeat 2
@@ -98,7 +99,7 @@ let fhigh_ghz = freqs[1]/1e9
 let settle_mhz = vecmax(settle)
 let amp_drift_pct = vecmax(drift)
 let pushing_mhz_per_v = abs(freqs[1]-freqs[0])/(supplies[1]-supplies[0])/1e6
-print band_code band_cal_ghz flow_ghz fhigh_ghz settle_mhz amp_drift_pct
+print flow_ghz fhigh_ghz settle_mhz amp_drift_pct
 * an unsettled count leaves pushing without a value, and settle_mhz or amp_drift_pct says why
 if unsettled
   echo "pushing_mhz_per_v = nan"

@@ -10,7 +10,7 @@ ANDOC start-up after a supply step
 * RUN LENGTHS
 * probe: short op-started runs that rank the candidates for the least gain margin
 * reference: op-started, settled if its last two windows agree within amptol
-.param proberun=0.5n refrun=3n refwindow=0.3n amptol=0.03 steprun=3n
+.param proberun=0.5n refrun=2n refwindow=0.3n amptol=0.03 steprun=2.5n
 
 .csparam vcal={vcal}
 .csparam fcal={fcal}
