@@ -261,10 +261,17 @@ signoff/vco.toml startup`` at tt and slow_hot, on the schematic:
      - 1.425 V
      - 0.99 and 1.57
 
-Each reference amplitude comes from a 3 ns op-started run and counts only if
+Each reference amplitude comes from a 2 ns op-started run and counts only if
 the output peak over its last 0.3 ns is within 3% of the peak over the 0.3 ns
-before. Otherwise, or if a supply-step run never reaches 90% of it, t90_ns
-prints no value. In the runs above the two windows agreed within 0.07%.
+before. Otherwise, or if a 2.5 ns supply-step run never reaches 90% of it,
+t90_ns prints no value. In the runs above the two windows agreed within
+0.06%. The same reference runs give the base common mode against the
+differential mode, peak to peak (cm_pp_ratio_db) and at the fundamental
+(cm_fund_ratio_db), the worse of the two voltages. The mismatch_cm row holds
+the fundamental ratio to the cm_ratio bound of -20 dB under the eight
+mismatch samples of startup_mismatch, because mismatch converts the
+differential mode into common mode at the fundamental, where the peak-to-peak
+ratio would hide it under the second harmonic.
 
 Design failures
 ---------------
@@ -333,3 +340,46 @@ deck. ``signoff run signoff/vco.toml`` took 11.3 minutes on 8 cores (74
 minutes of CPU time) in the working tree, and ``.ci/run`` on a fresh clone
 9.7 minutes (70 minutes of CPU time). The plan's estimate of 10,000 time points a second was optimistic:
 a tune point has about 60,000 points at 0.05 ps and runs near 1,200 a second.
+
+The wait for the varactor gate makes every tune and pushing run 5.7 ns long,
+and the startup bench now runs ten transients. Measured with ``signoff sim``
+on the schematic, one thread a run, on a machine shared with other runs
+(load near 5 of 8 cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - corner
+     - runs
+     - CPU time
+   * - tune
+     - tt
+     - calibration 1.4 ns, nine points of 5.7 ns
+     - 20.9 min
+   * - tune
+     - slow_hot
+     - calibration 1.4 ns, nine points of 5.7 ns
+     - 25.4 min
+   * - startup
+     - tt
+     - calibration, four 0.5 ns probes, two 2 ns references, two 2.5 ns supply steps, the common-mode case
+     - 6.4 min
+   * - startup
+     - slow_hot
+     - as at tt
+     - 6.6 min
+   * - pushing
+     - tt
+     - calibration, two points of 5.7 ns
+     - 4.9 to 5.7 min
+   * - bias
+     - every corner
+     - one operating point
+     - under 2 s
+
+Over five corners and the eight mismatch samples this comes to roughly 240
+CPU minutes, or 30 minutes on 8 cores if the runs pack perfectly. The tune
+bench at slow_hot alone takes 25 minutes, so CI is at its 30-minute aim with
+no margin.
+
