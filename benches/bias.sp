@@ -1,7 +1,7 @@
 ANDOC operating point of the pair and the tail
 .include ../cells/vco.sp
 
-.param vdd=1.8 iref=2m
+.param vdd=1.8 iref=2.25m
 
 * SUPPLY, REFERENCE AND TUNING SOURCES
 vsupply supply 0 {vdd}
@@ -10,19 +10,17 @@ ireference 0 iref {iref}
 rreference iref 0 50k
 vtsource tsource 0 0.9
 rtune tsource vtune 1k
-vbsource bsource 0 0
-rband bsource band 1k
 
 * DUT AND LOADS
-xdut vtune band iref outp outn vdd 0 vco
+xdut vtune iref outp outn vdd 0 vco
 rloadp outp 0 50
 rloadn outn 0 50
 
 .control
 * The tail's DC Vce must hold the tune bench's 0.2 V trough limit plus the emitter swing.
 op
-let tailp = v(xdut.emitp)-v(xdut.xcore.xtail.ep)
-let tailn = v(xdut.emitn)-v(xdut.xcore.xtail.en)
+let tailp = v(xdut.emitp)-v(xdut.xcore.xtail_ep)
+let tailn = v(xdut.emitn)-v(xdut.xcore.xtail_en)
 let tail_vce_dc_min_v = tailp
 if tailn < tailp
   let tail_vce_dc_min_v = tailn

@@ -114,12 +114,12 @@ lappend deck "vtune vtune 0 $vtune"
 lappend deck "xvgate vgate vdd 0 varactor_bias"
 lappend deck "vemitter vemitter 0 [expr {$vbias - 0.9}]"
 
-# a 1 uH choke biases each node and is open at 76.5 GHz; the band step sits at band = 0
+# a 1 uH choke biases each node and is open at 76.5 GHz
 set index 0
 foreach side $sides {
     lappend deck [subckt c1_core$index [sized_core $side]]
     lappend deck [call xcore$index c1_core$index [dict create basep bp$index basen bn$index \
-        emitp ep$index emitn en$index vtune vtune vgate vgate band 0 iref ref$index vdd vdd gnd 0]]
+        emitp ep$index emitn en$index vtune vtune vgate vgate iref ref$index vdd vdd gnd 0]]
     lappend deck "iref$index vdd ref$index $tail_reference"
     lappend deck "lbp$index vbias bp$index 1u"
     lappend deck "lbn$index vbias bn$index 1u"
@@ -130,7 +130,7 @@ foreach side $sides {
 
 # emitter network alone, biased at the core's emitter voltage once the operating point is known
 lappend deck [call xemitters c1_emitters [dict create basep 0 basen 0 emitp epe emitn ene \
-    vtune vtune vgate vgate band 0 iref refe vdd vdd gnd 0]]
+    vtune vtune vgate vgate iref refe vdd vdd gnd 0]]
 lappend deck "irefe vdd refe $tail_reference"
 lappend deck "lbpe vemitter epe 1u"
 lappend deck "lbne vemitter ene 1u"
@@ -148,7 +148,7 @@ lappend deck "iloneb 0 leb dc 0 ac 1"
 
 if {$has_base} {
     lappend deck [call xbases c1_bases [dict create basep bpb basen bnb emitp 0 emitn 0 \
-        vtune 0 vgate 0 band 0 iref 0 vdd vdd gnd 0]]
+        vtune 0 vgate 0 iref 0 vdd vdd gnd 0]]
     lappend deck "lbpb 0 bpb 1u"
     lappend deck "lbnb 0 bnb 1u"
     lappend deck "idriveb bnb bpb dc 0 ac 1"

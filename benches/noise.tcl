@@ -48,9 +48,7 @@ proc bench_lines {netlist vtune} {
         "rreference iref 0 50k" \
         "vtsource tsource 0 $vtune" \
         "rtune tsource vtune 1k" \
-        "vbsource bsource 0 0" \
-        "rband bsource band 1k" \
-        "xdut vtune band iref outp outn vdd 0 vco" \
+        "xdut vtune iref outp outn vdd 0 vco" \
         "rloadp outp 0 50" \
         "rloadn outn 0 50" \
         "iport xdut.basen xdut.basep dc 0 ac 1"

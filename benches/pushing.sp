@@ -3,18 +3,10 @@ ANDOC supply pushing at 0.9 V tuning
 
 .param vdd=1.8 iref=2.25m inoise=19u
 
-* BAND CALIBRATION
-* the same short count as the tune bench, at the nominal supply
-.param vcal=1.1 fcal=77.5e9 calrun=1.4n calcount=0.2n
-
 * RUN LENGTH
 * as in the tune bench: the count starts five gate time constants after the amplitude has settled
 .param tamp=1.4n gatetau=0.7n count=0.8n amptol=0.03
 
-.csparam vcal={vcal}
-.csparam fcal={fcal}
-.csparam calrun={calrun}
-.csparam calstart={calrun-calcount}
 .csparam amptol={amptol}
 .csparam tamp={tamp}
 .csparam tcount={tamp+5*gatetau}
@@ -28,14 +20,8 @@ rreference iref 0 50k
 vtsource tsource 0 0.9
 rtune tsource vtune 1k
 
-* BAND DRIVER
-* the driver's high level follows the supply, as a logic output on vdd would
-vcode code 0 0
-bband bsource 0 v = v(code)*v(supply)
-rband bsource band 1k
-
 * DUT AND LOADS
-xdut vtune band iref outp outn vdd 0 vco
+xdut vtune iref outp outn vdd 0 vco
 rloadp outp 0 50
 rloadn outn 0 50
 
@@ -55,23 +41,9 @@ let supplies = vector(2)*0.1*nominal + 0.95*nominal
 let freqs = vector(2)*0
 let settle = vector(2)*0
 let drift = vector(2)*0
-let band_code = 0
-let band_cal_ghz = 0
 let unsettled = 0
 let point = 0
 
-* BAND CODE
-alter vtsource dc = $&vcal
-tran 0.05p $&calrun 0 0.05p
-meas tran calfirst when v(xdut.basep)=v(xdut.basen) rise=1 td=$&calstart
-meas tran callast when v(xdut.basep)=v(xdut.basen) rise=11 td=$&calstart
-let band_cal_ghz = 10/(callast-calfirst)/1e9
-if band_cal_ghz*1e9 > fcal
-  let band_code = 1
-end
-alter vcode dc = $&band_code
-alter vtsource dc = 0.9
-print band_code band_cal_ghz
 
 * FREQUENCY AT 5% BELOW AND ABOVE THE NOMINAL SUPPLY
 repeat 2

@@ -1,21 +1,13 @@
 ANDOC start-up after a supply step
 .include ../cells/vco.sp
 
-.param vdd=1.8 iref=2.25m inoise=19u step=0 commonseed=0 edge=22.8p tuning=0.9 code=0
-
-* BAND CALIBRATION
-* the same short count as the tune bench: band 0 at vcal, then band 1 if it reads above fcal
-.param vcal=1.1 fcal=77.5e9 calrun=1.4n calcount=0.2n
+.param vdd=1.8 iref=2.25m inoise=19u step=0 commonseed=0 edge=22.8p tuning=0.9
 
 * RUN LENGTHS
 * probe: short op-started runs that rank the candidates for the least gain margin
 * reference: op-started, settled if its last two windows agree within amptol
 .param proberun=0.5n refrun=2n refwindow=0.3n amptol=0.03 steprun=2.5n
 
-.csparam vcal={vcal}
-.csparam fcal={fcal}
-.csparam calrun={calrun}
-.csparam calstart={calrun-calcount}
 .csparam proberun={proberun}
 .csparam probestart={proberun-0.1n}
 .csparam refrun={refrun}
@@ -35,13 +27,8 @@ rreference iref 0 50k
 vtsource tsource 0 {tuning}
 rtune tsource vtune 1k
 
-* BAND DRIVER
-* the driver's high level follows the supply, as a logic output on vdd would
-bband bsource 0 v = {code}*v(supply)
-rband bsource band 1k
-
 * DUT AND LOADS
-xdut vtune band iref outp outn vdd 0 vco
+xdut vtune iref outp outn vdd 0 vco
 rloadp outp 0 50
 rloadn outn 0 50
 
@@ -63,9 +50,7 @@ rtie xdut.basep xdut.basen {commonseed > 0.5 ? 1m : 1T}
 save v(xdut.basep) v(xdut.basen) v(outp) v(outn)
 
 * Vectors made before the first run live in the constant plot and outlast every reset.
-let code = 0
 let vt = 0
-let calghz = 0
 let candidates = vector(4)*0.175 + 1.075
 let weakest = candidates[0]
 let lowest = 1e3
@@ -78,20 +63,8 @@ let unsettled = 0
 let missed = 0
 let point = 0
 
-* BAND CODE
-alterparam tuning=$&vcal
-reset
-tran 0.05p $&calrun 0 0.05p
-meas tran calfirst when v(xdut.basep)=v(xdut.basen) rise=1 td=$&calstart
-meas tran callast when v(xdut.basep)=v(xdut.basen) rise=11 td=$&calstart
-let calghz = 10/(callast-calfirst)/1e9
-if calghz*1e9 > fcal
-  let code = 1
-end
-alterparam code=$&code
-
 * LEAST GAIN MARGIN
-* The weakest tuning voltage moves with the corner and the band code, so the deck ranks the grid
+* The weakest tuning voltage moves with the corner, so the deck ranks the grid
 * points above 0.9 V by the base amplitude that a short op-started run reaches. A weak point is
 * still growing there and a strong one has settled lower, so both read low. Below 0.9 V the
 * varactor is depleted, where its Q is highest.
@@ -194,8 +167,6 @@ let dmseed = dmlate*1e3
 let t90_ns = vecmax(startups)
 let cm_pp_ratio_db = vecmax(cmpp)
 let cm_fund_ratio_db = vecmax(cmfund)
-echo "band_code = $&code"
-echo "band_cal_ghz = $&calghz"
 echo "weakest_v = $&weakest"
 if unsettled | missed
   echo "t90_ns = nan"
