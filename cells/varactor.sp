@@ -12,7 +12,7 @@ xrgap gap gnd gnd rppd w=1u l=5.9u
 xrgan gan gnd gnd rppd w=1u l=5.9u
 
 * LATE SEGMENT
-* gate DC near 0.4 V from varactor_bias, so this segment inverts about 0.4 V later
+* gate DC near 0.2 V from varactor_bias, so this segment inverts about 0.2 V later
 xccbp emitp gbp cap_cmim w=8.5u l=8.5u  ; 110 fF
 xccbn emitn gbn cap_cmim w=8.5u l=8.5u
 xmbp vtune gbp vtune vdd sg13_hv_pmos w=10u l=0.4u ng=10 m=2 rfmode=1

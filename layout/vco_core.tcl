@@ -1,7 +1,7 @@
 # SIZES
 # lengths in um; each varactor segment is one column per side
 set pair_pitch 7.2
-set c1_side 8.0
+set c1_side 9.0
 set mos_finger_w 1.0
 set mos_l 0.4
 set mos_fingers 10
@@ -18,10 +18,10 @@ set rout {w 8.0 l 0.5}
 
 # TRACKS
 # each net takes the near track on its own side of the axis and the far one on the other
-set base_near 5.6
-set base_far 8.2
-set emitter_near -5.6
-set emitter_far -8.2
+set base_near 6.1
+set base_far 8.7
+set emitter_near -6.1
+set emitter_far -8.7
 set bus_w 0.8
 set control_w 0.4
 set column_x0 19.3
