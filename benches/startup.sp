@@ -24,8 +24,20 @@ vsupply supply 0 exp({vdd*(1-step)} {vdd} 100p {edge} 10n 1)
 rsupply supply vdd 0.2
 ireference 0 iref exp({iref*(1-step)} {iref} 100p {edge} 10n 1)
 rreference iref 0 50k
-vtsource tsource 0 {tuning}
 rtune tsource vtune 1k
+
+* TUNING SOURCE
+* In the op-started runs the operating point is solved at vtune = 0 and the tuning voltage ramps in over 50 ps, while
+* 1 ohm paths hold vtune and the varactor gates until 150 ps. The RF model's charge states of the
+* inverted hv pMOS do not start from the operating point, and the tiny steps that follow stall
+* the quasi-saturated tail HBTs at the hot corners. The holds are exactly zero after 341 ps, and
+* the supply-step runs, which start from zero, need none.
+btsource tsource 0 v = {tuning}*({step} > 0.5 ? 1 : min(time/50p, 1))
+btune tsource vtune i = v(tsource,vtune)*0.5*(1-tanh((time-150p)/10p))*(1-{step})
+bholdap xdut.xcore.xvaractor_gap 0 i = v(xdut.xcore.xvaractor_gap)*0.5*(1-tanh((time-150p)/10p))*(1-{step})
+bholdan xdut.xcore.xvaractor_gan 0 i = v(xdut.xcore.xvaractor_gan)*0.5*(1-tanh((time-150p)/10p))*(1-{step})
+bholdbp xdut.xcore.xvaractor_gbp xdut.vgate i = v(xdut.xcore.xvaractor_gbp,xdut.vgate)*0.5*(1-tanh((time-150p)/10p))*(1-{step})
+bholdbn xdut.xcore.xvaractor_gbn xdut.vgate i = v(xdut.xcore.xvaractor_gbn,xdut.vgate)*0.5*(1-tanh((time-150p)/10p))*(1-{step})
 
 * DUT AND LOADS
 xdut vtune iref outp outn vdd 0 vco

@@ -19,8 +19,20 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 0.2
 ireference 0 iref {iref}
 rreference iref 0 50k
-vtsource tsource 0 0.2
 rtune tsource vtune 1k
+
+* TUNING SOURCE
+* The operating point is solved at vtune = 0 and the tuning voltage ramps in over 50 ps, while
+* 1 ohm paths hold vtune and the varactor gates until 150 ps. The RF model's charge states of the
+* inverted hv pMOS do not start from the operating point, and the tiny steps that follow stall
+* the quasi-saturated tail HBTs at the hot corners. The holds are exactly zero after 341 ps.
+vtarget target 0 0.2
+btsource tsource 0 v = v(target)*min(time/50p, 1)
+btune tsource vtune i = v(tsource,vtune)*0.5*(1-tanh((time-150p)/10p))
+bholdap xdut.xcore.xvaractor_gap 0 i = v(xdut.xcore.xvaractor_gap)*0.5*(1-tanh((time-150p)/10p))
+bholdan xdut.xcore.xvaractor_gan 0 i = v(xdut.xcore.xvaractor_gan)*0.5*(1-tanh((time-150p)/10p))
+bholdbp xdut.xcore.xvaractor_gbp xdut.vgate i = v(xdut.xcore.xvaractor_gbp,xdut.vgate)*0.5*(1-tanh((time-150p)/10p))
+bholdbn xdut.xcore.xvaractor_gbn xdut.vgate i = v(xdut.xcore.xvaractor_gbn,xdut.vgate)*0.5*(1-tanh((time-150p)/10p))
 
 * DUT AND LOADS
 xdut vtune iref outp outn vdd 0 vco
@@ -58,7 +70,7 @@ let point = 0
 
 repeat 9
   let vt = vtunes[point]
-  alter vtsource dc = $&vt
+  alter vtarget dc = $&vt
   tran 0.05p $&trun 0 0.05p
 
   * FREQUENCY OVER 50 PERIODS AFTER THE GATE WAIT
