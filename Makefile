@@ -4,7 +4,7 @@ CORNERS := slow_cold slow_hot fast_cold fast_hot
 
 .PHONY: tune test tcltest signoff pending corners ft c1 noise
 
-tune:
+tune: layout
 	$(SIGNOFF) sim signoff/vco.toml tune --corner tt
 
 test: tcltest signoff pending
@@ -25,12 +25,12 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-corners:
+corners: layout
 	@for corner in $(CORNERS); do \
 	    $(SIGNOFF) sim signoff/vco.toml tune --corner $$corner; \
 	done
 
-ft c1 noise:
+ft c1 noise: layout
 	$(SIGNOFF) sim signoff/vco.toml $@ --corner tt
 
 # LAYOUT

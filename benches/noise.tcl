@@ -36,7 +36,22 @@ proc read_text {path} {
 # DECKS
 proc tag {vtune} { string map {. p} v$vtune }
 
-proc bench_lines {netlist vtune} {
+# In a transient the operating point is solved at vtune = 0 and the tuning voltage ramps in over
+# 50 ps, while 1 ohm paths hold vtune and the varactor gates until 150 ps, as in the tune bench.
+proc tuning_lines {vtune ramp} {
+    if {!$ramp} {
+        return [list "vtsource tsource 0 $vtune"]
+    }
+    set fade "0.5*(1-tanh((time-150p)/10p))"
+    list "btsource tsource 0 v = $vtune*min(time/50p, 1)" \
+        "btune tsource vtune i = v(tsource,vtune)*$fade" \
+        "bholdap xdut.xcore.xvaractor_gap 0 i = v(xdut.xcore.xvaractor_gap)*$fade" \
+        "bholdan xdut.xcore.xvaractor_gan 0 i = v(xdut.xcore.xvaractor_gan)*$fade" \
+        "bholdbp xdut.xcore.xvaractor_gbp xdut.vgate i = v(xdut.xcore.xvaractor_gbp,xdut.vgate)*$fade" \
+        "bholdbn xdut.xcore.xvaractor_gbn xdut.vgate i = v(xdut.xcore.xvaractor_gbn,xdut.vgate)*$fade"
+}
+
+proc bench_lines {netlist vtune {ramp 0}} {
     global root vdd
     list \
         ".include $::env(SIGNOFF_HEADER)" \
@@ -46,7 +61,7 @@ proc bench_lines {netlist vtune} {
         "rsupply supply vdd 0.2" \
         "ireference 0 iref $::reference" \
         "rreference iref 0 50k" \
-        "vtsource tsource 0 $vtune" \
+        {*}[tuning_lines $vtune $ramp] \
         "rtune tsource vtune 1k" \
         "xdut vtune iref outp outn vdd 0 vco" \
         "rloadp outp 0 50" \
@@ -72,18 +87,26 @@ proc tank_deck {netlist vtune} {
     list $name [join $deck \n]
 }
 
-# The kick starts the oscillation from the operating point, because ngspice devices are
-# silent in transient. It carries 5 fC, about 0.1 V on the tank.
-proc circuit_deck {netlist vtune} {
-    global tran_step tran_stop window_delay
-    set name circuit_[tag $vtune]
-    set deck [list "* device noise and carrier, $::env(SIGNOFF_CORNER), vtune $vtune V"]
+proc noise_deck {netlist vtune} {
+    set name noise_[tag $vtune]
+    set deck [list "* device noise, $::env(SIGNOFF_CORNER), vtune $vtune V"]
     lappend deck {*}[bench_lines $netlist $vtune]
-    lappend deck "ikick xdut.basen xdut.basep dc 0 pulse(0 1m 0 1p 1p 5p)"
     lappend deck ".control" "set wr_vecnames" "set wr_singlescale"
     lappend deck "noise v(xdut.basep, xdut.basen) iport [sweep]"
-    lappend deck "setplot noise1" "wrdata noise_[tag $vtune].txt inoise_spectrum"
+    lappend deck "setplot noise1" "wrdata $name.txt inoise_spectrum"
+    lappend deck ".endc" ".end"
+    list ${name}_deck [join $deck \n]
+}
 
+# The kick starts the oscillation once the tuning holds have faded, because ngspice devices are
+# silent in transient. It carries 5 fC, about 0.1 V on the tank.
+proc carrier_deck {netlist vtune} {
+    global tran_step tran_stop window_delay
+    set name carrier_[tag $vtune]
+    set deck [list "* carrier, $::env(SIGNOFF_CORNER), vtune $vtune V"]
+    lappend deck {*}[bench_lines $netlist $vtune 1]
+    lappend deck "ikick xdut.basen xdut.basep dc 0 pulse(0 1m 0.4n 1p 1p 5p)"
+    lappend deck ".control"
     lappend deck "save v(xdut.basep) v(xdut.basen)"
     lappend deck "tran $tran_step $tran_stop 0 $tran_step"
     lappend deck "let vdiff = v(xdut.basep) - v(xdut.basen)"
@@ -104,10 +127,10 @@ proc circuit_deck {netlist vtune} {
         lappend deck "  let $half = 2 * sqrt(${half}cos^2 + ${half}sin^2) / ($to - $from)"
     }
     lappend deck "end"
-    lappend deck "echo \"frequency early late\" > carrier_[tag $vtune].txt"
-    lappend deck "echo \"\$&frequency \$&early \$&late\" >> carrier_[tag $vtune].txt"
+    lappend deck "echo \"frequency early late\" > $name.txt"
+    lappend deck "echo \"\$&frequency \$&early \$&late\" >> $name.txt"
     lappend deck ".endc" ".end"
-    list $name [join $deck \n]
+    list ${name}_deck [join $deck \n]
 }
 
 proc run_deck {name text} {
@@ -155,7 +178,8 @@ close $channel
 foreach vtune $vtunes {
     file delete -force tank_[tag $vtune].txt noise_[tag $vtune].txt carrier_[tag $vtune].txt
     run_deck {*}[tank_deck [file join [pwd] folded.spice] $vtune]
-    run_deck {*}[circuit_deck $::env(SIGNOFF_NETLIST) $vtune]
+    run_deck {*}[noise_deck $::env(SIGNOFF_NETLIST) $vtune]
+    run_deck {*}[carrier_deck $::env(SIGNOFF_NETLIST) $vtune]
 }
 
 # FIGURES

@@ -1,11 +1,11 @@
 Design notes
 ============
 
-These notes record how the first cut of ANDOC was sized and what went wrong
-on the way. Every figure names the run that made it. All figures here come
-from the schematic with estimated wire loads; nothing has been drawn or
-extracted yet. Some come from hand-run decks of one block, which are not kept
-in the repository, and say so.
+These notes record how ANDOC was sized and what went wrong on the way. Every
+figure names the run that made it and says whether it came from the schematic
+(with estimated wire loads) or from the extracted core. Sections that describe
+the first cut say so. Some figures come from hand-run decks of one block or of
+single tuning points, which are not kept in the repository, and say so.
 
 Bias of the pair
 ----------------
@@ -14,9 +14,11 @@ The fT of a single npn13G2 (Nx = 1, Vce = 1 V) was swept against collector
 current with ``make ft`` (bench ``ft``, tt). It peaks at 345 GHz at 2.47 mA per
 Nx, gives 340 GHz at 2 mA per Nx and 328 GHz at 1.5 mA per Nx.
 
-We run the pair at 4 mA per side on Nx = 2, which is 2 mA per Nx and 99% of
-the peak fT. The reference of the tail mirror is Nx = 1 at 2 mA, so the bench
-feeds iref = 2 mA. At 3 mA per side, as planned, a small-signal sweep at tt
+The first cut ran the pair at 4 mA per side on Nx = 2, which is 2 mA per Nx
+and 99% of the peak fT. The reference of the tail mirror is Nx = 1 at 2 mA, so
+the bench fed iref = 2 mA. The pair is now split into two Nx = 1 halves per
+side for the common-centroid layout and runs at 2.25 mA per half (iref
+2.25 mA), which gave slow_hot 1 dB more output power at 1.6 V. At 3 mA per side, as planned, a small-signal sweep at tt
 (C1 = 74 fF, 70 pH) gave R_NEG of -2.6 ohm at 1.6 V, against -3.2 ohm at 4 mA.
 The higher current costs 3.6 mW.
 
@@ -25,8 +27,8 @@ outputs held at 0.6 V, each mirror output gives 3.92 mA at tt, 3.90 mA at
 slow_cold, 3.87 mA at slow_hot, 3.92 mA at fast_cold and 3.97 mA at fast_hot
 (hand-run operating point of the lone mirror at each corner).
 
-Tank partition at tt
---------------------
+Tank partition at tt (first cut)
+--------------------------------
 
 The tank is far from the plan's 60 pH and 72 fF. The base sees C1 and Cpi in
 series with the emitter load, so the emitter load only reaches the tank
@@ -52,8 +54,8 @@ varactor and the lone buffer.
    * - LB
      - 66 pH, Q = 15
 
-Tuning curve at tt
-------------------
+Tuning curve at tt (first cut)
+------------------------------
 
 From the tune bench of ``signoff run signoff/vco.toml`` at tt, on the schematic:
 
@@ -95,8 +97,8 @@ The span is 7.71 GHz against the plan's target of 11 GHz, so the target
 is not met. The curve is flat from 0.2 to 0.55 V (0.07 GHz in all) and steepens from
 0.725 V, where the varactor's channel starts to invert.
 
-Corner shift
-------------
+Corner shift (first cut)
+------------------------
 
 Each extreme corner was first run once with ``signoff sim signoff/vco.toml
 tune`` and then again in ``signoff run signoff/vco.toml``. The table gives the
@@ -145,6 +147,235 @@ cover both, with almost nothing to spare. slow_hot also loses its output power
 at high vtune (-22.2 dBm at 1.425 V, where the oscillation is still settling
 at 2.2 ns), because the pair's gain is lowest there and the varactor's loss
 highest. Both are left for the work on the corners.
+
+Varactor loss
+-------------
+
+The first cut fed each varactor gate through 320 and 444 ohm of rppd, and
+those resistors, not the channel, set the branch Q at low tuning voltage. We
+raised them five times (1.6 kohm to ground for the early segment, 2.2 kohm
+from vgate for the late one) and moved the late segments' divider into its
+own decoupled cell, varactor_bias, outside the drawn core.
+
+The lone varactor cell was driven on one emitter at 75 GHz, tt, with the
+emitters at 0.75 V (hand-run .ac deck, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - vtune (V)
+     - first cut: C, Q
+     - gate resistors x5: C, Q
+   * - 0.2
+     - 30.0 fF, 2.14
+     - 29.6 fF, 4.45
+   * - 0.9
+     - 34.5 fF, 2.21
+     - 34.0 fF, 4.00
+   * - 1.425
+     - 68.8 fF, 1.97
+     - 67.4 fF, 2.28
+   * - 1.6
+     - 77.1 fF, 2.10
+     - 75.6 fF, 2.38
+
+At high tuning voltage the channel of the 0.4 um device sets the Q, so
+larger resistors gain little there. slow_hot now oscillates at every tuning
+voltage on the schematic.
+
+Band step
+---------
+
+The steep part of the varactor's curve cannot carry the band across the
+corner spread alone, so the emitters carry a switched capacitor as well. We
+compared two ways of switching it with hand-run .ac decks of the lone cell
+(tt, 76.5 GHz, differential drive, per side):
+
+.. list-table::
+   :header-rows: 1
+
+   * - switch
+     - off: C, Q
+     - on: C, Q
+   * - 74 fF cap_cmim to an hv nMOS, W = 20 um
+     - 9.5 fF, 10.9
+     - 22.5 fF, 1.10
+   * - the same, W = 80 um
+     - 25.1 fF, 16.8
+     - 55.3 fF, 2.78
+   * - the same, W = 160 um
+     - 37.1 fF, 23.0
+     - 65.4 fF, 5.04
+   * - 97 fF cap_cmim to two hv pMOS units, S/D on the band pin
+     - 9.1 fF, 3.42
+     - 27.7 fF, 2.53
+   * - 183 fF cap_cmim to four hv pMOS units
+     - 17.7 fF, 4.18
+     - 54.1 fF, 2.63
+
+The nMOS switch needs 160 um before its on-state Q matches the varactor's,
+and its drain capacitance then loads the off state with 37 fF. A pMOS unit
+like the varactor's, with source and drain on the band pin instead of vtune,
+switches between depletion (band low) and inversion (band high) with no
+series switch at all, and gives twice the step for the off-state load. Its Q
+is the varactor's own, which the emitters already tolerate. The band step
+uses it.
+
+The band step was then designed with the corners (see Window), and finally
+removed once the core was drawn, because on the extracted core its off-state
+capacitance cost more span than its step bought (see Drawn core).
+
+Window
+------
+
+Only the steep part of the curve, from the varactor's onset near 0.7 V to
+1.6 V, can carry the band with a Kvco ratio under 3. The aim was a window of
+2 GHz at every corner: 76 to 77 GHz plus 0.5 GHz on each side, inside the
+part of that corner's curve where Kvco stays within a factor of 3 of its
+peak. We judged each variant by the frequency at the knee (0.7 V, where Kvco
+falls to a third of its peak at tt) and at 1.6 V, from hand-run copies of the
+tune deck (3 ns from the operating point, 50 periods counted from 2.2 ns,
+schematic with estimated wire loads unless marked extracted). A global shift
+X from LB moves every curve alike, so the window is the largest margin s for
+which one X puts 77.5 + s below every chosen knee and 75.5 - s above every
+chosen 1.6 V point.
+
+With the varactor alone the steep span at tt is 5.7 GHz against a corner
+spread of 6.4 GHz, so a band step on the emitters was added and the corners
+split between its codes: slow_hot, slow_cold and tt on the lower capacitance,
+fast_hot and fast_cold on the higher one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - what changed
+     - result
+   * - 1 (schematic)
+     - gate resistors x5, one-bit band step of two pMOS units and 97 fF
+     - steep span 5.7 / 4.7 GHz (code 0 / 1) at tt, s = -0.06 GHz: the band
+       just fits after LB, with no window
+   * - 2 (schematic)
+     - band step of three units and 152 fF
+     - s = +0.05 GHz, a window of 1.1 GHz. slow_hot (code 0) and fast_cold
+       (code 1) set it together, and fast_hot falls between the codes unless
+       the step is exactly right. LB must fall to 59 pH, where slow_hot at
+       1.6 V keeps -6.3 dBm at 2 mA per half and -5.3 dBm at 2.25 mA
+   * - 3 (schematic)
+     - varactor 1.17, 1.33 and 1.5 times larger, each with LB retuned
+     - slow_hot at 1.6 V stops oscillating at 56 to 57.5 pH (still growing
+       at 3 ns, -12 dBm, or dead); at 66 pH 1.33 times gives -6.3 dBm
+   * - 4 (extracted)
+     - attempt 2 drawn, then split into two binary bits of one and two units
+     - span at tt 2.6 GHz, bit 0 moves the band by only 0.5 GHz, and the
+       core's net R_NEG at slow_hot falls to 3.0 ohm against 4.26
+   * - 5 (extracted)
+     - no band step, no C2
+     - span at tt 5.0 GHz (74.23 to 79.25 GHz), R_NEG at slow_hot 6.9 ohm
+
+The schematic never reached the 2 GHz window. On the extracted core the band
+step made it worse, so the final design keeps the varactor alone and meets
+the band at every corner without a window (see Drawn core).
+
+Drawn core
+----------
+
+layout/vco_core.tcl draws vco_core (pair, C1, varactors, gate resistors and
+tail mirror) in Magic from the kit's cells: npn13G2 from sg13g2_pr.gds, and
+cap_cmim, sg13_hv_pmos and rppd from Magic's generators. The pair's four
+halves sit ABBA about the axis, every capacitor and varactor column is
+mirrored, and the mirror's reference sits on the axis between its outputs.
+The base and emitter tracks cross on the axis, so each net has one near and
+one far route and p and n differ by 0.15 fF at the base. The benches simulate
+Magic's extraction with each MOS's fingers joined back into the schematic's
+ng = 10 units (layout/merge_fingers.tcl), because the raw finger-by-finger
+netlist runs 16 times slower and adds the RF model's own one-finger fringe
+on top of the extracted one.
+
+Extraction moved the tank more than any corner. The first drawing, with the
+schematic of the time (one-bit band step of three units, C2, LB 59 pH),
+gave 73.0 to 70.4 GHz at tt instead of about 79.7 to 74.3 GHz on the
+schematic with estimated wire loads (hand-run tune points). The extracted
+varactor branch holds 63 to 101 fF per side between 0.2 and 1.6 V against
+44 to 90 fF on the schematic, so its swing fell from 46 to 37 fF while its
+fixed part grew, and the emitter wiring is 20 fF against the 5 fF estimate.
+About 17 fF of the early gate node sits inside the kit's pMOS cell.
+
+What recovered the span was capacitance taken off the emitters (hand-run tune
+points at tt, extracted, LB 59 pH):
+
+.. list-table::
+   :header-rows: 1
+
+   * - core
+     - f at 0.2 V (GHz)
+     - f at 1.6 V (GHz)
+     - span (GHz)
+   * - two-bit band step of one and two units, C2
+     - 73.13
+     - 70.54
+     - 2.59
+   * - no band step, C2
+     - 76.40
+     - 72.59
+     - 3.81
+   * - no band step, no C2
+     - 79.25
+     - 74.23
+     - 5.02
+
+C2 was floating between the emitters so that the common mode would see no
+emitter feedback, but Rcm puts 2 Rcm (about 760 ohm) in series with each LB
+for the common mode, far more than it can overcome, and the common-mode rows
+of the sign-off run confirm it without C2. Without the band step and C2 the
+core's net R_NEG at slow_hot rose from 3.0 to 6.9 ohm (core bench).
+
+The band then had to fit slow_hot's top and fast_cold's bottom with one
+curve: f(0.2 V) at slow_hot was 77.20 GHz and f(1.6 V) at fast_cold 76.71 GHz,
+0.71 GHz short. A larger varactor (1.33 and 1.5 times) widened the span by
+less than 0.3 GHz, because it brings its own fixed capacitance. Two changes
+closed it, each checked with hand-run tune points on the extracted core:
+
+- The late segments' gate DC moved from 0.4 to 0.2 V, so both segments are
+  deeper in inversion at 1.6 V: f(1.6 V) fell by 0.26 GHz at fast_cold.
+- C1 grew from 97 to 123 fF (9 um), which couples more of the varactor into
+  the tank. The base and emitter tracks moved out by 0.5 um to make room.
+
+With LB at 55.7 pH the hand-run points gave 77.42 GHz at slow_hot and 0.2 V
+and 75.69 GHz at fast_cold and 1.6 V. The core's net R_NEG at slow_hot is
+4.28 ohm against the row's 4.26, so C1 cannot grow further without more
+current. The drawn core measures 6013 um2 and holds 213 fF of wiring in all
+(``signoff run signoff/core.toml``).
+
+C1 at the R_NEG peak
+--------------------
+
+The specification sizes C1 where R_NEG peaks at 76.5 GHz. Three attempts were
+made, all at tt with hand-run decks unless a bench is named.
+
+- Attempt 1 (first cut) is under Design failures: C1 at the 10 fF peak spans
+  0.8 to 1.8 GHz in transients.
+- Attempt 2 moves each varactor branch's coupling capacitor from its emitter
+  to its base, with C1 at the 9.8 fF peak and the five-times gate resistors
+  (schematic). A core .ac deck, built as the c1 bench builds it, gives a net
+  resistance at resonance of +3.8, +5.1 and +7.9 ohm at 0.2, 0.9 and 1.6 V with
+  LB retuned, against -3.1 ohm for the design at 1.6 V. Whole-VCO transients
+  do not start within 3 ns at any of the three voltages. On the base the
+  varactor's loss lands on the high-impedance tank. This repeats the review's
+  finding.
+- Attempt 3 keeps the varactor on the emitters and moves the peak up toward a
+  C1 that still tunes. A pair of 6 mA per side, a doubled varactor or a 4 um
+  C2 leave the c1 bench's peak at 9.8 fF. A 6 um C2 moves it to 18.9 fF, and a
+  floating capacitor C3 between the bases to 24.6 fF (10 fF) or 38.3 fF
+  (20 fF), because base capacitance lowers the tank reactance at every C1.
+  With C1 at those peaks the steep span from 0.9 to 1.6 V is -0.08, 0.64 and
+  1.29 GHz, against 4.93 GHz for the design (tune point decks, schematic, LB
+  set near the band).
+
+The large-signal span follows C1 itself, which must be large against the
+pair's Cpi of about 36 fF. So ``c1_sizing`` stands out of reach after three
+attempts. Its best figure is the design's own ratio (C1 and its wiring against
+the peak of the extracted core, from the c1 bench of the sign-off run).
 
 Noise seed
 ----------
@@ -204,7 +435,7 @@ constants later, at 4.9 ns, in 5.7 ns runs. Each point checks that the base
 amplitude at 1.2 to 1.4 ns is within 3% of the amplitude in the count, and
 prints no band figures and no pout if it is not.
 
-Op-started hand runs of the tune deck at slow_hot with band 0 show the
+Op-started hand runs of the tune deck at slow_hot (schematic, band step off) show the
 margin. At 1.425 and 1.6 V the base amplitude reached 95% of its final value
 near 1.3 ns and was within 0.1% of it from 1.5 ns, and the frequency moved by
 17 MHz between 1.5 and 3.5 ns and by less than 1 MHz after that.
@@ -221,18 +452,6 @@ in this case only. Without the tie, numerical asymmetry alone started the
 differential mode at fast_cold within 0.45 ns (2.7 V peak to peak), and its
 second harmonic read as 37 dB of common-mode growth.
 
-Band code
----------
-
-The tune, startup and pushing benches choose the band code as a PLL's
-calibration would, and each does it on its own because benches share no
-results. From the operating point at vcal = 1.1 V with band 0, a 1.4 ns run
-counts 10 periods from 1.2 ns, and band 1 is chosen if that count reads above
-fcal = 77.5 GHz. Both are parameters at the top of each deck and must be kept
-equal in all three. The band driver's high level follows the supply. In the
-startup runs below the count read 74.82 GHz at tt and 71.25 GHz at slow_hot,
-so both chose band 0.
-
 Start-up bench
 --------------
 
@@ -243,7 +462,7 @@ operating point and takes the one with the lowest base amplitude at the end.
 A weak point is still growing there and a strong one has settled lower, so
 both read low. Below 0.9 V the varactor is depleted and its Q is highest.
 Four such runs cost about as much as one reference run. From ``signoff sim
-signoff/vco.toml startup`` at tt and slow_hot, on the schematic:
+signoff/vco.toml startup`` at tt and slow_hot, on the schematic with the band step of that time at code 0:
 
 .. list-table::
    :header-rows: 1
@@ -331,6 +550,44 @@ Design failures
 - The c1 bench treated ngspice's singular-matrix warning during gmin stepping
   at slow_hot as a failure, and the noise bench did the same at fast_hot. Both now fail only when no completed stepping
   follows the warning.
+- The c1 bench copied only the first half of each side's split pair into its
+  lone-transistor fit, so c1_rneg and c1_ceff missed by 14.7 ohm and 3.8 fF at
+  tt. It now copies every half and sums their gm.
+- The tail at 2.5 mA per half stopped ngspice at slow_hot (timestep too small
+  in the reference, which the 175 ohm collector resistor held near
+  saturation). With the resistor cut to 140 ohm it ran, but slow_hot's output
+  power at 1.6 V fell from -5.3 to -5.5 dBm against 2.25 mA, because the extra
+  Cpi costs more than the extra gm. The pair runs at 2.25 mA per half with a
+  156 ohm reference collector resistor.
+- The buffer lost 6 to 8 dB from base to output at slow_hot (0.95 V against
+  0.48 V peak to peak, differential, at 1.6 V). Its 700 ohm interstage bias
+  shunted the output follower's input. At 1.5 kohm with 0.6 pF of coupling the
+  output power at slow_hot and 1.6 V rose from -5.2 to -4.5 dBm (hand-run tune
+  points, schematic). 3 kohm gained another 0.2 dB but charges in 2.6 ns after
+  a supply step.
+- Lowering LB to recentre a larger varactor took the gain that slow_hot needs.
+  With 1.17 and 1.33 times the varactor and LB at 57.5 and 56 pH, slow_hot at
+  1.6 V was still growing at 3 ns (-12 dBm) or did not start (hand-run tune
+  points, schematic).
+- The first drawing of the core spread the emitter net across the whole width
+  of the block. Extracted per side: bases 7.7 fF, emitters 21.7 fF, varactor
+  gates 26 fF (early) and 16 fF (late), and the span at tt fell from about
+  6 GHz to 2.75 GHz. A tighter drawing gained little (emitters 20.1 fF), because
+  most of the gate capacitance, about 17 fF on the early gate, sits inside the
+  kit's pMOS cell. What recovered the span was removing C2 and the band step
+  (see Drawn core).
+- C1 at 9 um shorted the base and emitter tracks in the core script. The tracks
+  moved out by 0.5 um.
+- Op-started transients at the hot corners stopped at 1e-16 s with "timestep
+  too small" in a tail HBT, on the extracted and on the schematic core. The
+  RF model's charge states of the inverted hv pMOS do not start from the
+  operating point and jump at the first step (64 mA into vtune at slow_hot and
+  1.6 V), and the tiny steps that follow do not converge in the tail HBTs,
+  which sit in quasi-saturation at slow_hot. The benches now solve the
+  operating point at vtune = 0, ramp the tuning voltage in over 50 ps and hold
+  vtune and the varactor gates through 1 ohm paths that fade out by 341 ps. At
+  tt and 1.6 V this moved the frequency by 1.3 MHz and at slow_hot and 0.2 V by
+  1.1 MHz (hand-run tune points, extracted core).
 
 CPU time
 --------

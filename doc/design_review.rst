@@ -178,3 +178,75 @@ Second review
        overlap charge explicitly, and the low intervals must get a longer
        count and a tighter settling check.
      - ``model_kvco`` (pending with this rule).
+
+Review of the first cut
+-----------------------
+
+The first cut was read again as a design review once it had run at every
+corner in CI, with short hand-run copies of its own decks. Each finding
+below names the run that now covers it. The figures of the fixes are in the
+design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - slow_hot and fast_cold together: the varactor's steep part (6.2 GHz
+       at tt) was narrower than the 6.4 GHz corner spread, so no LB met the
+       band and a Kvco ratio of 3 at both.
+     - high
+     - A band step on the emitters was designed on the schematic (window of
+       1.1 GHz at best, three attempts and two more on the extracted core,
+       in the design notes). On the extracted core the step and C2 cost more
+       span than they gave, and both were removed. C1 grew to 123 fF and the
+       late varactor gates moved to 0.2 V. The band is met at every corner on
+       the extracted core, with no 2 GHz window.
+     - ``band`` at every corner on the extracted core; the window table of
+       the design notes; ``kvco_ratio`` (pending with the model).
+   * - 18
+     - Every corner at high tuning voltage: the 320 and 444 ohm gate
+       resistors set the varactor's Q near 2 and slow_hot's output fell to
+       -22 dBm at 1.425 V.
+     - high
+     - Gate resistors five times larger; the late segments' divider moved to
+       varactor_bias outside the drawn core; the benches count five gate
+       time constants after the amplitude has settled.
+     - ``pout`` and ``settle`` at every corner; the varactor's Q before and
+       after in the design notes (hand-run .ac).
+   * - 19
+     - slow_hot at 1.425 V: the startup reference amplitude was never checked
+       for settling and the bench ran only at 0.9 V, so a still-growing
+       oscillation passed.
+     - high
+     - The reference counts only when two windows of a long op-started run
+       agree within 3%; the supply step runs at 0.9 V and at the weakest
+       tuning voltage, which the bench finds itself; the tune bench prints
+       no pout unless the amplitude has stopped moving.
+     - ``startup`` and ``startup_mismatch`` at every corner; ``mismatch_cm``.
+   * - 20
+     - C1 at 97 fF, 7 to 10 times the R_NEG peak; the varactor on the bases
+       does not oscillate.
+     - high
+     - Second attempt reproduced (varactor on the bases, no start at 0.2, 0.9
+       or 1.6 V); third attempt with capacitance beside C1 gave at most
+       1.3 GHz of steep span at the peak. C1 stays large.
+     - ``c1_sizing``, pending as out of reach with its three attempts.
+   * - 21
+     - fast_cold crossed with mos_ss: the band's bottom rests on the
+       varactor's threshold.
+     - medium
+     - Run among the crossings on the final design; see the crossings table
+       in the design notes and the pending list.
+     - The crossings table; ``crossings`` in the pending list.
+   * - 22
+     - Tool notes gave cap_cmim a 10% spread between bcs and wcs.
+     - low
+     - The kit holds 0.9 and 1.1 times nominal; nothing in the design
+       depended on the note.
+     - None needed.

@@ -1,4 +1,3 @@
-# Renders the drawn core for the documents; the kit's layer colours, metal labels only.
 import klayout.lay as lay
 
 view = lay.LayoutView()
