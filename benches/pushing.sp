@@ -5,7 +5,7 @@ ANDOC supply pushing at 0.9 V tuning
 
 * RUN LENGTH
 * as in the tune bench: the count starts five gate time constants after the amplitude has settled
-.param tamp=1.4n gatetau=0.7n count=0.8n amptol=0.03
+.param tamp=2n gatetau=0.7n count=0.8n amptol=0.03
 
 .csparam amptol={amptol}
 .csparam tamp={tamp}

@@ -6,7 +6,7 @@ ANDOC tuning curve at nine tuning voltages
 * RUN LENGTH
 * The amplitude has settled by tamp, and the count starts five gate time constants later.
 * gatetau is the slowest varactor gate at slow_hot, so that one run length serves every corner.
-.param tamp=1.4n gatetau=0.7n count=0.8n amptol=0.03
+.param tamp=2n gatetau=0.7n count=0.8n amptol=0.03
 
 .csparam amptol={amptol}
 .csparam tamp={tamp}
