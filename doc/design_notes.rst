@@ -377,6 +377,64 @@ pair's Cpi of about 36 fF. So ``c1_sizing`` stands out of reach after three
 attempts. Its best figure is the design's own ratio (C1 and its wiring against
 the peak of the extracted core, from the c1 bench of the sign-off run).
 
+Crossings
+---------
+
+Each block's shortest bench was run once, outside CI, at six crossings of the
+specification's ranges, with the drawn core extracted: the core bench of
+``crossings/core.toml`` (net R_NEG at 0.9 V), the bias and c1 benches of
+``crossings/vco.toml``, and hand-run tune points at 0.2 and 1.6 V (3 ns from
+the operating point, 50 periods from 2.2 ns) for the band edges. The tune
+points ran before the base bias moved from 0.92 to 0.95 vdd; the benches ran
+after.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - f at 0.2 / 1.6 V (GHz)
+     - net R_NEG (ohm)
+     - tail DC Vce (V)
+     - result
+   * - slow_cold_hv: ss, wcs, -40 C, 1.89 V
+     - 78.13 / 72.49
+     - 10.9
+     - 0.65
+     - band covered, rows met
+   * - fast_hot_lv: ff, bcs, 125 C, 1.71 V
+     - 80.87 / 74.43
+     - 14.5
+     - 0.66
+     - band covered, rows met
+   * - passive_slow: res and cap wcs, mos_ff, hbt_bcs, 125 C, 1.71 V
+     - 79.44 / 71.81
+     - 10.7
+     - 0.65
+     - band covered, rows met
+   * - passive_fast: res and cap bcs, mos_ss, hbt_wcs, -40 C, 1.89 V
+     - 79.68 / 74.98
+     - 14.2
+     - 0.66
+     - band covered, rows met
+   * - mos_ss_hbt_bcs: fast_cold with mos_ss
+     - 80.94 / 76.61
+     - 27.9
+     - 0.72
+     - band missed by 0.61 GHz at the bottom
+   * - mos_ff_hbt_wcs: slow_hot with mos_ff
+     - 77.31 / 69.85
+     - 2.3
+     - 0.57
+     - band covered; R_NEG under the core row's 4.26 ohm, though it
+       oscillates (-2.6 dBm at 1.6 V)
+
+c1_rneg, c1_ceff and c1_optimum were met at every crossing. Both misses are
+MOS corners crossed with the opposite HBT corner, which the kit keeps in
+separate libraries. The first rests the band's bottom on the varactor's
+threshold, the second takes the pair's gain with the varactor's loss. Neither
+is mended, because the band has no margin left at fast_cold and C1 none at
+slow_hot, and both stand in the pending list with their figures.
+
 Noise seed
 ----------
 
