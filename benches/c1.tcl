@@ -7,7 +7,7 @@ set frequency 76.5e9
 set quality 15.0
 set sides {1.5 2.0 2.5 3.0 3.5 4.0 4.5 5.0 5.5 6.0 6.5 7.0 7.5 8.0 9.0 10.0}   ;# c1_side in um
 set tail_reference 2.25e-3
-set base_headroom 0.15   ;# vbias below vdd, near 1.65 V at 1.8 V
+set base_ratio 0.95   ;# vbias over vdd, as base_bias sets it
 set vtune 0.9
 
 proc fail {message} {
@@ -98,7 +98,7 @@ proc lone_transistors {name base emitter} {
 }
 
 # DECK
-set vbias [expr {$vdd - $base_headroom}]
+set vbias [expr {$base_ratio * $vdd}]
 set deck {}
 lappend deck "* c1 sweep, $::env(SIGNOFF_CORNER)"
 lappend deck ".include $::env(SIGNOFF_HEADER)"

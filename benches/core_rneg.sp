@@ -3,11 +3,11 @@ ANDOC drawn core: net negative resistance between the bases at 76.5 GHz
 .param vdd=1.8 iref=2.25m vtune=0.9
 
 * SOURCES
-* biased as the c1 sweep: bases 0.15 V below vdd through 1 uH chokes
+* biased as the c1 sweep: bases at 0.95 vdd, as base_bias sets them, through 1 uH chokes
 vsupply vdd 0 {vdd}
 ireference vdd iref {iref}
 vtsource vtune 0 {vtune}
-vbias bias 0 {vdd-0.15}
+vbias bias 0 {0.95*vdd}
 xvgate vgate vdd 0 varactor_bias
 
 * CORE

@@ -342,7 +342,9 @@ closed it, each checked with hand-run tune points on the extracted core:
   the tank. The base and emitter tracks moved out by 0.5 um to make room.
 
 With LB at 55.7 pH the hand-run points gave 77.42 GHz at slow_hot and 0.2 V
-and 75.69 GHz at fast_cold and 1.6 V. The core's net R_NEG at slow_hot is
+and 75.69 GHz at fast_cold and 1.6 V. After the base bias moved to 0.95 vdd
+(see Design failures), LB at 55.2 pH gives 77.29 and 75.65 GHz there
+(hand-run points, 3 ns). The core's net R_NEG at slow_hot is
 4.28 ohm against the row's 4.26, so C1 cannot grow further without more
 current. The drawn core measures 6013 um2 and holds 213 fF of wiring in all
 (``signoff run signoff/core.toml``).
@@ -485,12 +487,13 @@ the time to the first 1/e and, in parentheses, the time constant of the tail
      - 0.32 (0.50)
 
 The late segment's tail is slow because both late gates share the decoupled
-divider of varactor_bias (0.6 pF on 444 ohm), which takes up their charge.
+divider of varactor_bias (0.6 pF, then on 444 ohm, now on 222 ohm), which
+takes up their charge. The table was measured with the 0.4 V divider.
 The plan's 0.15 ns is no longer met, so the benches wait instead. The tune and
 pushing benches take 0.7 ns, the slowest tail at slow_hot, for every corner:
-the amplitude must have settled by 1.4 ns, and the count starts five time
-constants later, at 4.9 ns, in 5.7 ns runs. Each point checks that the base
-amplitude at 1.2 to 1.4 ns is within 3% of the amplitude in the count, and
+the amplitude must have settled by 2 ns, and the count starts five time
+constants later, at 5.5 ns, in 6.3 ns runs. Each point checks that the base
+amplitude at 1.8 to 2 ns is within 3% of the amplitude in the count, and
 prints no band figures and no pout if it is not.
 
 Op-started hand runs of the tune deck at slow_hot (schematic, band step off) show the
@@ -646,6 +649,18 @@ Design failures
   vtune and the varactor gates through 1 ohm paths that fade out by 341 ps. At
   tt and 1.6 V this moved the frequency by 1.3 MHz and at slow_hot and 0.2 V by
   1.1 MHz (hand-run tune points, extracted core).
+- The first sign-off run on the extracted core missed three rows that the
+  first cut had met. The tail's lowest Vce at slow_cold was 0.162 V against
+  0.2 V, because the larger C1 swings the emitters further; the base bias
+  moved from 0.92 to 0.95 vdd, which raised it (row ``tail_vce``) and lowered
+  the band by 0.35 to 0.46 GHz, so LB moved from 55.7 to 55.2 pH. The two
+  25-period halves at tt and 0.2 V differed by 11.1 MHz (row ``settle``), and
+  slow_hot at 1.425 V still grew by 17.8% between 1.4 ns and the count, so
+  pout and the band figures printed no value. Hand-run tune points showed the
+  halves agreeing within 0.5 MHz without the tuning ramp and within 5.5 MHz
+  with it when counted from 5.5 ns, and slow_hot at 1.425 V within 0.25% of
+  its amplitude at 2 ns. The tune and pushing benches now check the amplitude
+  at 2 ns and count from 5.5 ns in 6.3 ns runs.
 
 CPU time
 --------

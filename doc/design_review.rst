@@ -90,8 +90,8 @@ First review
      - medium
      - Runs from the operating point whose count starts five varactor gate
        time constants after the amplitude has settled: 0.7 ns, the slowest
-       gate at slow_hot, after 1.4 ns, so the count starts at 4.9 ns in
-       5.7 ns runs. Each point compares the amplitude at 1.4 ns with the
+       gate at slow_hot, after 2 ns, so the count starts at 5.5 ns in
+       6.3 ns runs. Each point compares the amplitude at 2 ns with the
        amplitude in the count.
      - ``settle``; the tune bench prints no band figures and no pout unless
        the two amplitudes agree within 3%.
