@@ -205,7 +205,7 @@ proc core::plain_capacitance {words} {
 #   bridge   anything else from a base to its own emitter alone (extracted wiring beside C1)
 #   base     elements on the bases and ground alone
 #   cross    elements that touch a base and any other node
-#   emitter  the rest, none of which touches a base (C2, varactors, band step, tail, wiring)
+#   emitter  the rest, none of which touches a base (varactors, tail, wiring)
 
 proc core::partition {elements} {
     variable sides
