@@ -277,6 +277,44 @@ The schematic never reached the 2 GHz window. On the extracted core the band
 step made it worse, so the final design keeps the varactor alone and meets
 the band at every corner without a window (see Drawn core).
 
+On the final extracted core the sign-off run covers the band at every corner
+with 0.31 GHz to spare at worst (slow_hot's top). A finer hand-run sweep
+around the band (0.05 V steps, 4 ns runs from the operating point counted
+from 3.2 ns, extracted core) gives these Kvco ratios across 76 to 77 GHz, each
+interval's Kvco carrying about 0.5 GHz/V of count error:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - f (GHz) over the swept tuning voltages
+     - Kvco across 76 to 77 GHz (GHz/V)
+     - ratio
+   * - tt
+     - 77.78 at 0.95 V to 74.99 at 1.3 V
+     - 8.15 to 8.65
+     - 1.06
+   * - slow_cold
+     - 77.67 at 0.95 V to 74.82 at 1.25 V
+     - 7.07 to 10.90
+     - 1.54
+   * - slow_hot
+     - 77.16 at 0.65 V to 75.34 at 0.95 V
+     - 3.68 to 8.76
+     - 2.38
+   * - fast_cold
+     - 77.27 at 1.3 V to 75.64 at 1.6 V
+     - 4.47 to 7.04
+     - 1.57
+   * - fast_hot
+     - 77.73 at 1.0 V to 75.97 at 1.25 V
+     - 6.07 to 7.52
+     - 1.24
+
+At slow_hot the band's top reaches the knee (Kvco 2.75 GHz/V from 0.65 to
+0.7 V against a peak near 9.2), and at fast_cold its bottom lies 0.36 GHz
+above 1.6 V, so the window with 0.5 GHz on each side is not there.
+
 Drawn core
 ----------
 
@@ -401,32 +439,32 @@ after.
    * - slow_cold_hv: ss, wcs, -40 C, 1.89 V
      - 78.13 / 72.49
      - 10.9
-     - 0.65
+     - 0.71
      - band covered, rows met
    * - fast_hot_lv: ff, bcs, 125 C, 1.71 V
      - 80.87 / 74.43
-     - 14.5
-     - 0.66
+     - 14.7
+     - 0.71
      - band covered, rows met
    * - passive_slow: res and cap wcs, mos_ff, hbt_bcs, 125 C, 1.71 V
      - 79.44 / 71.81
-     - 10.7
-     - 0.65
+     - 10.8
+     - 0.71
      - band covered, rows met
    * - passive_fast: res and cap bcs, mos_ss, hbt_wcs, -40 C, 1.89 V
      - 79.68 / 74.98
-     - 14.2
-     - 0.66
+     - 14.3
+     - 0.72
      - band covered, rows met
    * - mos_ss_hbt_bcs: fast_cold with mos_ss
      - 80.94 / 76.61
-     - 27.9
-     - 0.72
+     - 28.1
+     - 0.77
      - band missed by 0.61 GHz at the bottom
    * - mos_ff_hbt_wcs: slow_hot with mos_ff
      - 77.31 / 69.85
-     - 2.3
-     - 0.57
+     - 2.4
+     - 0.63
      - band covered; R_NEG under the core row's 4.26 ohm, though it
        oscillates (-2.6 dBm at 1.6 V)
 
@@ -661,55 +699,21 @@ Design failures
   with it when counted from 5.5 ns, and slow_hot at 1.425 V within 0.25% of
   its amplitude at 2 ns. The tune and pushing benches now check the amplitude
   at 2 ns and count from 5.5 ns in 6.3 ns runs.
+- The holds of the tuning ramp name the extracted core's varactor gates
+  (xvaractor_gap and so on). A ``--schematic`` run of the benches leaves them
+  on nodes of their own and stopped at 0.34 ns at tt, so the schematic figures
+  of the README come from hand-run tune points that name the schematic's
+  gates instead.
 
 CPU time
 --------
 
-One tune point took 51 s of CPU time at tt in a hand-run copy of the tune
-deck. ``signoff run signoff/vco.toml`` took 11.3 minutes on 8 cores (74
-minutes of CPU time) in the working tree, and ``.ci/run`` on a fresh clone
-9.7 minutes (70 minutes of CPU time). The plan's estimate of 10,000 time points a second was optimistic:
-a tune point has about 60,000 points at 0.05 ps and runs near 1,200 a second.
-
-The wait for the varactor gate makes every tune and pushing run 5.7 ns long,
-and the startup bench now runs ten transients. Measured with ``signoff sim``
-on the schematic, one thread a run, on a machine shared with other runs
-(load near 5 of 8 cores):
-
-.. list-table::
-   :header-rows: 1
-
-   * - bench
-     - corner
-     - runs
-     - CPU time
-   * - tune
-     - tt
-     - calibration 1.4 ns, nine points of 5.7 ns
-     - 20.9 min
-   * - tune
-     - slow_hot
-     - calibration 1.4 ns, nine points of 5.7 ns
-     - 25.4 min
-   * - startup
-     - tt
-     - calibration, four 0.5 ns probes, two 2 ns references, two 2.5 ns supply steps, the common-mode case
-     - 6.4 min
-   * - startup
-     - slow_hot
-     - as at tt
-     - 6.6 min
-   * - pushing
-     - tt
-     - calibration, two points of 5.7 ns
-     - 4.9 to 5.7 min
-   * - bias
-     - every corner
-     - one operating point
-     - under 2 s
-
-Over five corners and the eight mismatch samples this comes to roughly 240
-CPU minutes, or 30 minutes on 8 cores if the runs pack perfectly. The tune
-bench at slow_hot alone takes 25 minutes, so CI is at its 30-minute aim with
-no margin.
-
+One tune point of the first cut (3 ns at 0.05 ps) took 51 s of CPU time at tt;
+a tune point has about 60,000 time points and runs near 1,200 a second, well
+short of the plan's 10,000. The wait for the varactor gate makes every tune
+and pushing run 6.3 ns long, the startup bench runs ten transients, and the
+extracted core runs about 40% slower than the schematic. ``signoff run
+signoff/vco.toml`` on this tree took 30.0 minutes on 8 cores and 179 minutes
+of CPU time, with two or three hand-run decks beside it. The tune bench at one
+corner takes 20 to 25 minutes and sets the critical path; the README gives
+the time of ``.ci/run`` on a clean clone.

@@ -241,8 +241,10 @@ design notes.
      - fast_cold crossed with mos_ss: the band's bottom rests on the
        varactor's threshold.
      - medium
-     - Run among the crossings on the final design; see the crossings table
-       in the design notes and the pending list.
+     - Run among the crossings on the drawn core: mos_ss with hbt_bcs at
+       fast_cold misses the band's bottom by 0.61 GHz, and mos_ff with
+       hbt_wcs at slow_hot leaves the core 2.4 ohm of net R_NEG; both are
+       listed with their figures.
      - The crossings table; ``crossings`` in the pending list.
    * - 22
      - Tool notes gave cap_cmim a 10% spread between bcs and wcs.

@@ -32,7 +32,58 @@ The core (pair, C1, varactors with their gate resistors, tail mirror) is drawn i
 
 The drawn core measures 6013 um2 and carries 213 fF of extracted wiring capacitance (`signoff run signoff/core.toml`). Its picture is doc/vco_core.png (`make picture`).
 
-RESULTS_PLACEHOLDER
+## Results
+
+The extracted figures come from `signoff run signoff/vco.toml` on this tree (benches tune, startup, pushing, bias, c1 and noise at the five corners of the specification, startup also with 8 fixed-seed mismatch samples at tt). In them vco_core is the extracted netlist (Magic's extraction with each MOS's fingers joined into the schematic's units), and the base bias, varactor bias, Rcm, LB and buffer are schematic cells; signoff's own table calls every row of this configuration "schematic", because it is of kind models. The schematic figures come from hand-run copies of the tune deck at tt (0.2, 0.9 and 1.6 V, 6.3 ns from the operating point, 50 periods from 5.5 ns) with the schematic core and no wire loads. Nothing comes from the model, which is not built yet.
+
+Rows of the specification:
+
+| row | limit | schematic, tt (hand-run points) | extracted (sign-off run) | status |
+|---|---|---|---|---|
+| band_tt: band margin at tt | at least 0 MHz | -5444 MHz (81.44 to 98.04 GHz; LB is set for the extracted core) | 2413 MHz (73.38 to 79.41 GHz) | met |
+| band: band margin at every corner | at least 0 MHz | not run | 312 MHz at slow_hot (top 77.31 GHz), 386 MHz at fast_cold (bottom 75.61 GHz), 1558 MHz or more elsewhere | met |
+| span_tt | at least 4 GHz | 16.6 GHz | 6.04 GHz | met |
+| pout: lowest over tuning | at least -6 dBm | -0.24 dBm (lowest of the three points) | -2.64 dBm (slow_hot, 1.425 V); 2.06 dBm at tt | met |
+| startup: t90 after a supply step | at most 2 ns | not run | 1.20 ns (slow_hot, weakest tuning voltage 1.25 V); 0.60 ns at tt | met |
+| startup_mismatch | at most 2 ns | not run | 0.57 to 0.69 ns over 8 samples | met |
+| power_tt | at most 70 mW | 59.2 mW (highest of the three points) | 63.4 mW | met |
+| vce_dc | at most 1.5 V | not run | 1.06 V (slow_cold) | met |
+| kvco_ratio, model_frequency, model_kvco | see the specification | | the tank model is not built | pending |
+| pushing_tt (stretch) | at most 300 MHz/V | not run | no value: the count at 1.71 V was unsettled (22 MHz between halves) | unmet, printed |
+| phase_noise (stretch, an estimate) | at most -85 dBc/Hz | not run | -85.8 at tt, -82.4 at slow_hot | unmet, printed |
+
+The project's own rows, from the same sign-off run, and the drawn core's rows from `signoff run signoff/core.toml`:
+
+| row | limit | extracted | status |
+|---|---|---|---|
+| cm_ratio: base common mode against differential mode | at most -20 dB | -62.4 dB | met |
+| tail_vce: lowest tail Vce in oscillation | at least 0.2 V | 0.201 V (slow_cold) | met |
+| tail_vce_dc: lowest tail DC Vce (bias bench) | at least 0.2 V | 0.54 V (slow_cold) | met |
+| settle: difference of the two 25-period halves | at most 10 MHz | 7.2 MHz (fast_cold) | met |
+| vce_peak: peak Vce of the pair | at most 1.6 V | 1.53 V (fast_hot) | met |
+| startup_cm_ratio: peak-to-peak common mode, op-started | at most -20 dB | -29.0 dB | met |
+| startup_cm_seed: growth under a common-mode seed alone | at most 6 dB | 4.5 dB | met |
+| mismatch_cm: fundamental common mode under 8 mismatch samples | at most -20 dB | -44.7 dB | met |
+| c1_rneg: R_NEG, equations against .ac | at most 0.5 ohm | 0.20 ohm | met |
+| c1_ceff: C_EFF, equations against .ac | at most 1 fF | 0.041 fF | met |
+| c1_optimum: the C1 of the R_NEG peak | at most 1 fF apart | 0 fF | met |
+| c1_sizing: the core's C1 over the peak's | 0.8 to 1.25 | 8.0 to 11.1 | out of reach, pending |
+| core rneg: net R_NEG of the drawn core at 76.5 GHz with both inductors' loss | at least 4.26 ohm | 4.39 ohm (slow_hot), 26.2 ohm (fast_cold) | met |
+| core drc, lvs | zero errors, a match | zero errors, match | met |
+
+Tuning curves of the sign-off run (extracted core), f in GHz at 0.2, 0.375 ... 1.6 V:
+
+| corner | 0.2 | 0.375 | 0.55 | 0.725 | 0.9 | 1.075 | 1.25 | 1.425 | 1.6 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 79.41 | 79.41 | 79.36 | 79.07 | 78.12 | 76.79 | 75.34 | 74.18 | 73.38 |
+| slow_cold | 78.74 | 78.74 | 78.74 | 78.72 | 78.04 | 76.68 | 74.82 | 73.24 | 72.29 |
+| slow_hot | 77.31 | 77.31 | 77.29 | 76.94 | 75.80 | 74.07 | 72.56 | 71.47 | 70.77 |
+| fast_cold | 80.81 | 80.82 | 80.76 | 80.45 | 79.93 | 79.06 | 77.64 | 76.44 | 75.61 |
+| fast_hot | 80.50 | 80.47 | 80.27 | 79.56 | 78.49 | 77.15 | 75.97 | 75.08 | 74.44 |
+
+The schematic without wire loads runs 18 GHz above the extracted core at 0.2 V, which is why LB is set on the extracted core. The band is met at every corner with 0.31 GHz to spare at worst, not with the 2 GHz window that the design aimed for. A finer hand-run sweep around the band (0.05 V steps, extracted core) gives a Kvco ratio across 76 to 77 GHz of 1.06 at tt, 1.54 at slow_cold, 2.38 at slow_hot, 1.57 at fast_cold and 1.24 at fast_hot (4 ns runs counted from 3.2 ns); the model's kvco_ratio row will judge it. The planted faults (a dropped digit in the base-bias divider, C1's plate on the collector in the layout, a swapped gm sign and a doubled Cpi in the C1 measurement's tests) are each caught.
+
+C1 is 123 fF, not the 11 to 15 fF where the small-signal negative resistance of the extracted core peaks. At the peak the pair's large-signal charge sets the frequency and the span falls to about 1 GHz; the design notes give the three attempts, and `signoff/pending` keeps the row open.
 
 ## Use
 
@@ -54,4 +105,6 @@ The crossings of the specification's ranges are configurations outside `signoff/
 
 The IP has no logic and no band code: it needs no digital control to run. The sign-off's logic checks (a self-checking logic bench, the Icarus reset test, the OpenROAD flow and a logic fault) therefore have nothing to judge here.
 
-CPU_PLACEHOLDER
+## CPU time
+
+`signoff run signoff/vco.toml` took 30.0 minutes on 8 cores and 179 minutes of CPU time in the working tree, with two or three hand-run decks beside it. The tune bench at one corner (nine 6.3 ns points on the extracted core) takes 20 to 25 minutes and sets the critical path; on a 2-core machine the whole run would take about 90 minutes, which is an estimate, not a run.
