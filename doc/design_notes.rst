@@ -383,8 +383,8 @@ With LB at 55.7 pH the hand-run points gave 77.42 GHz at slow_hot and 0.2 V
 and 75.69 GHz at fast_cold and 1.6 V. After the base bias moved to 0.95 vdd
 (see Design failures), LB at 55.2 pH gives 77.29 and 75.65 GHz there
 (hand-run points, 3 ns). The core's net R_NEG at slow_hot is
-4.28 ohm against the row's 4.26, so C1 cannot grow further without more
-current. The drawn core measures 6013 um2 and holds 213 fF of wiring in all
+4.39 ohm against the row's 4.26 in the final design (core bench, bases at
+0.95 vdd, LB 55.2 pH), so C1 cannot grow further without more current. The drawn core measures 6013 um2 and holds 213 fF of wiring in all
 (``signoff run signoff/core.toml``).
 
 C1 at the R_NEG peak
@@ -715,5 +715,5 @@ and pushing run 6.3 ns long, the startup bench runs ten transients, and the
 extracted core runs about 40% slower than the schematic. ``signoff run
 signoff/vco.toml`` on this tree took 30.0 minutes on 8 cores and 179 minutes
 of CPU time, with two or three hand-run decks beside it. The tune bench at one
-corner takes 20 to 25 minutes and sets the critical path; the README gives
-the time of ``.ci/run`` on a clean clone.
+corner takes 20 to 25 minutes and sets the critical path. ``.ci/run`` on a
+clean clone took 23.5 minutes and 164 minutes of CPU time.

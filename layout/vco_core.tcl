@@ -182,7 +182,7 @@ box values [expr {$iref_x - 0.2}] [expr {$tail_y - 1.6}] [expr {$iref_x + 0.2}] 
 paint via1
 pin iref metal2 [expr {$iref_x / 2.0}] [expr {$rcref_y + $rcref_pad}]
 
-# VARACTOR AND BAND COLUMNS
+# VARACTOR COLUMNS
 # The coupling capacitors sit side by side under the emitter tracks, their top plates joined on
 # TopMetal1 and tapped at the innermost one's inner edge. Each Metal5 bottom plate is the gate
 # node, where its substrate capacitance is divided down by the coupling capacitor, and drops

@@ -91,7 +91,7 @@ C1 is 123 fF, not the 11 to 15 fF where the small-signal negative resistance of 
 
 | command | what it does |
 |---|---|
-| `make` | draws and extracts the core, simulates the tuning curve at tt and prints its table |
+| `make` | draws and extracts the core, simulates the tuning curve at tt and prints its figures (the curve itself stays in the run's log) |
 | `make test` | what CI runs: the Tcl tests (last line `N passed, N failed`), `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
 | `make layout` | draws vco_core in Magic, runs the match and writes the extracted netlist under build/layout |
 | `make picture` | renders doc/vco_core.png from the drawn core |
@@ -107,4 +107,4 @@ The IP has no logic and no band code: it needs no digital control to run. The si
 
 ## CPU time
 
-`signoff run signoff/vco.toml` took 30.0 minutes on 8 cores and 179 minutes of CPU time in the working tree, with two or three hand-run decks beside it. The tune bench at one corner (nine 6.3 ns points on the extracted core) takes 20 to 25 minutes and sets the critical path; on a 2-core machine the whole run would take about 90 minutes, which is an estimate, not a run.
+`.ci/run` on a clean clone, with an empty HOME, took 23.5 minutes of wall time and 164 minutes of CPU time (162 user, 2 system) on this 8-core machine. Nearly all of it is `signoff run signoff/vco.toml`; the Tcl tests, the layout and `signoff run signoff/core.toml` take under a minute together. The tune bench at one corner (nine 6.3 ns points on the extracted core) takes about 20 minutes and sets the critical path, so CI stays inside its 30-minute aim here. On a 2-core machine it would take about 85 minutes, which is an estimate from the CPU time, not a run.
