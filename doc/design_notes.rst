@@ -704,6 +704,12 @@ Design failures
   on nodes of their own and stopped at 0.34 ns at tt, so the schematic figures
   of the README come from hand-run tune points that name the schematic's
   gates instead.
+- The noise bench ran its carrier transient in the same deck as .noise, from
+  the operating point at the real tuning voltage, and stopped at 1.6 V at
+  slow_cold, slow_hot and fast_hot with the same timestep failure. The
+  transient now has a deck of its own with the tuning ramp and the holds,
+  and its kick comes at 0.4 ns, after the holds; the .noise and .ac decks
+  keep a plain DC tuning source.
 
 CPU time
 --------
