@@ -2,9 +2,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := slow_cold slow_hot fast_cold fast_hot
 
-.PHONY: tune test tcltest signoff pending corners ft c1 noise
+.PHONY: tune test tcltest signoff pending corners ft c1 noise model
 
-tune: layout
+tune: layout model
 	$(SIGNOFF) sim signoff/vco.toml tune --corner tt
 
 test: tcltest signoff pending
@@ -13,7 +13,7 @@ tcltest:
 	tclsh tests/all.tcl
 
 # SIGNOFF OPEN passes while every miss stands in signoff/pending
-signoff: layout
+signoff: layout model
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	    log=build/$$(basename $$config .toml).signoff.log; \
@@ -63,3 +63,10 @@ doc/vco_core.png: build/layout/vco_core.gds layout/picture.py
 
 .PHONY: picture
 picture: doc/vco_core.png
+
+# TANK MODEL
+model: build/model/tank.osdi
+
+build/model/tank.osdi: model/tank.va
+	@mkdir -p build/model
+	openvaf $< -o $@

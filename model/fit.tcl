@@ -1,0 +1,894 @@
+source [file join [file dirname [file normalize [info script]]] numeric.tcl]
+
+namespace eval tank {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable frequency 76.5e9
+    variable omega [expr {2 * acos(-1) * 76.5e9}]
+    variable reference 2.25e-3
+    variable fit_vtunes {0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6}
+    variable drive_vtunes {0.2 0.9 1.6}
+    variable drive_amplitudes {0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0}
+    variable drive_step 0.5e-9
+}
+
+# SIMULATION
+proc tank::read_text {path} {
+    if {![file exists $path]} {
+        error "missing simulation output $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc tank::write_text {path text} {
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+}
+
+proc tank::run_deck {name text} {
+    write_text $name.sp $text
+    file delete -force $name.log
+    if {[catch {exec ngspice -b $name.sp >& $name.log} message]} {
+        error "ngspice failed on $name ($message), see [file join [pwd] $name.log]"
+    }
+    set log [read_text $name.log]
+    foreach pattern {{\merror\M} {no such} {not available} {timestep too small} {failed} {out of interval}} {
+        if {[regexp -nocase -line "^.*$pattern.*\$" $log line]} {
+            error "ngspice on $name: $line"
+        }
+    }
+    set singular [string last "singular" [string tolower $log]]
+    if {$singular >= 0 && ![regexp -nocase {stepping completed} [string range $log $singular end]]} {
+        error "ngspice on $name: singular matrix with no completed stepping after it"
+    }
+}
+
+# Rows of numbers under a header line that names the columns. Every row must be complete and
+# numeric, and an empty table is an error.
+proc tank::read_table {path columns} {
+    set lines [split [string trim [read_text $path]] \n]
+    set header [lindex $lines 0]
+    if {$header ne $columns} {
+        error "$path: header '$header' is not '$columns'"
+    }
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        if {[llength $line] != [llength $columns]} {
+            error "$path: garbled line '$line'"
+        }
+        foreach value $line {
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                error "$path: not a number in '$line'"
+            }
+        }
+        lappend rows $line
+    }
+    if {[llength $rows] == 0} {
+        error "$path: no rows"
+    }
+    return $rows
+}
+
+# NETLIST
+# The varactor units, their coupling capacitors and gate resistors are found in the core by
+# their gates: a segment whose gate resistor returns to gnd is the early one, to vgate the late.
+proc tank::parameter {words key} {
+    foreach word $words {
+        if {[regexp -nocase "^$key=(.*)\$" $word -> value]} {
+            return $value
+        }
+    }
+    return ""
+}
+
+proc tank::microns {value} {
+    if {[regexp -nocase {^([-+0-9.e]+)u$} $value -> number]} {
+        return $number
+    }
+    if {[string is double -strict $value]} {
+        return [expr {$value * 1e6}]
+    }
+    error "can't read a length from '$value'"
+}
+
+proc tank::core_devices {netlist} {
+    set text [read_text $netlist]
+    if {![regexp -nocase {\n\.subckt\s+vco_core\s[^\n]*\n(.*?)\n\.ends} "\n$text" -> body]} {
+        error "$netlist holds no vco_core"
+    }
+    set lines {}
+    foreach line [split [string map {"\n+" " "} $body] \n] {
+        if {[string match {[xX]*} $line]} {
+            lappend lines [string tolower $line]
+        }
+    }
+    set units {}
+    set gates {}
+    foreach line $lines {
+        if {[lsearch -exact $line sg13_hv_pmos] == 5} {
+            lassign $line name drain gate source bulk
+            dict lappend units $gate $line
+            if {[lsearch -exact $gates $gate] < 0} {
+                lappend gates $gate
+            }
+        }
+    }
+    if {[llength $gates] != 4} {
+        error "vco_core: expected four varactor gates, found [llength $gates]"
+    }
+    set segments {}
+    foreach gate $gates {
+        set return ""
+        set coupling ""
+        foreach line $lines {
+            set nodes [lrange $line 1 2]
+            if {[lsearch -exact $nodes $gate] < 0} {
+                continue
+            }
+            if {[lindex $line 4] eq "rppd"} {
+                set return [lindex [lsearch -all -inline -not -exact $nodes $gate] 0]
+                set resistor [list [microns [parameter $line w]] [microns [parameter $line l]]]
+            } elseif {[lindex $line 3] eq "cap_cmim"} {
+                set coupling [list [microns [parameter $line w]] [microns [parameter $line l]]]
+            }
+        }
+        switch -- $return {
+            gnd { set segment early }
+            vgate { set segment late }
+            default { error "vco_core: gate $gate has no gate resistor to gnd or vgate" }
+        }
+        if {$coupling eq ""} {
+            error "vco_core: gate $gate has no coupling capacitor"
+        }
+        set count 0
+        foreach line [dict get $units $gate] {
+            set multiplier [parameter $line m]
+            incr count [expr {$multiplier eq "" ? 1 : $multiplier}]
+            set unit [lrange $line 6 end]
+        }
+        set unit [lsearch -all -inline -not -glob $unit m=*]
+        dict set segments $segment [dict create gate $gate units $count unit $unit \
+            coupling $coupling resistor $resistor]
+    }
+    foreach segment {early late} {
+        if {![dict exists $segments $segment]} {
+            error "vco_core: no $segment varactor segment"
+        }
+    }
+    return $segments
+}
+
+# LB, its Q and its end capacitance from the vco and tank_inductor cells
+proc tank::inductor {} {
+    variable root
+    set vco [read_text [file join $root cells vco.sp]]
+    if {![regexp -line {^x\S+\s+tap\s+basep\s+tank_inductor\s+l=(\S+)p} $vco -> picohenry]} {
+        error "cells/vco.sp: no tank_inductor on basep"
+    }
+    set cell [read_text [file join $root cells tank_inductor.sp]]
+    if {![regexp -line {^\.subckt\s+tank_inductor.*\sq=(\S+)\s+cpar=(\S+)f} $cell -> quality femtofarad]} {
+        error "cells/tank_inductor.sp: no q and cpar"
+    }
+    set inductance [expr {$picohenry * 1e-12}]
+    dict create lb $inductance rl [expr {2 * acos(-1) * 77e9 * $inductance / $quality}] \
+        cpar [expr {$femtofarad * 1e-15}]
+}
+
+proc tank::deck_head {title} {
+    list "* $title, $::env(SIGNOFF_CORNER)" ".include $::env(SIGNOFF_HEADER)" \
+        ".include $::env(SIGNOFF_NETLIST)"
+}
+
+# VARACTOR UNIT
+# One unit under a two-dimensional sweep of u = v(source) - v(gate) and vbs = vdd - v(source),
+# with the well on vdd. The gate current into source and drain gives the channel branch, the
+# current into the well its real part and the depletion term.
+proc tank::varactor_deck {unit vdd} {
+    variable frequency
+    set deck [deck_head "varactor unit"]
+    lappend deck "vgate gate 0 0 ac 1" "vsource source 0 0" "vwell well 0 $vdd"
+    lappend deck "xunit source gate source well sg13_hv_pmos $unit m=1"
+    lappend deck ".control" "echo \"vbs u ysr ysi ywr ywi\" > varactor.txt"
+    lappend deck "let vbs = 0" "repeat 11" "  let u = -0.6" "  repeat 57"
+    lappend deck "    let vs = $vdd - vbs" "    let vg = vs - u"
+    lappend deck "    alter vsource dc = \$&vs" "    alter vgate dc = \$&vg"
+    lappend deck "    ac lin 1 $frequency $frequency"
+    lappend deck "    let ys = i(vsource)" "    let yw = i(vwell)"
+    lappend deck "    let a1 = real(ys)" "    let a2 = imag(ys)" "    let a3 = real(yw)" "    let a4 = imag(yw)"
+    lappend deck "    echo \"\$&vbs \$&u \$&a1 \$&a2 \$&a3 \$&a4\" >> varactor.txt"
+    lappend deck "    destroy" "    let u = u + 0.05" "  end" "  let vbs = vbs + 0.2" "end"
+    lappend deck ".endc" ".end"
+    join $deck \n
+}
+
+proc tank::logistic {x} { expr {0.5 * (1 + tanh($x))} }
+
+proc tank::threshold {vbs vt0 gam phi} {
+    expr {$vt0 + $gam * (sqrt($phi + max($vbs, -0.9 * $phi)) - sqrt($phi))}
+}
+
+# basis of the gate-channel capacitance: flat part in vbs, three steps with a vbs slope each
+proc tank::capacitance_row {u vbs shape} {
+    lassign $shape vt0 gam phi dx1 dx2 dx3 wx1 wx2 wx3
+    set x [expr {$u - [threshold $vbs $vt0 $gam $phi]}]
+    set row [list 1.0 $vbs [expr {$vbs * $vbs}]]
+    foreach dx [list $dx1 $dx2 $dx3] wx [list $wx1 $wx2 $wx3] {
+        set step [logistic [expr {($x - $dx) / $wx}]]
+        lappend row $step [expr {$step * $vbs}]
+    }
+    return $row
+}
+
+proc tank::conductance_row {u vbs threshold_shape steps} {
+    lassign $threshold_shape vt0 gam phi
+    lassign $steps ex1 ex2 ex3 wg1 wg2 wg3
+    set x [expr {$u - [threshold $vbs $vt0 $gam $phi]}]
+    set row [list 1.0 $vbs]
+    foreach ex [list $ex1 $ex2 $ex3] wg [list $wg1 $wg2 $wg3] {
+        lappend row [logistic [expr {($x - $ex) / $wg}]]
+    }
+    return $row
+}
+
+proc tank::shape_valid {shape} {
+    lassign $shape vt0 gam phi dx1 dx2 dx3 wx1 wx2 wx3
+    expr {$gam >= 0 && $phi > 0.05 && $wx1 > 0.02 && $wx2 > 0.02 && $wx3 > 0.02}
+}
+
+proc tank::capacitance_cost {points shape} {
+    if {![shape_valid $shape]} {
+        return 1e9
+    }
+    set rows [lmap point $points {capacitance_row [lindex $point 0] [lindex $point 1] $shape}]
+    set targets [lmap point $points {lindex $point 2}]
+    if {[catch {numeric::lsq $rows $targets} coefficients]} {
+        return 1e9
+    }
+    numeric::residual $rows $targets $coefficients
+}
+
+proc tank::conductance_cost {points threshold_shape steps} {
+    lassign $steps ex1 ex2 ex3 wg1 wg2 wg3
+    if {min($wg1, $wg2, $wg3) < 0.02} {
+        return 1e9
+    }
+    set rows [lmap point $points {conductance_row [lindex $point 0] [lindex $point 1] $threshold_shape $steps}]
+    set targets [lmap point $points {lindex $point 3}]
+    if {[catch {numeric::lsq $rows $targets} coefficients]} {
+        return 1e9
+    }
+    numeric::residual $rows $targets $coefficients
+}
+
+# Returns the unit's parameters in the model's names, C in F and G in S, and the fit's residuals.
+proc tank::fit_varactor {table} {
+    variable omega
+    set points {}
+    set depletion {}
+    foreach row $table {
+        lassign $row vbs u ysr ysi ywr ywi
+        # gate admittance to source and drain, with the well's real part in parallel
+        set admittance [list [expr {$ysr + $ywr}] $ysi]
+        set impedance [numeric::cinv $admittance]
+        lassign $impedance resistance reactance
+        if {$reactance >= 0 || $resistance <= 0} {
+            error "varactor unit at u $u V, vbs $vbs V is not a lossy capacitor"
+        }
+        set capacitance [expr {-1e15 / ($omega * $reactance)}]
+        set conductance [expr {1e3 / $resistance}]
+        lappend points [list $u $vbs $capacitance $conductance]
+        lappend depletion [list [expr {-($u + $vbs)}] [expr {1e15 * $ywi / $omega}]]
+    }
+
+    set start {0.48 0.95 1.08 0.14 0.37 0.77 0.09 0.19 0.39}
+    set steps {0.1 0.1 0.2 0.05 0.05 0.1 0.03 0.05 0.1}
+    lassign [numeric::minimise [list tank::capacitance_cost $points] $start $steps 1200] shape capacitance_rms
+    set rows [lmap point $points {capacitance_row [lindex $point 0] [lindex $point 1] $shape}]
+    set coefficients [numeric::lsq $rows [lmap point $points {lindex $point 2}]]
+
+    set threshold_shape [lrange $shape 0 2]
+    set start [concat [lrange $shape 3 8]]
+    set steps {0.05 0.05 0.1 0.03 0.05 0.1}
+    lassign [numeric::minimise [list tank::conductance_cost $points $threshold_shape] $start $steps 600] \
+        conductance_steps conductance_rms
+    set rows [lmap point $points {conductance_row [lindex $point 0] [lindex $point 1] $threshold_shape $conductance_steps}]
+    set conductances [numeric::lsq $rows [lmap point $points {lindex $point 3}]]
+
+    # depletion term in v_gb, linear
+    set rows [lmap point $depletion {list 1.0 [lindex $point 0]}]
+    set depletion_terms [numeric::lsq $rows [lmap point $depletion {lindex $point 1}]]
+
+    set unit {}
+    foreach name {vt0 gam phi dx1 dx2 dx3 wx1 wx2 wx3} value $shape {
+        dict set unit $name $value
+    }
+    foreach name {cf0 cf1 cf2 ca1 cs1 ca2 cs2 ca3 cs3} value $coefficients {
+        dict set unit $name [expr {$value * 1e-15}]
+    }
+    foreach name {ex1 ex2 ex3 wg1 wg2 wg3} value $conductance_steps {
+        dict set unit $name $value
+    }
+    foreach name {gf0 gf1 ga1 ga2 ga3} value $conductances {
+        dict set unit $name [expr {$value * 1e-3}]
+    }
+    foreach name {cd0 cd1} value $depletion_terms {
+        dict set unit $name [expr {$value * 1e-15}]
+    }
+    dict create unit $unit capacitance_rms_ff $capacitance_rms conductance_rms_ms $conductance_rms
+}
+
+# small-signal admittance of one unit at the operating point, from the fitted equations
+proc tank::unit_admittance {unit u vbs} {
+    variable omega
+    dict with unit {
+        set x [expr {$u - [threshold $vbs $vt0 $gam $phi]}]
+        set capacitance [expr {$cf0 + $cf1 * $vbs + $cf2 * $vbs * $vbs}]
+        foreach ca [list $ca1 $ca2 $ca3] cs [list $cs1 $cs2 $cs3] dx [list $dx1 $dx2 $dx3] wx [list $wx1 $wx2 $wx3] {
+            set capacitance [expr {$capacitance + ($ca + $cs * $vbs) * [logistic [expr {($x - $dx) / $wx}]]}]
+        }
+        set conductance [expr {$gf0 + $gf1 * $vbs}]
+        foreach ga [list $ga1 $ga2 $ga3] ex [list $ex1 $ex2 $ex3] wg [list $wg1 $wg2 $wg3] {
+            set conductance [expr {$conductance + $ga * [logistic [expr {($x - $ex) / $wg}]]}]
+        }
+        set conductance [expr {max($conductance, 1e-4)}]
+        set depletion [expr {$cd0 + $cd1 * (-($u + $vbs))}]
+    }
+    set channel [numeric::cinv [numeric::cadd [list [expr {1.0 / $conductance}] 0.0] \
+        [numeric::cinv [list 0.0 [expr {$omega * $capacitance}]]]]]
+    numeric::cadd $channel [list 0.0 [expr {$omega * $depletion}]]
+}
+
+# CORE PASSIVES
+# The coupling capacitors and gate resistors at the corner, each alone
+proc tank::passives_deck {segments} {
+    variable frequency
+    set deck [deck_head "coupling capacitors and gate resistors"]
+    foreach segment {early late} {
+        lassign [dict get $segments $segment coupling] width length
+        lappend deck "vc$segment c$segment 0 0 ac 1" "xc$segment c$segment 0 cap_cmim w=${width}u l=${length}u"
+        lassign [dict get $segments $segment resistor] width length
+        lappend deck "vr$segment r$segment 0 1" "xr$segment r$segment 0 0 rppd w=${width}u l=${length}u"
+    }
+    lappend deck ".control" "op"
+    lappend deck "let rearly = -1/i(vrearly)" "let rlate = -1/i(vrlate)"
+    lappend deck "set rearly = \"\$&rearly\"" "set rlate = \"\$&rlate\""
+    lappend deck "ac lin 1 $frequency $frequency"
+    lappend deck "let cearly = imag(-i(vcearly))/(2*pi*$frequency)" "let clate = imag(-i(vclate))/(2*pi*$frequency)"
+    lappend deck "echo \"cearly clate rearly rlate\" > passives.txt"
+    lappend deck "echo \"\$&cearly \$&clate \$rearly \$rlate\" >> passives.txt"
+    lappend deck ".endc" ".end"
+    join $deck \n
+}
+
+# CORE OPERATING POINT AND ADMITTANCES
+# The whole VCO but its loads sets the operating point. For the .ac the inductors are taken out
+# and the bases and emitters are held at their operating voltages by sources that carry the AC
+# drive, so that the pair's two-port admittance per side is read directly.
+proc tank::circuit_lines {vdd vtune} {
+    variable reference
+    list "vsupply vdd 0 $vdd" "ireference 0 iref $reference" "vtunesource vtune 0 $vtune" \
+        "xcore basep basen emitp emitn vtune vgate iref vdd 0 vco_core" \
+        "xvgate vgate vdd 0 varactor_bias" \
+        "xbuffer basep basen outp outn vdd 0 buffer" \
+        "rloadp outp 0 50" "rloadn outn 0 50"
+}
+
+proc tank::operating_deck {vdd} {
+    set deck [deck_head "core operating point"]
+    lappend deck {*}[circuit_lines $vdd 0.9]
+    lappend deck "xbias vbias vdd 0 base_bias" "xlbp tap basep tank_inductor l=55.2p" \
+        "xlbn tap basen tank_inductor l=55.2p" "xrcm tap vbias 0 rppd w=1u l=1.2u"
+    lappend deck ".control" "op" "let vbase = v(basep)" "let vemitter = v(emitp)" "let vgate = v(vgate)"
+    lappend deck "echo \"vbase vemitter vgate\" > operating.txt"
+    lappend deck "echo \"\$&vbase \$&vemitter \$&vgate\" >> operating.txt"
+    lappend deck ".endc" ".end"
+    join $deck \n
+}
+
+proc tank::admittance_deck {vdd operating} {
+    variable frequency
+    variable fit_vtunes
+    lassign $operating vbase vemitter
+    set deck [deck_head "core two-port admittance"]
+    lappend deck {*}[circuit_lines $vdd 0.9]
+    lappend deck "vbp basep 0 dc $vbase ac 0.5" "vbn basen 0 dc $vbase ac 0.5 180" \
+        "vep emitp 0 dc $vemitter ac 0" "ven emitn 0 dc $vemitter ac 0 180"
+    lappend deck ".control" "echo \"drive vtune ybr ybi yer yei\" > admittance.txt"
+    foreach vtune $fit_vtunes {
+        lappend deck "alter vtunesource dc = $vtune"
+        foreach {drive base emitter} {1 0.5 0 2 0 0.5} {
+            lappend deck "alter vbp acmag = $base" "alter vbn acmag = $base" \
+                "alter vep acmag = $emitter" "alter ven acmag = $emitter"
+            lappend deck "ac lin 1 $frequency $frequency"
+            lappend deck "let yb = -i(vbp)/0.5" "let ye = -i(vep)/0.5"
+            lappend deck "let a1 = real(yb)" "let a2 = imag(yb)" "let a3 = real(ye)" "let a4 = imag(ye)"
+            lappend deck "echo \"$drive $vtune \$&a1 \$&a2 \$&a3 \$&a4\" >> admittance.txt"
+            lappend deck "destroy"
+        }
+    }
+    lappend deck ".endc" ".end"
+    join $deck \n
+}
+
+# DRIVEN LARGE-SIGNAL RUN
+# The bases are driven in antiphase at the fit frequency with a stepped amplitude, with the
+# emitters, varactors, tail and buffer free as in the oscillator. Each step's last twelve periods
+# give the fundamentals of the base voltage and current.
+proc tank::drive_lines {vbase} {
+    variable frequency
+    variable drive_amplitudes
+    variable drive_step
+    set terms {}
+    set index 0
+    foreach amplitude $drive_amplitudes {
+        set begin [expr {$index * $drive_step}]
+        set end [expr {($index + 1) * $drive_step}]
+        if {$index == [llength $drive_amplitudes] - 1} {
+            lappend terms "$amplitude*(time>=$begin)"
+        } else {
+            lappend terms "$amplitude*(time>=$begin)*(time<$end)"
+        }
+        incr index
+    }
+    list "bamplitude amplitude 0 v = [join $terms { + }]" \
+        "bbp basep 0 v = $vbase + v(amplitude)*sin(2*pi*$frequency*time)" \
+        "bbn basen 0 v = $vbase - v(amplitude)*sin(2*pi*$frequency*time)"
+}
+
+proc tank::drive_control {output} {
+    variable frequency
+    variable drive_vtunes
+    variable drive_amplitudes
+    variable drive_step
+    set stop [expr {[llength $drive_amplitudes] * $drive_step}]
+    set window [expr {12.0 / $frequency}]
+    set deck [list "save v(basep) v(emitp) i(bbp)"]
+    lappend deck "echo \"vtune amplitude vbs vbc ves vec ibs ibc\" > $output"
+    foreach vtune $drive_vtunes {
+        lappend deck "alter vtunesource dc = $vtune" "tran 0.05p $stop 0 0.05p"
+        lappend deck "let wt = 2*pi*$frequency*time" "let ib = -i(bbp)"
+        set index 0
+        foreach amplitude $drive_amplitudes {
+            set to [expr {($index + 1) * $drive_step - 1e-12}]
+            set from [expr {$to - $window}]
+            set values {}
+            foreach {signal name} {v(basep) vb v(emitp) ve ib ib} {
+                foreach {function suffix} {sin s cos c} {
+                    lappend deck "let w$name$suffix = $signal*${function}(wt)"
+                    lappend deck "meas tran m$name$suffix integ w$name$suffix from=$from to=$to"
+                    lappend deck "let f$name$suffix = 2*m$name$suffix/$window"
+                    lappend values "\$&f$name$suffix"
+                }
+            }
+            lappend deck "echo \"$vtune $amplitude [join $values { }]\" >> $output"
+            incr index
+        }
+        lappend deck "destroy"
+    }
+    return $deck
+}
+
+proc tank::drive_deck {vdd operating} {
+    lassign $operating vbase vemitter
+    set deck [deck_head "core driven by a stepped amplitude"]
+    lappend deck {*}[circuit_lines $vdd 0.9] {*}[drive_lines $vbase]
+    lappend deck ".control" {*}[drive_control drive.txt] ".endc" ".end"
+    join $deck \n
+}
+
+proc tank::model_drive_deck {card osdi vdd} {
+    set deck [deck_head "tank model driven by a stepped amplitude"]
+    lappend deck $card "vsupply vdd 0 $vdd" "vtunesource vtune 0 0.9" \
+        "xvgate vgate vdd 0 varactor_bias" \
+        "ntank basep basen emitp emitn vtune vgate vdd 0 tank_fit" {*}[drive_lines 0]
+    lappend deck ".control" "pre_osdi $osdi" {*}[drive_control model_drive.txt] ".endc" ".end"
+    join $deck \n
+}
+
+# Per side and drive point: the base amplitude, the emitter over the base voltage, the emitter
+# amplitude and the base input admittance less what load takes.
+proc tank::input_admittance {table {load {0.0 0.0}}} {
+    set points {}
+    foreach row $table {
+        lassign $row vtune amplitude vbs vbc ves vec ibs ibc
+        set base [list $vbs $vbc]
+        set emitter [list $ves $vec]
+        set admittance [numeric::csub [numeric::cdiv [list $ibs $ibc] $base] $load]
+        lappend points [list [numeric::cabs $base] [numeric::cdiv $emitter $base] [numeric::cabs $emitter] $admittance]
+    }
+    return $points
+}
+
+# CORE FIT
+# Per side: base load Yb, base-emitter branch Ybe, transconductance gm and the emitter network.
+proc tank::two_port {table vtune} {
+    foreach row $table {
+        lassign $row drive point ybr ybi yer yei
+        if {abs($point - $vtune) > 1e-9} {
+            continue
+        }
+        if {$drive == 1} {
+            set ybb [list $ybr $ybi]
+            set yeb [list $yer $yei]
+        } else {
+            set ybe [list $ybr $ybi]
+            set yee [list $yer $yei]
+        }
+    }
+    if {![info exists ybb] || ![info exists ybe]} {
+        error "no two-port admittance at vtune $vtune V"
+    }
+    set branch [numeric::csub {0.0 0.0} $ybe]
+    set base [numeric::cadd $ybb $ybe]
+    set transconductance [numeric::csub [numeric::csub {0.0 0.0} $yeb] $branch]
+    set emitter [numeric::csub [numeric::csub $yee $branch] $transconductance]
+    dict create branch $branch base $base gm $transconductance emitter $emitter
+}
+
+proc tank::emitter_model {network unit vtune vdd vgate} {
+    variable omega
+    dict with network {
+        set total [list $ge [expr {$omega * $ce}]]
+        foreach segment {early late} cc [list $cca $ccb] cw [list $cwa $cwb] rg [list $rga $rgb] \
+            units [list $ma $mb] bias [list 0.0 $vgate] {
+            set gate [list [expr {1.0 / $rg}] [expr {$omega * $cw}]]
+            set varactor [unit_admittance $unit [expr {$vtune - $bias}] [expr {$vdd - $vtune}]]
+            set gate [numeric::cadd $gate [numeric::cmul [list $units 0.0] $varactor]]
+            set series [numeric::cinv [numeric::cadd [numeric::cinv [list 0.0 [expr {$omega * $cc}]]] \
+                [numeric::cinv $gate]]]
+            set total [numeric::cadd $total $series]
+        }
+    }
+    return $total
+}
+
+proc tank::emitter_cost {fixed unit targets vdd vgate values} {
+    lassign $values ce ge cwa cwb
+    if {min($ce, $cwa, $cwb) < 0} {
+        return 1e9
+    }
+    set network [dict merge $fixed [dict create ce [expr {$ce * 1e-15}] ge [expr {$ge * 1e-3}] \
+        cwa [expr {$cwa * 1e-15}] cwb [expr {$cwb * 1e-15}]]]
+    set sum 0.0
+    foreach {vtune target} $targets {
+        lassign [numeric::csub [emitter_model $network $unit $vtune $vdd $vgate] $target] real imaginary
+        set sum [expr {$sum + $real * $real + $imaginary * $imaginary}]
+    }
+    expr {1e3 * sqrt($sum / [llength $targets] * 2)}
+}
+
+proc tank::fit_core {table passives segments unit vdd vgate} {
+    variable omega
+    variable fit_vtunes
+    lassign [lindex $passives 0] cearly clate rearly rlate
+    set fixed [dict create cca $cearly ccb $clate rga $rearly rgb $rlate \
+        ma [dict get $segments early units] mb [dict get $segments late units]]
+
+    # pair terms, averaged over tuning
+    set sums [dict create br 0.0 bi 0.0 yr 0.0 yi 0.0 gr 0.0 gi 0.0]
+    set targets {}
+    foreach vtune $fit_vtunes {
+        set port [two_port $table $vtune]
+        lassign [dict get $port branch] br bi
+        lassign [dict get $port base] yr yi
+        lassign [dict get $port gm] gr gi
+        foreach name {br bi yr yi gr gi} {
+            dict set sums $name [expr {[dict get $sums $name] + [set $name] / [llength $fit_vtunes]}]
+        }
+        lappend targets $vtune [dict get $port emitter]
+    }
+    dict with sums {
+        set core [dict create gpi $br cbe [expr {$bi / $omega}] gb $yr cb [expr {$yi / $omega}] \
+            g1 $gr taud [expr {-$gi / ($omega * $gr)}]]
+    }
+
+    lassign [numeric::minimise [list tank::emitter_cost $fixed $unit $targets $vdd $vgate] \
+        {20 0.1 5 5} {10 0.5 5 5} 800] values residual
+    lassign $values ce ge cwa cwb
+    set core [dict merge $core $fixed [dict create ce [expr {$ce * 1e-15}] ge [expr {$ge * 1e-3}] \
+        cwa [expr {$cwa * 1e-15}] cwb [expr {$cwb * 1e-15}]]]
+    dict create core $core emitter_rms_ms $residual
+}
+
+# LARGE SIGNAL
+proc tank::inductor_admittance {inductor} {
+    variable omega
+    dict with inductor {
+        set series [numeric::cinv [list $rl [expr {$omega * $lb}]]]
+        numeric::cadd $series [list 0.0 [expr {$omega * 0.5 * $cpar}]]
+    }
+}
+
+# OSCILLATION POINT
+# At each drive voltage the oscillator runs where the input conductance cancels the inductor's,
+# so the fit matches that amplitude and the susceptance there, not the whole driven curve.
+proc tank::oscillation_point {points conductance} {
+    set previous ""
+    foreach point [lsort -real -index 0 $points] {
+        lassign $point amplitude ratio emitter admittance
+        set margin [expr {[lindex $admittance 0] + $conductance}]
+        if {$previous ne "" && $previous_margin < 0 && $margin >= 0} {
+            set share [expr {-$previous_margin / ($margin - $previous_margin)}]
+            lassign $previous low_amplitude low_admittance
+            return [list [expr {$low_amplitude + $share * ($amplitude - $low_amplitude)}] \
+                [expr {[lindex $low_admittance 1] + $share * ([lindex $admittance 1] - [lindex $low_admittance 1])}]]
+        }
+        set previous [list $amplitude $admittance]
+        set previous_margin $margin
+    }
+    error "the input conductance does not cross the inductor's within the driven amplitudes"
+}
+
+# the model's drive points with increments of the amplitude terms added, linearised about its own
+# run: a term at the emitter reaches the base input as (v_e / v_b)^2 times its admittance
+proc tank::with_terms {points terms} {
+    variable omega
+    lassign $terms gb2 cb2 ge2 ce2
+    lmap point $points {
+        lassign $point amplitude ratio emitter admittance
+        set base [list [expr {$gb2 * $amplitude ** 2}] [expr {$omega * $cb2 * $amplitude ** 2}]]
+        set at_emitter [list [expr {$ge2 * $emitter ** 2}] [expr {$omega * $ce2 * $emitter ** 2}]]
+        set added [numeric::cadd $base [numeric::cmul [numeric::cmul $ratio $ratio] $at_emitter]]
+        list $amplitude $ratio $emitter [numeric::cadd $admittance $added]
+    }
+}
+
+# squared mismatch in fF: an amplitude error counts at 25 fF/V, the slope of the large-signal
+# capacitance near the oscillation amplitude
+proc tank::point_cost {transistor_points model_points conductance terms} {
+    variable omega
+    set sum 0.0
+    foreach vtune [dict keys $transistor_points] {
+        set model [with_terms [dict get $model_points $vtune] $terms]
+        if {[catch {oscillation_point $model $conductance} point]} {
+            return 1e12
+        }
+        lassign [dict get $transistor_points $vtune] amplitude susceptance
+        lassign $point model_amplitude model_susceptance
+        set sum [expr {$sum + (25.0 * ($model_amplitude - $amplitude)) ** 2 \
+            + (1e15 * ($model_susceptance - $susceptance) / $omega) ** 2}]
+    }
+    return $sum
+}
+
+proc tank::split_by_vtune {table points} {
+    set groups {}
+    foreach row $table point $points {
+        dict lappend groups [lindex $row 0] $point
+    }
+    return $groups
+}
+
+proc tank::model_drive {parameters osdi vdd} {
+    run_deck model_drive [model_drive_deck [card tank_fit $parameters] $osdi $vdd]
+    set table [read_table model_drive.txt {vtune amplitude vbs vbc ves vec ibs ibc}]
+    split_by_vtune $table [input_admittance $table [inductor_admittance $parameters]]
+}
+
+# increments of the four amplitude terms that best match the oscillation points, on the linearised
+# model, by a simplex search of fixed length
+proc tank::term_step {transistor_points model_points conductance} {
+    set scales {0.01 1e-14 0.01 1e-14}
+    set cost [list apply {{transistor_points model_points conductance scales values} {
+        tank::point_cost $transistor_points $model_points $conductance \
+            [lmap value $values scale $scales {expr {$value * $scale}}]
+    }} $transistor_points $model_points $conductance $scales]
+    lassign [numeric::minimise $cost {0 0 0 0} {1 1 1 1} 400] values residual
+    list [lmap value $values scale $scales {expr {$value * $scale}}] $residual
+}
+
+proc tank::large_signal_cost {parameters transistor_points osdi vdd conductance g3} {
+    set trial [dict merge $parameters [dict create g3 $g3 gb2 0.0 cb2 0.0 ge2 0.0 ce2 0.0]]
+    lindex [term_step $transistor_points [model_drive $trial $osdi $vdd] $conductance] 1
+}
+
+# g3 by a golden-section search over a fixed count of model runs, then Gauss-Newton steps on
+# the amplitude terms with the model run in full each time
+proc tank::fit_large_signal {parameters transistors osdi vdd {runs 10}} {
+    variable drive_vtunes
+    set conductance [lindex [inductor_admittance $parameters] 0]
+    set transistor_points {}
+    dict for {vtune points} $transistors {
+        dict set transistor_points $vtune [oscillation_point $points $conductance]
+    }
+    set g1 [dict get $parameters g1]
+    set low [expr {$g1 / 3.0}]
+    set high [expr {$g1 * 10.0}]
+    set ratio [expr {(sqrt(5) - 1) / 2}]
+    set left [expr {$high - $ratio * ($high - $low)}]
+    set right [expr {$low + $ratio * ($high - $low)}]
+    set cost [list tank::large_signal_cost $parameters $transistor_points $osdi $vdd $conductance]
+    set left_cost [{*}$cost $left]
+    set right_cost [{*}$cost $right]
+    for {set run 2} {$run < $runs} {incr run} {
+        if {$left_cost < $right_cost} {
+            set high $right
+            set right $left
+            set right_cost $left_cost
+            set left [expr {$high - $ratio * ($high - $low)}]
+            set left_cost [{*}$cost $left]
+        } else {
+            set low $left
+            set left $right
+            set left_cost $right_cost
+            set right [expr {$low + $ratio * ($high - $low)}]
+            set right_cost [{*}$cost $right]
+        }
+    }
+    set fitted [dict merge $parameters [dict create g3 [expr {$left_cost < $right_cost ? $left : $right}] \
+        gb2 0.0 cb2 0.0 ge2 0.0 ce2 0.0]]
+    for {set step 0} {$step < 3} {incr step} {
+        set model [model_drive $fitted $osdi $vdd]
+        lassign [term_step $transistor_points $model $conductance] terms
+        foreach name {gb2 cb2 ge2 ce2} value $terms {
+            dict set fitted $name [expr {[dict get $fitted $name] + $value}]
+        }
+    }
+    set model [model_drive $fitted $osdi $vdd]
+    set result [dict create residual_ff [expr {sqrt([point_cost $transistor_points $model $conductance {0 0 0 0}] \
+        / [dict size $transistor_points])}]]
+    dict for {vtune point} $transistor_points {
+        lassign $point amplitude susceptance
+        lassign [oscillation_point [dict get $model $vtune] $conductance] model_amplitude model_susceptance
+        dict set result points $vtune [list $amplitude $model_amplitude \
+            [expr {1e15 * ($model_susceptance - $susceptance) / $tank::omega}]]
+    }
+    foreach name {g3 gb2 cb2 ge2 ce2} {
+        dict set result $name [dict get $fitted $name]
+    }
+    return $result
+}
+
+# MODEL CARD
+proc tank::card {name parameters} {
+    set words [list ".model $name tank"]
+    foreach key [lsort [dict keys $parameters]] {
+        lappend words "+ $key=[format %.6g [dict get $parameters $key]]"
+    }
+    join $words \n
+}
+
+proc tank::model_parameters {inductor core unit} {
+    set parameters [dict merge $inductor $unit]
+    foreach key {cb gb g1 taud gpi ce ge cca ccb cwa cwb rga rgb ma mb} {
+        dict set parameters $key [dict get $core $key]
+    }
+    dict set parameters c1 [dict get $core cbe]
+    dict set parameters tau 0.0
+    dict set parameters i0 [expr {2 * $tank::reference}]
+    return $parameters
+}
+
+# MODEL RUNS
+# The model starts from its operating point at each tuning voltage and a 5 fC kick sets it
+# going. It counts 50 periods from tcount and gives both halves and the v_be fundamental.
+proc tank::tuning_deck {card osdi vdd vtunes tcount} {
+    set stop [expr {$tcount + 0.9e-9}]
+    set deck [deck_head "tank model"]
+    lappend deck $card "vsupply vdd 0 $vdd" "vtunesource vtune 0 [lindex $vtunes 0]" \
+        "xvgate vgate vdd 0 varactor_bias" \
+        "ntank basep basen emitp emitn vtune vgate vdd 0 tank_fit" \
+        "ikick basen basep dc 0 pulse(0 1m 20p 1p 1p 5p)"
+    lappend deck ".control" "pre_osdi $osdi" "save v(basep) v(basen) v(emitp)"
+    lappend deck "echo \"vtune frequency first second vbe\" > tuning.txt"
+    foreach vtune $vtunes {
+        lappend deck "alter vtunesource dc = $vtune" "tran 0.05p $stop 0 0.05p"
+        lappend deck "let vd = v(basep) - v(basen)" "let vbe = v(basep) - v(emitp)"
+        lappend deck "meas tran tstart when vd=0 rise=1 td=$tcount"
+        lappend deck "meas tran tmiddle when vd=0 rise=26 td=$tcount"
+        lappend deck "meas tran tstop when vd=0 rise=51 td=$tcount"
+        lappend deck "let f = 50/(tstop-tstart)" "let first = 25/(tmiddle-tstart)" "let second = 25/(tstop-tmiddle)"
+        lappend deck "let vbc = vbe*cos(2*pi*f*time)" "let vbs = vbe*sin(2*pi*f*time)"
+        lappend deck "meas tran mc integ vbc from=tstart to=tstop" "meas tran ms integ vbs from=tstart to=tstop"
+        lappend deck "let amp = 2*sqrt(mc^2+ms^2)/(tstop-tstart)"
+        lappend deck "echo \"$vtune \$&f \$&first \$&second \$&amp\" >> tuning.txt" "destroy"
+    }
+    lappend deck ".endc" ".end"
+    join $deck \n
+}
+
+proc tank::model_tuning {card osdi vdd vtunes {tcount 2.5e-9}} {
+    run_deck tuning [tuning_deck $card $osdi $vdd $vtunes $tcount]
+    set rows [read_table tuning.txt {vtune frequency first second vbe}]
+    if {[llength $rows] != [llength $vtunes]} {
+        error "tank model: [llength $rows] of [llength $vtunes] tuning points"
+    }
+    return $rows
+}
+
+# FIT
+# Every simulation runs in the current folder at the corner of SIGNOFF_HEADER. Returns the
+# model's parameters, the card and the residuals of each step.
+proc tank::fit {osdi} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "$name is not set"
+        }
+    }
+    if {![file exists $osdi]} {
+        error "the compiled tank model $osdi is missing (make model)"
+    }
+    set vdd $::env(SIGNOFF_VDD)
+    set segments [core_devices $::env(SIGNOFF_NETLIST)]
+
+    run_deck varactor [varactor_deck [dict get $segments early unit] $vdd]
+    set varactor [fit_varactor [read_table varactor.txt {vbs u ysr ysi ywr ywi}]]
+    set unit [dict get $varactor unit]
+
+    run_deck passives [passives_deck $segments]
+    set passives [read_table passives.txt {cearly clate rearly rlate}]
+    run_deck operating [operating_deck $vdd]
+    set operating [lindex [read_table operating.txt {vbase vemitter vgate}] 0]
+    run_deck admittance [admittance_deck $vdd $operating]
+    set core [fit_core [read_table admittance.txt {drive vtune ybr ybi yer yei}] $passives $segments \
+        $unit $vdd [lindex $operating 2]]
+
+    run_deck drive [drive_deck $vdd $operating]
+    set table [read_table drive.txt {vtune amplitude vbs vbc ves vec ibs ibc}]
+    set transistors [split_by_vtune $table [input_admittance $table]]
+    set parameters [model_parameters [inductor] [dict get $core core] $unit]
+    set large [fit_large_signal $parameters $transistors $osdi $vdd]
+    foreach name {g3 gb2 cb2 ge2 ce2} {
+        dict set parameters $name [dict get $large $name]
+    }
+    set card [card tank_fit $parameters]
+    write_text tank_fit.mod $card
+    dict create parameters $parameters card $card osdi $osdi vdd $vdd \
+        varactor_c_rms_ff [dict get $varactor capacitance_rms_ff] \
+        varactor_g_rms_ms [dict get $varactor conductance_rms_ms] \
+        emitter_rms_ms [dict get $core emitter_rms_ms] \
+        oscillation_rms_ff [dict get $large residual_ff] oscillation_points [dict get $large points] \
+        vgate [lindex $operating 2]
+}
+
+# the model's frequencies in Hz at the given tuning voltages
+# The amplitude rings down slowly at the flat end, so the halves may differ by a megahertz or two
+# while the 50-period count holds within 0.1 MHz.
+proc tank::tuning {fit vtunes} {
+    set rows [model_tuning [dict get $fit card] [dict get $fit osdi] [dict get $fit vdd] $vtunes]
+    set frequencies {}
+    foreach row $rows vtune $vtunes {
+        lassign $row point frequency first second
+        if {abs($point - $vtune) > 1e-9} {
+            error "tank model: tuning point $point V where $vtune V was asked"
+        }
+        if {abs($first - $second) > 2e6} {
+            error [format "tank model at %.3f V: halves differ by %.2f MHz" $vtune [expr {abs($first - $second) / 1e6}]]
+        }
+        lappend frequencies $frequency
+    }
+    return $frequencies
+}
+
+# KVCO RATIO
+# Kvco of each interval of a fine sweep whose frequencies reach into the band, largest over
+# smallest. The sweep must cover the whole band.
+proc tank::kvco_ratio {vtunes frequencies low high} {
+    if {[llength $vtunes] != [llength $frequencies] || [llength $vtunes] < 2} {
+        error "kvco ratio: [llength $vtunes] voltages against [llength $frequencies] frequencies"
+    }
+    set top [tcl::mathfunc::max {*}$frequencies]
+    set bottom [tcl::mathfunc::min {*}$frequencies]
+    if {$top < $high || $bottom > $low} {
+        error [format "kvco ratio: the sweep spans %.3f to %.3f GHz, short of %.3f to %.3f GHz" \
+            [expr {$bottom / 1e9}] [expr {$top / 1e9}] [expr {$low / 1e9}] [expr {$high / 1e9}]]
+    }
+    set gains {}
+    foreach v0 [lrange $vtunes 0 end-1] v1 [lrange $vtunes 1 end] \
+        f0 [lrange $frequencies 0 end-1] f1 [lrange $frequencies 1 end] {
+        if {max($f0, $f1) <= $low || min($f0, $f1) >= $high} {
+            continue
+        }
+        lappend gains [list [expr {abs(($f1 - $f0) / ($v1 - $v0))}] [expr {0.5 * ($v0 + $v1)}] [expr {0.5 * ($f0 + $f1)}]]
+    }
+    set largest [lindex [lsort -real -decreasing -index 0 $gains] 0]
+    set smallest [lindex [lsort -real -increasing -index 0 $gains] 0]
+    if {[lindex $smallest 0] <= 0} {
+        error [format "kvco ratio: Kvco is zero near %.3f V" [lindex $smallest 1]]
+    }
+    dict create ratio [expr {[lindex $largest 0] / [lindex $smallest 0]}] largest $largest smallest $smallest \
+        intervals [llength $gains]
+}
