@@ -74,6 +74,8 @@ let startups = vector(2)*0
 let unsettled = 0
 let missed = 0
 let point = 0
+let stepgrid = vector(2500)*1p
+let stepwaves = vector(5000)*0
 
 * LEAST GAIN MARGIN
 * The weakest tuning voltage moves with the corner, so the deck ranks the grid
@@ -155,8 +157,33 @@ repeat 2
   let startups[point] = (t90-100e-12-edge*ln(2))*1e9
   let s = startups[point]
   echo "start-up at $&vt V: $&s ns"
+
+  * BASE WAVEFORM ON A 1 PS GRID
+  let vbdm = v(xdut.basep)-v(xdut.basen)
+  let sample = 0
+  let index = 0
+  repeat 2500
+    while time[index] < stepgrid[sample]
+      let index = index + 1
+    end
+    let stepwaves[sample + 2500*point] = vbdm[index]
+    let sample = sample + 1
+  end
   let point = point + 1
 end
+
+* The waveforms go through a plot of their own, because wrdata writes every vector against the
+* scale of its plot. Their names must be new, or let writes into the constant plot's vectors.
+set stepplot = $curplot
+setplot new
+let steptime = const.stepgrid
+let vbdm_nominal = const.stepwaves[0,2499]
+let vbdm_weakest = const.stepwaves[2500,4999]
+setscale steptime
+set wr_singlescale
+set wr_vecnames
+wrdata supply_step.txt vbdm_nominal vbdm_weakest
+setplot $stepplot
 
 * COMMON-MODE SEED ONLY
 * the common mode must not grow; an unstable one would fill the base swing within a few hundred ps

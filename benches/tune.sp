@@ -52,6 +52,7 @@ bseedn 0 xdut.basen i = i(vsensen)*0.5*(1-tanh((time-1n)/20p))
 
 .control
 save v(xdut.basep) v(xdut.basen) v(outp) v(outn) v(vdd) v(xdut.emitp) v(xdut.emitn) v(xdut.xcore.xtail_ep) v(xdut.xcore.xtail_en) i(vsupply) v(iref)
+save v(vtune) v(xdut.xcore.xvaractor_gap) v(xdut.xcore.xvaractor_gan) v(xdut.xcore.xvaractor_gbp) v(xdut.xcore.xvaractor_gbn)
 
 let vtunes = vector(9)*0.175 + 0.2
 let freqs = vector(9)*0
@@ -63,6 +64,7 @@ let vcedc = vector(9)*0
 let vcepeak = vector(9)*0
 let tailvce = vector(9)*0
 let powers = vector(9)*0
+let voxmax = vector(9)*0
 let unsettled = 0
 let growing = 0
 let point = 0
@@ -143,6 +145,21 @@ repeat 9
     let tailvce[point] = tailnmin
   end
 
+  * VARACTOR OXIDE
+  * The oxide sees the channel at vtune in inversion and the well at vdd in depletion.
+  foreach gate gap gan gbp gbn
+    let gatetune = abs(v(xdut.xcore.xvaractor_$gate)-v(vtune))
+    let gatewell = abs(v(xdut.xcore.xvaractor_$gate)-v(vdd))
+    meas tran oxtune max gatetune from=tstart to=tstop
+    meas tran oxwell max gatewell from=tstart to=tstop
+    if oxtune > voxmax[point]
+      let voxmax[point] = oxtune
+    end
+    if oxwell > voxmax[point]
+      let voxmax[point] = oxwell
+    end
+  end
+
   * SUPPLY POWER
   * the reference current counts as drawn from vdd
   meas tran isupply avg i(vsupply) from=tstart to=tstop
@@ -196,5 +213,7 @@ else
   print pout_dbm
 end
 print power_mw vce_dc_max_v vce_peak_v tail_vce_min_v cm_ratio_db settle_mhz amp_drift_pct
+let varactor_vox_max_v = vecmax(voxmax)
+print varactor_vox_max_v
 .endc
 .end
