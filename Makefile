@@ -4,8 +4,12 @@ CORNERS := slow_cold slow_hot fast_cold fast_hot
 
 .PHONY: tune test tcltest signoff pending corners ft c1 noise
 
+# The curve is printed even when a row is missed, and make still fails then.
+TUNE_LOG := build/signoff/vco.sim.tune/spec/tune/tt/run.log
+
 tune: layout
-	$(SIGNOFF) sim signoff/vco.toml tune --corner tt
+	@status=0; $(SIGNOFF) sim signoff/vco.toml tune --corner tt || status=$$?; \
+	    tclsh measure/runlog.tcl table $(TUNE_LOG) && exit $$status
 
 test: tcltest signoff pending
 
@@ -63,3 +67,36 @@ doc/vco_core.png: build/layout/vco_core.gds layout/picture.py
 
 .PHONY: picture
 picture: doc/vco_core.png
+
+# PLOTS
+# Drawn by gnuplot (Debian's gnuplot-nox) from the output of `signoff run signoff/vco.toml`.
+# STARTUP_RUN can name another startup run folder, such as one of `signoff sim`.
+SPEC_RUN ?= build/signoff/vco/spec
+STARTUP_RUN ?= $(SPEC_RUN)/startup/tt
+TUNE_LOGS := $(foreach corner,tt $(CORNERS),$(SPEC_RUN)/tune/$(corner)/run.log)
+PLOT_SCRIPTS := measure/runlog.tcl plots/style.gp
+
+.PHONY: plots
+plots: doc/tuning.png doc/pout.png doc/kvco.png doc/startup.png
+
+%/run.log:
+	@echo "no $@: run 'signoff run signoff/vco.toml' first" >&2; exit 1
+
+doc/tuning.png: plots/tuning.gp $(PLOT_SCRIPTS) $(TUNE_LOGS)
+	@mkdir -p build/plots
+	tclsh measure/runlog.tcl curves $(SPEC_RUN)/tune > build/plots/tuning.dat
+	gnuplot -e "data = 'build/plots/tuning.dat'; output = '$@'" plots/tuning.gp
+
+doc/pout.png: plots/pout.gp $(PLOT_SCRIPTS) $(TUNE_LOGS)
+	@mkdir -p build/plots
+	tclsh measure/runlog.tcl curves $(SPEC_RUN)/tune > build/plots/pout.dat
+	gnuplot -e "data = 'build/plots/pout.dat'; output = '$@'" plots/pout.gp
+
+doc/kvco.png: plots/kvco.gp $(PLOT_SCRIPTS) $(TUNE_LOGS)
+	@mkdir -p build/plots
+	tclsh measure/runlog.tcl kvco $(SPEC_RUN)/tune > build/plots/kvco.dat
+	gnuplot -e "data = 'build/plots/kvco.dat'; output = '$@'" plots/kvco.gp
+
+doc/startup.png: plots/startup.gp $(PLOT_SCRIPTS) $(STARTUP_RUN)/run.log
+	settings=$$(tclsh measure/runlog.tcl startup $(STARTUP_RUN)) && \
+	    gnuplot -e "data = '$(STARTUP_RUN)/supply_step.txt'; output = '$@'; $$settings" plots/startup.gp

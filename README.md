@@ -2,7 +2,7 @@
 
 ANDOC is a 77 GHz differential Colpitts VCO in IHP SG13G2, the local oscillator of an FMCW automotive radar. It tunes across 76.0 to 77.0 GHz at every corner of the specification from a 0.2 to 1.6 V tuning input, runs from 1.8 V and drives 50 ohm per side. Its distinguishing part is a cap_cmim C1 across each base-emitter junction of the pair, which shunts the base resistance. A Tcl measurement compares the core's small-signal impedance from ngspice with the design equations and finds the C1 where the negative resistance peaks.
 
-The core (pair, C1, varactors with their gate resistors, tail mirror) is drawn in Magic by a short Tcl script, and every bench simulates its extracted netlist. The tank inductors, Rcm, the base bias, the varactor bias and the buffer stay schematic cells outside the core. The Verilog-A tank model, its agreement with the transistors, the chirp record and the datasheet are not built yet; `signoff/pending` lists them.
+The core (pair, C1, varactors with their gate resistors, tail mirror) is drawn in Magic by a short Tcl script, and every bench simulates its extracted netlist. The tank inductors, Rcm, the base bias, the varactor bias and the buffer stay schematic cells outside the core. The datasheet is doc/datasheet.rst, with its plots beside it. The Verilog-A tank model, its agreement with the transistors and the chirp record are not built yet; `signoff/pending` lists them.
 
 ## Block diagram
 
@@ -91,15 +91,16 @@ C1 is 123 fF, not the 11 to 15 fF where the small-signal negative resistance of 
 
 | command | what it does |
 |---|---|
-| `make` | draws and extracts the core, simulates the tuning curve at tt and prints its figures (the curve itself stays in the run's log) |
+| `make` | draws and extracts the core, simulates the tuning curve at tt and prints it, one line per tuning voltage with the frequency, the output power and the Kvco of the interval to the next voltage |
 | `make test` | what CI runs: the Tcl tests (last line `N passed, N failed`), `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
 | `make layout` | draws vco_core in Magic, runs the match and writes the extracted netlist under build/layout |
 | `make picture` | renders doc/vco_core.png from the drawn core |
+| `make plots` | draws the datasheet's plots (doc/tuning.png, doc/pout.png, doc/kvco.png, doc/startup.png) with gnuplot from the output of `signoff run signoff/vco.toml` |
 | `make corners` | the tuning curve at each extreme corner, one at a time |
 | `make ft` | the fT sweep of npn13G2 |
 | `make c1` | the C1 sweep at tt |
 
-CI runs `.ci/run`, which installs the Debian packages it uses (tcl8.6, tcllib, make, patch), checks that ngspice, signoff, Magic, KLayout, Netgen and the IHP kit are present, and calls `make test`.
+CI runs `.ci/run`, which installs the Debian packages it uses (tcl8.6, tcllib, make, patch), checks that ngspice, signoff, Magic, KLayout, Netgen and the IHP kit are present, and calls `make test`. `make plots` also needs gnuplot, from Debian's gnuplot-nox package (`apt-get install -y gnuplot-nox`). CI makes no plots and does not install it.
 
 The crossings of the specification's ranges are configurations outside `signoff/`, run by hand with `signoff sim crossings/vco.toml BENCH --corner NAME` and `signoff sim crossings/core.toml rneg --corner NAME`; the design notes give their results.
 
@@ -107,4 +108,4 @@ The IP has no logic and no band code: it needs no digital control to run. The si
 
 ## CPU time
 
-`.ci/run` on a clean clone, with an empty HOME, took 23.5 minutes of wall time and 164 minutes of CPU time (162 user, 2 system) on this 8-core machine. Nearly all of it is `signoff run signoff/vco.toml`; the Tcl tests, the layout and `signoff run signoff/core.toml` take under a minute together. The tune bench at one corner (nine 6.3 ns points on the extracted core) takes about 20 minutes and sets the critical path, so CI stays inside its 30-minute aim here. On a 2-core machine it would take about 85 minutes, which is an estimate from the CPU time, not a run.
+`.ci/run` on a clean clone, with an empty HOME, took 23.5 minutes of wall time and 164 minutes of CPU time (162 user, 2 system) on this 8-core machine. Nearly all of it is `signoff run signoff/vco.toml`; the Tcl tests, the layout and `signoff run signoff/core.toml` take under a minute together. The tune bench at one corner (nine 6.3 ns points on the extracted core) takes about 20 minutes and sets the critical path, so CI stays inside its 30-minute aim here. `make` at tt, with the layout already built, took 18.1 minutes of wall time and 17.1 minutes of CPU time on this machine while other simulations ran beside it. On a 2-core machine it would take about 85 minutes, which is an estimate from the CPU time, not a run.
