@@ -1,0 +1,475 @@
+ANDOC datasheet
+===============
+
+ANDOC is a 77 GHz differential Colpitts VCO in IHP SG13G2, the local
+oscillator of an FMCW automotive radar. A tuning input of 0.2 to 1.6 V covers
+76.0 to 77.0 GHz at every corner of the specification. The VCO runs from
+1.8 V and drives 50 ohm on each output. It has no logic and no band code, so
+it needs no digital control to run.
+
+The core is a common-collector Colpitts pair of npn13G2 with a cap_cmim C1
+across each base-emitter junction, which shunts the base resistance. Thick
+oxide pMOS varactors load the emitters through coupling capacitors, and an
+npn13G2 mirror sets the tail current from the reference input. The tank
+inductors, the base bias, the varactor bias and two emitter followers per side
+complete the VCO. The kit has no inductor model, so each tank inductor is a
+lumped 55.2 pH with Q = 15 at 77 GHz. The pair, C1, the varactors with
+their gate resistors and the tail mirror form the drawn core.
+
+.. figure:: vco_core.png
+
+   The drawn core, 6013 um2 (``make picture``).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - description
+   * - vtune
+     - input
+     - Tuning voltage, 0.2 to 1.6 V, on the varactors' source and drain.
+       The frequency falls as vtune rises. The testbenches drive it through
+       1 kohm.
+   * - iref
+     - input
+     - Reference current of the tail mirror, 2.25 mA. Each side of the pair
+       runs at twice iref. The testbenches feed it from a current source with
+       50 kohm in parallel.
+   * - outp, outn
+     - output
+     - Differential output from the emitter followers, AC-coupled through
+       cap_cmim, for 50 ohm to gnd on each side.
+   * - vdd
+     - supply
+     - Collectors of the pair and of the followers, and the varactors' well.
+   * - gnd
+     - ground
+     - Return of the tail mirror, the follower pull-downs and the bias
+       dividers, and the substrate.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - min
+     - typ
+     - max
+     - unit
+   * - supply vdd
+     - 1.71
+     - 1.8
+     - 1.89
+     - V
+   * - temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - tuning voltage vtune
+     - 0.2
+     -
+     - 1.6
+     - V
+   * - reference current iref (from the testbench)
+     -
+     - 2.25
+     -
+     - mA
+   * - load on each output, to gnd
+     -
+     - 50
+     -
+     - ohm
+
+The corners are those of the specification: tt (1.8 V, 27 C), slow_cold and
+slow_hot (ss with res, cap and hbt at wcs, 1.71 V, -40 and 125 C), fast_cold
+and fast_hot (ff with res, cap and hbt at bcs, 1.89 V, -40 and 125 C).
+
+Results
+-------
+
+Every figure in the table comes from the extracted core, that is the
+transistors of Magic's extraction of the drawn core with each MOS's fingers
+joined, together with the base bias, the varactor bias, Rcm, the tank
+inductors and the buffer as schematic cells. The run is the last
+``signoff run signoff/vco.toml`` of this design (tune, startup and noise
+benches). signoff's own table labels these figures "schematic", because the
+configuration is of kind models. No figure comes from the tank model, which is
+not built yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - f at vtune 0.2 V (GHz)
+     -
+     - 79.41
+     - 78.74
+     - 77.31
+     - 80.81
+     - 80.50
+   * - f at vtune 1.6 V (GHz)
+     -
+     - 73.38
+     - 72.29
+     - 70.77
+     - 75.61
+     - 74.44
+   * - band margin, 76.0 to 77.0 GHz (MHz)
+     - at least 0
+     - 2413
+     - 1740
+     - 312
+     - 386
+     - 1558
+   * - span (GHz)
+     - at least 4 at tt
+     - 6.04
+     - 6.45
+     - 6.54
+     - 5.21
+     - 6.06
+   * - lowest output power over tuning, into 100 ohm differential (dBm)
+     - at least -6
+     - 2.06
+     - 0.32
+     - -2.64
+     - 4.03
+     - 2.97
+   * - start-up to 90% after a supply step (ns)
+     - at most 2
+     - 0.60
+     - 0.99
+     - 1.20
+     - 0.41
+     - 0.42
+   * - tuning voltage of the least gain margin (V)
+     -
+     - 1.425
+     - 1.425
+     - 1.25
+     - 1.425
+     - 1.425
+   * - supply power, highest over tuning (mW)
+     - at most 70 at tt
+     - 63.4
+     - 50.6
+     - 52.2
+     - 76.9
+     - 78.9
+   * - DC collector-emitter voltage of the pair (V)
+     - at most 1.5
+     - 1.00
+     - 1.06
+     - 1.01
+     - 0.95
+     - 0.98
+   * - peak collector-emitter voltage of the pair (V)
+     - at most 1.6
+     - 1.50
+     - 1.47
+     - 1.35
+     - 1.51
+     - 1.53
+   * - lowest tail Vce in oscillation (V)
+     - at least 0.2
+     - 0.251
+     - 0.201
+     - 0.313
+     - 0.322
+     - 0.310
+   * - base common mode against differential mode, fundamental (dB)
+     - at most -20
+     - -62.9
+     - -63.6
+     - -62.8
+     - -63.0
+     - -62.4
+   * - phase noise at 1 MHz, Leeson estimate (dBc/Hz)
+     - at most -85 (stretch)
+     - -85.8
+     - -85.9
+     - -82.4
+     - -87.1
+     - -85.0
+
+Note the following about these figures:
+
+- The band is covered at every corner, with 312 MHz to spare at worst
+  (slow_hot, whose top is 77.31 GHz).
+- The supply power at the fast corners is above 70 mW. The specification
+  limits it at typical only.
+- With eight fixed-seed mismatch samples at tt, start-up takes 0.57 to
+  0.69 ns, and the base common mode stays at -44.7 dB or below.
+- Supply pushing at tt has no value, because the count at 1.71 V did not
+  settle (22 MHz between its halves). It is a stretch row.
+- The phase noise misses the stretch row of -85 dBc/Hz at slow_hot and, by
+  0.01 dB, at fast_hot.
+- The peak collector-emitter voltage, the tail Vce and the base common mode
+  are rows of the project, not of the specification.
+
+The schematic core without wire loads runs far above the band (81.44 to
+98.04 GHz at tt, hand-run copies of the tune deck at 0.2, 0.9 and 1.6 V),
+because LB is set for the extracted core. No schematic figure is given per
+corner for that reason.
+
+Phase noise
+~~~~~~~~~~~
+
+The phase noise is an estimate by Leeson's formula, because ngspice has no
+periodic noise analysis and its devices are silent in transient. The noise
+bench takes the loaded Q from the phase slope of the tank's .ac, the noise
+factor from .noise at the tank, and the carrier from a transient, at 0.2, 0.9
+and 1.6 V. Each figure in the table is the worst of the three. At tt and
+0.9 V the loaded Q is 12.6, the noise factor 34.6 and the carrier 0.93 dBm,
+which gives -85.8 dBc/Hz. Flicker noise upconversion is not included.
+
+Tank model and chirp
+~~~~~~~~~~~~~~~~~~~~
+
+These rows are judged on the Verilog-A tank model, which is not built yet.
+Their cells stay empty until the model's sign-off run fills them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+     - source and run
+   * - kvco_ratio (Kvco maximum over minimum across 76.0 to 77.0 GHz)
+     - at most 3
+     -
+     -
+     -
+     -
+     -
+     -
+   * - model_frequency (largest frequency error of the model against the
+       transistors, MHz)
+     - at most 150
+     -
+     -
+     -
+     -
+     -
+     -
+   * - model_kvco (largest Kvco error of the model against the transistors, %)
+     - at most 20
+     -
+     -
+     -
+     -
+     -
+     -
+
+``make chirp`` will drive the tank model with a 1 us triangular chirp across
+76 to 77 GHz and record the tuning linearity. It has not been run yet.
+
+Plots
+-----
+
+Each plot is drawn by gnuplot from the benches' own output. ``make plots``
+makes all four, one rule for each file, from the run folders of
+``signoff run signoff/vco.toml``.
+
+.. figure:: tuning.png
+
+   Tuning curves at the five corners, extracted core, with the band shaded
+   (``make doc/tuning.png``, tune bench of the sign-off run).
+
+.. figure:: pout.png
+
+   Differential output power into 100 ohm against the tuning voltage,
+   extracted core (``make doc/pout.png``, tune bench of the sign-off run).
+
+.. figure:: kvco.png
+
+   Kvco of each tuning interval against the interval's mean frequency,
+   extracted core (``make doc/kvco.png``, tune bench of the sign-off run).
+   The steps are 0.175 V wide, so the ratio across the band itself is the
+   kvco_ratio row's to judge.
+
+.. figure:: startup.png
+
+   Differential base voltage after the supply step at tt, at 0.9 V and at
+   the tuning voltage of the least gain margin, extracted core. The dashed
+   line is the supply's 50% point and the red line is t90 at the output
+   (``make doc/startup.png``). The sign-off run predates the waveform file,
+   so this plot was made from ``signoff sim signoff/vco.toml startup --corner
+   tt --samples 0`` with ``STARTUP_RUN=build/signoff/vco.sim.startup/spec/startup/tt``.
+   Its start-up times equal the sign-off run's.
+
+Design choices
+--------------
+
+Pair geometry and bias
+~~~~~~~~~~~~~~~~~~~~~~
+
+We use npn13G2, the fastest HBT of the kit, with 350 GHz fT and 450 GHz fMAX
+as targets in the SG13G2 Process Specification (section 3.1). npn13G2V would
+give 2.2 V of BVceo, but its fT target is 120 GHz, far too slow for the
+pair's Cpi at 77 GHz.
+
+Each side of the pair is two Nx = 1 halves with an emitter of 0.07 x 0.90 um
+each, drawn ABBA about the axis of the core. The kit's fixed npn13G2 cell is
+one Nx = 1 device, and a common centroid needs at least two per side. Each
+half runs at 2.25 mA, which is 36 mA/um2 of drawn emitter and well below the
+3.5 mA maximum collector current of the process specification.
+
+The ft bench (``make ft``, tt, Vce = 1 V, run on this design) puts the peak
+fT of one Nx = 1 device at 345 GHz at 2.47 mA. At 2.20 mA, the sweep point
+nearest the pair's bias, it gives 343 GHz, within 0.5% of the peak. We run
+slightly below the peak for these reasons:
+
+- The first cut ran at 2 mA per Nx. 2.25 mA gave slow_hot 1 dB more output
+  power at 1.6 V.
+- At 2.5 mA per half the extra Cpi cost more than the extra gm, and slow_hot's
+  output power at 1.6 V fell from -5.3 to -5.5 dBm (schematic, design notes).
+- A higher current also costs supply power, which is 63.4 mW at tt against the
+  limit of 70 mW.
+
+Collector-emitter voltage
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The collectors sit on vdd, so each transistor's Vce is vdd less its emitter
+voltage, and it peaks at the emitter's trough. The DC Vce is 1.06 V at worst
+(slow_cold), against the specification's 1.5 V. The peak Vce is 1.53 V at
+fast_hot and vtune 0.2 V, where the varactor is depleted and the emitter swing
+is largest (tune bench of the sign-off run, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bound
+     - value
+     - source
+   * - vce_max of the npn13G2 model card
+     - 1.6 V
+     - the kit's ngspice HBT model library
+   * - BVceo of npn13G2, min and target
+     - 1.4 V and 1.6 V
+     - SG13G2 Process Specification, section 3.1
+   * - BVcbo of npn13G2, min
+     - 3.8 V
+     - SG13G2 Process Specification, section 3.1
+   * - peak Vce of the pair, worst corner
+     - 1.53 V
+     - tune bench at fast_hot, sign-off run, extracted
+
+The peak stays 0.07 V under the model card's vce_max, which the project row
+holds it to. It lies 0.13 V above the minimum BVceo, and it exceeds 1.4 V
+below about 1 V of tuning at every corner except slow_hot. We accept that for
+these reasons:
+
+- BVceo is defined with the base open, where the avalanche current of the
+  collector junction is amplified by the full beta. Here each base is held
+  by LB and Rcm (about 380 ohm) from a decoupled bias, so much of that current
+  leaves through the base and the usable Vce lies between BVceo and BVcbo.
+- The peak lasts a small part of each period, at the emitter's trough, while
+  the DC Vce stays at 1.06 V or below.
+- The model card carries the weak avalanche of the collector junction (VBIC
+  avc1 and avc2), so the sign-off waveforms include its base current.
+
+The kit gives no breakdown figure for a resistively held base, so the margin
+beyond BVceo is argued from the bias network, not taken from a kit figure.
+
+Varactor oxide
+~~~~~~~~~~~~~~
+
+The varactors are sg13_hv_pmos, the thick-oxide device (7.3 to 7.5 nm
+target against 2.45 to 2.65 nm for the 1.2 V devices, SG13G2 Process
+Specification, section 2.16). Their source and drain sit on vtune and their
+well on vdd, while the gates sit at 0 V (early segment) or 0.2 V (late
+segment) with the emitter swing coupled on. In inversion the oxide sees the gate against the
+channel at vtune, and in depletion at most the gate against the well at vdd.
+The tune bench prints the largest of both over the four gates, the count
+window and the tuning voltages as ``varactor_vox_max_v``, a figure with no
+row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - run (tune bench, extracted core)
+     - gate to vtune, largest (V)
+     - gate to vdd, largest (V)
+     - varactor_vox_max_v (V)
+   * - tt
+     - ``make``
+     - 1.81 at 1.6 V
+     - 2.23 at 0.2 V
+     - 2.23
+   * - fast_cold
+     - ``signoff sim signoff/vco.toml tune --corner fast_cold``
+     - 1.82 at 1.6 V
+     - 2.36 at 0.2 V
+     - 2.36
+   * - fast_hot
+     - ``signoff sim signoff/vco.toml tune --corner fast_hot``
+     - 1.81 at 1.6 V
+     - 2.35 at 0.2 V
+     - 2.35
+
+The largest figure belongs to the early gates, whose DC is 0 V, against the
+well at the top of the supply. It falls as vtune rises and the varactor
+inverts. Hand-run copies of the deck at vtune 1.6 V alone gave the same
+figures at that voltage at both fast corners. Each of these runs repeats
+every other figure of the sign-off run exactly.
+
+The rating of the hv pMOS is VGS of 3.3 V at most, at 27 C, for gate lengths
+of 0.5 um and more (SG13G2 Process Specification, section 2.5). The largest
+oxide voltage, 2.36 V at fast_cold and 0.2 V, is 0.94 V under it. Note that
+the varactor's gate length is 0.4 um, the shortest allowed for a 3.3 V pMOS
+(rule Gat.a4, SG13G2 Layout Rules, section 5.8). That is below the 0.5 um for
+which the rating is stated, and the rating is given at 27 C only. The gate
+against the well overstates the oxide voltage in depletion, where the
+depletion layer takes part of it. The thin-oxide pMOS is rated for 1.65 V at
+125 C (section 2.2), far below what the gates see, so it is not used.
+
+No cascode and no Miller cancellation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The Colpitts of "Design and Scaling of SiGe BiCMOS VCOs Above 100GHz"
+(Section II) drops its cascode for a single transistor and cancels C_BC with
+negative Miller capacitors. ANDOC keeps the single transistor and leaves out
+the Miller capacitors, for these reasons:
+
+- The collectors sit on vdd, which is an AC ground. With no swing at the
+  collector there is no Miller multiplication of C_BC. It is a fixed
+  capacitance from base to ground that becomes part of the tank, and LB tunes
+  it out with the rest of the fixed base load.
+- Negative Miller capacitors need a collector swing in antiphase to the base
+  they load, which a grounded collector does not have. Cross-coupled to the
+  other side's base, they would add a fixed capacitance and its wiring to a
+  tank that already has no span to spare at fast_cold.
+- The output is taken from the bases through the emitter followers, so a
+  cascode has no output to isolate.
+- The base bias is 0.95 vdd and each base swings by 0.5 to 0.7 V at tt (tune
+  bench of the sign-off run), so the base already rises above the collector
+  at its peaks. A cascode that lowered the collectors by the 0.5 V or more
+  that it needs would drive the pair into saturation.
+- The tail cannot give up that voltage either. Its Vce is down to 0.201 V at
+  the emitter's trough at slow_cold, against the tail_vce row's 0.2 V.
+- The paper replaced its cascode to lower the phase noise and to simplify the
+  layout, and both count at 77 GHz as well. A cascode device adds its own
+  noise and the capacitance of one more node.
+- The pair's peak Vce stays under the model card's vce_max without a
+  cascode to split it.
