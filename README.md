@@ -108,4 +108,4 @@ The IP has no logic and no band code: it needs no digital control to run. The si
 
 ## CPU time
 
-`.ci/run` on a clean clone, with an empty HOME, took 23.5 minutes of wall time and 164 minutes of CPU time (162 user, 2 system) on this 8-core machine. Nearly all of it is `signoff run signoff/vco.toml`; the Tcl tests, the layout and `signoff run signoff/core.toml` take under a minute together. The tune bench at one corner (nine 6.3 ns points on the extracted core) takes about 20 minutes and sets the critical path, so CI stays inside its 30-minute aim here. `make` at tt, with the layout already built, took 18.1 minutes of wall time and 17.1 minutes of CPU time on this machine while other simulations ran beside it. On a 2-core machine it would take about 85 minutes, which is an estimate from the CPU time, not a run.
+`.ci/run` on a clean clone, with an empty HOME, took 23.5 minutes of wall time and 164 minutes of CPU time (162 user, 2 system) on this 8-core machine. Nearly all of it is `signoff run signoff/vco.toml`; the Tcl tests, the layout and `signoff run signoff/core.toml` take under a minute together. The tune bench at one corner (nine 6.3 ns points on the extracted core) takes about 20 minutes and sets the critical path, so CI stays inside its 30-minute aim here. On a 2-core machine it would take about 85 minutes, which is an estimate from the CPU time, not a run. `make` at tt, with the layout already built, took 18.1 minutes of wall time and 17.1 minutes of CPU time on this machine while other simulations ran beside it.
