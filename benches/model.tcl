@@ -1,5 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root model fit.tcl]
+source [file join $root measure bench.tcl]
 
 set osdi [file join $root build model tank.osdi]
 set coarse {0.2 0.375 0.55 0.725 0.9 1.075 1.25 1.425 1.6}
@@ -8,22 +9,10 @@ set band_low 76.0e9
 set band_high 77.0e9
 
 proc fail {message} {
-    puts stderr "model: $message"
-    exit 1
+    bench::fail model $message
 }
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD PDK_ROOT} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set"
-    }
-}
-
-cd $::env(SIGNOFF_DIR)
-set ::env(PDK) ihp-sg13g2
-file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] .spiceinit
-set channel [open .spiceinit a]
-puts $channel "set num_threads=1"
-close $channel
+bench::start model {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD PDK_ROOT}
 
 # FIT
 set started [clock milliseconds]
@@ -57,9 +46,10 @@ if {[llength $inside] == 0} {
 set from [tcl::mathfunc::min {*}$inside]
 set to [tcl::mathfunc::max {*}$inside]
 set fine {}
-for {set index 0} {$from + $index * $fine_step <= $to + 1e-9} {incr index} {
+for {set index 0} {$from + $index * $fine_step < $to - 1e-9} {incr index} {
     lappend fine [format %.4f [expr {$from + $index * $fine_step}]]
 }
+lappend fine [format %.4f $to]
 if {[catch {tank::tuning $fit $fine} fine_frequencies]} {
     fail $fine_frequencies
 }

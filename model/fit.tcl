@@ -7,8 +7,9 @@ namespace eval tank {
     variable reference 2.25e-3
     variable fit_vtunes {0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6}
     variable drive_vtunes {0.2 0.9 1.6}
-    variable drive_amplitudes {0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0}
-    variable drive_step 0.5e-9
+    variable drive_amplitudes {0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0}
+    variable drive_step 0.4e-9
+    variable drive_settle 0.4e-9
 }
 
 # SIMULATION
@@ -150,7 +151,11 @@ proc tank::core_devices {netlist} {
             set unit [lrange $line 6 end]
         }
         set unit [lsearch -all -inline -not -glob $unit m=*]
-        dict set segments $segment [dict create gate $gate units $count unit $unit \
+        if {[dict exists $segments $segment]} {
+            dict set segments $segment gates [concat [dict get $segments $segment gates] $gate]
+            continue
+        }
+        dict set segments $segment [dict create gates [list $gate] units $count unit $unit \
             coupling $coupling resistor $resistor]
     }
     foreach segment {early late} {
@@ -421,11 +426,12 @@ proc tank::drive_lines {vbase} {
     variable frequency
     variable drive_amplitudes
     variable drive_step
+    variable drive_settle
     set terms {}
     set index 0
     foreach amplitude $drive_amplitudes {
-        set begin [expr {$index * $drive_step}]
-        set end [expr {($index + 1) * $drive_step}]
+        set begin [expr {$drive_settle + $index * $drive_step}]
+        set end [expr {$drive_settle + ($index + 1) * $drive_step}]
         if {$index == [llength $drive_amplitudes] - 1} {
             lappend terms "$amplitude*(time>=$begin)"
         } else {
@@ -443,16 +449,17 @@ proc tank::drive_control {output} {
     variable drive_vtunes
     variable drive_amplitudes
     variable drive_step
-    set stop [expr {[llength $drive_amplitudes] * $drive_step}]
+    variable drive_settle
+    set stop [expr {$drive_settle + [llength $drive_amplitudes] * $drive_step}]
     set window [expr {12.0 / $frequency}]
     set deck [list "save v(basep) v(emitp) i(bbp)"]
     lappend deck "echo \"vtune amplitude vbs vbc ves vec ibs ibc\" > $output"
     foreach vtune $drive_vtunes {
-        lappend deck "alter vtunesource dc = $vtune" "tran 0.05p $stop 0 0.05p"
+        lappend deck "alter vtarget dc = $vtune" "tran 0.05p $stop 0 0.05p"
         lappend deck "let wt = 2*pi*$frequency*time" "let ib = -i(bbp)"
         set index 0
         foreach amplitude $drive_amplitudes {
-            set to [expr {($index + 1) * $drive_step - 1e-12}]
+            set to [expr {$drive_settle + ($index + 1) * $drive_step - 1e-12}]
             set from [expr {$to - $window}]
             set values {}
             foreach {signal name} {v(basep) vb v(emitp) ve ib ib} {
@@ -471,17 +478,28 @@ proc tank::drive_control {output} {
     return $deck
 }
 
-proc tank::drive_deck {vdd operating} {
+# The operating point is solved at vtune = 0 and the tuning voltage ramps in over 50 ps while
+# the varactor gates are held until 150 ps, as in the tune bench: at the hot corners the RF
+# model's charge states do not start from the operating point and the tail HBTs stall.
+proc tank::drive_deck {vdd operating segments} {
     lassign $operating vbase vemitter
     set deck [deck_head "core driven by a stepped amplitude"]
-    lappend deck {*}[circuit_lines $vdd 0.9] {*}[drive_lines $vbase]
+    lappend deck {*}[lrange [circuit_lines $vdd 0.0] 0 1] "vtarget target 0 0" \
+        "bvtune vtune 0 v = v(target)*min(time/50p, 1)" {*}[lrange [circuit_lines $vdd 0.0] 3 end]
+    set fade "0.5*(1-tanh((time-150p)/10p))"
+    foreach segment {early late} bias {0 vgate} {
+        foreach gate [dict get $segments $segment gates] {
+            lappend deck "bhold$gate xcore.$gate $bias i = v(xcore.$gate,$bias)*$fade"
+        }
+    }
+    lappend deck {*}[drive_lines $vbase]
     lappend deck ".control" {*}[drive_control drive.txt] ".endc" ".end"
     join $deck \n
 }
 
 proc tank::model_drive_deck {card osdi vdd} {
     set deck [deck_head "tank model driven by a stepped amplitude"]
-    lappend deck $card "vsupply vdd 0 $vdd" "vtunesource vtune 0 0.9" \
+    lappend deck $card "vsupply vdd 0 $vdd" "vtarget vtune 0 0.9" \
         "xvgate vgate vdd 0 varactor_bias" \
         "ntank basep basen emitp emitn vtune vgate vdd 0 tank_fit" {*}[drive_lines 0]
     lappend deck ".control" "pre_osdi $osdi" {*}[drive_control model_drive.txt] ".endc" ".end"
@@ -669,20 +687,43 @@ proc tank::model_drive {parameters osdi vdd} {
 }
 
 # increments of the four amplitude terms that best match the oscillation points, on the linearised
-# model, by a simplex search of fixed length
-proc tank::term_step {transistor_points model_points conductance} {
+# model, by a simplex search of fixed length. The base and emitter capacitances must stay above a
+# quarter of their small-signal values over the driven range, because a node with no capacitance
+# left stalls the transient.
+proc tank::term_step {parameters transistor_points model_points conductance} {
     set scales {0.01 1e-14 0.01 1e-14}
-    set cost [list apply {{transistor_points model_points conductance scales values} {
-        tank::point_cost $transistor_points $model_points $conductance \
-            [lmap value $values scale $scales {expr {$value * $scale}}]
-    }} $transistor_points $model_points $conductance $scales]
+    set emitter_peak 0.0
+    dict for {vtune points} $model_points {
+        foreach point $points {
+            set emitter_peak [expr {max($emitter_peak, [lindex $point 2])}]
+        }
+    }
+    set limits [dict create cb [dict get $parameters cb] cb2 [dict get $parameters cb2] \
+        ce [dict get $parameters ce] ce2 [dict get $parameters ce2] \
+        base_peak [lindex $tank::drive_amplitudes end] emitter_peak $emitter_peak]
+    set cost [list apply {{transistor_points model_points conductance scales limits values} {
+        set terms [lmap value $values scale $scales {expr {$value * $scale}}]
+        dict with limits {
+            foreach {fixed grown peak} [list $cb [expr {$cb2 + [lindex $terms 1]}] $base_peak \
+                $ce [expr {$ce2 + [lindex $terms 3]}] $emitter_peak] {
+                if {$fixed + min(0.0, $grown) * $peak ** 2 < 0.25 * $fixed} {
+                    return 1e12
+                }
+            }
+        }
+        tank::point_cost $transistor_points $model_points $conductance $terms
+    }} $transistor_points $model_points $conductance $scales $limits]
     lassign [numeric::minimise $cost {0 0 0 0} {1 1 1 1} 400] values residual
     list [lmap value $values scale $scales {expr {$value * $scale}}] $residual
 }
 
+# A trial g3 whose model run stalls is refused, not taken; the fitted model must still run.
 proc tank::large_signal_cost {parameters transistor_points osdi vdd conductance g3} {
     set trial [dict merge $parameters [dict create g3 $g3 gb2 0.0 cb2 0.0 ge2 0.0 ce2 0.0]]
-    lindex [term_step $transistor_points [model_drive $trial $osdi $vdd] $conductance] 1
+    if {[catch {model_drive $trial $osdi $vdd} model]} {
+        return 1e12
+    }
+    lindex [term_step $trial $transistor_points $model $conductance] 1
 }
 
 # g3 by a golden-section search over a fixed count of model runs, then Gauss-Newton steps on
@@ -720,14 +761,20 @@ proc tank::fit_large_signal {parameters transistors osdi vdd {runs 10}} {
     }
     set fitted [dict merge $parameters [dict create g3 [expr {$left_cost < $right_cost ? $left : $right}] \
         gb2 0.0 cb2 0.0 ge2 0.0 ce2 0.0]]
-    for {set step 0} {$step < 3} {incr step} {
-        set model [model_drive $fitted $osdi $vdd]
-        lassign [term_step $transistor_points $model $conductance] terms
-        foreach name {gb2 cb2 ge2 ce2} value $terms {
-            dict set fitted $name [expr {[dict get $fitted $name] + $value}]
-        }
-    }
+    # A step whose model no longer runs is taken back, and the fit stops there.
     set model [model_drive $fitted $osdi $vdd]
+    for {set step 0} {$step < 3} {incr step} {
+        lassign [term_step $fitted $transistor_points $model $conductance] terms
+        set trial $fitted
+        foreach name {gb2 cb2 ge2 ce2} value $terms {
+            dict set trial $name [expr {[dict get $trial $name] + $value}]
+        }
+        if {[catch {model_drive $trial $osdi $vdd} trial_model]} {
+            break
+        }
+        set fitted $trial
+        set model $trial_model
+    }
     set result [dict create residual_ff [expr {sqrt([point_cost $transistor_points $model $conductance {0 0 0 0}] \
         / [dict size $transistor_points])}]]
     dict for {vtune point} $transistor_points {
@@ -826,7 +873,7 @@ proc tank::fit {osdi} {
     set core [fit_core [read_table admittance.txt {drive vtune ybr ybi yer yei}] $passives $segments \
         $unit $vdd [lindex $operating 2]]
 
-    run_deck drive [drive_deck $vdd $operating]
+    run_deck drive [drive_deck $vdd $operating $segments]
     set table [read_table drive.txt {vtune amplitude vbs vbc ves vec ibs ibc}]
     set transistors [split_by_vtune $table [input_admittance $table]]
     set parameters [model_parameters [inductor] [dict get $core core] $unit]
