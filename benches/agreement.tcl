@@ -1,0 +1,184 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root measure agreement.tcl]
+
+# SETTINGS
+# The count starts at 3.2 ns, not at the tune bench's 5.5 ns, which saves a third of every run.
+# The earlier count read within 6 MHz of the later one at tt and within 9 MHz at slow_hot, where
+# the flat end is still settling, against the specification's 150 MHz.
+set vtunes {0.2 0.375 0.55 0.725 0.9 1.075 1.25 1.425 1.6}
+set count_start 3.2e-9
+set periods 50
+set long_periods 250   ;# longest count of an extended run
+set long_runs 4        ;# most extended runs at a corner
+set slowest 15.4e-12   ;# period at 65 GHz, which sizes every run
+
+proc fail {message} {
+    puts stderr "agreement: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD PDK_ROOT} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set"
+    }
+}
+
+# CPU TIME
+# utime, stime, cutime and cstime of this process in clock ticks, children included once they
+# have been waited for, as exec does
+proc cpu_seconds {} {
+    set channel [open /proc/self/stat r]
+    set stat [read $channel]
+    close $channel
+    set fields [split [string trim [string range $stat [string last ")" $stat]+2 end]]]
+    set ticks [expr {[lindex $fields 11] + [lindex $fields 12] + [lindex $fields 13] + [lindex $fields 14]}]
+    expr {double($ticks) / $::clock_ticks}
+}
+if {[catch {exec getconf CLK_TCK} clock_ticks] || ![string is integer -strict $clock_ticks]} {
+    fail "no clock tick rate for the CPU time ($clock_ticks)"
+}
+set cpu_start [cpu_seconds]
+
+# MODEL
+set fit_file [file join $root model fit.tcl]
+if {![file isfile $fit_file]} {
+    fail "the tank model is not built: [file join model fit.tcl] is missing, so there is no model to compare"
+}
+set here [pwd]
+if {[catch {
+    source $fit_file
+    set fit [tank::fit]
+    set model [tank::tuning $fit $vtunes]
+} message]} {
+    fail "tank model: $message"
+}
+cd $here
+if {[llength $model] != [llength $vtunes]} {
+    fail "tank::tuning gave [llength $model] frequencies for [llength $vtunes] tuning voltages"
+}
+foreach frequency $model {
+    if {![string is double -strict $frequency] || [regexp -nocase {n|i} $frequency] || $frequency <= 0} {
+        fail "tank::tuning gave '$frequency' among its frequencies"
+    }
+}
+set cpu_model [expr {[cpu_seconds] - $cpu_start}]
+
+# TRANSISTOR RUNS
+cd $::env(SIGNOFF_DIR)
+set ::env(PDK) ihp-sg13g2
+file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] .spiceinit
+set channel [open .spiceinit a]
+puts $channel "set num_threads=1"
+close $channel
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# one run at a tuning voltage, counted over count periods and, when longer, over the base count
+# too; returns the point's counts keyed by their periods
+proc run_point {index count} {
+    global vtunes count_start periods slowest root
+    set vtune [lindex $vtunes $index]
+    set name point_[string map {. p} $vtune]_$count
+    set stop [format %.4g [expr {$count_start + ($count + 2) * $slowest}]]
+    set settings [dict create header $::env(SIGNOFF_HEADER) netlist $::env(SIGNOFF_NETLIST) \
+        vco [file join $root cells vco.sp] corner $::env(SIGNOFF_CORNER) vdd $::env(SIGNOFF_VDD) \
+        vtune $vtune start $count_start stop $stop]
+    file delete -force $name.txt
+    set channel [open $name.sp w]
+    puts $channel [agreement::deck $name $settings]
+    close $channel
+
+    set before [cpu_seconds]
+    if {[catch {exec ngspice -b $name.sp >& $name.log} message]} {
+        fail "ngspice failed on $name ($message), see [file join [pwd] $name.log]"
+    }
+    dict set ::run_cpu $name [expr {[cpu_seconds] - $before}]
+    if {[catch {
+        agreement::check_log [read_text $name.log]
+        set times [agreement::crossings [agreement::read_wave $name.txt] $count_start]
+        set point [dict create]
+        foreach length [lsort -unique -integer [list $periods $count]] {
+            dict set point $length [agreement::count $times $length]
+        }
+    } message]} {
+        fail "$name: $message"
+    }
+    puts stderr [format "agreement: %s, %d periods from %.2f ns, %.1f s of CPU" \
+        $name $count [expr {$count_start * 1e9}] [dict get $::run_cpu $name]]
+    return $point
+}
+
+set run_cpu [dict create]
+set points [lmap vtune $vtunes {run_point [lsearch -exact $vtunes $vtune] $periods}]
+
+proc judge_intervals {} {
+    lmap low [lrange $::points 0 end-1] high [lrange $::points 1 end] {
+        agreement::interval $low $high
+    }
+}
+
+# FLAT INTERVALS
+# An interval whose count error is not under 5% of its change has both ends run again with the
+# long count. What the long count still leaves undecided stays so.
+set intervals [judge_intervals]
+set extended [agreement::extension [lmap interval $intervals {dict get $interval decided}] $long_runs]
+foreach index $extended {
+    lset points $index [run_point $index $long_periods]
+}
+set intervals [judge_intervals]
+
+# FIGURES
+set transistors [agreement::curve $points]
+set decided [lmap interval $intervals {dict get $interval decided}]
+if {[catch {
+    lassign [agreement::frequency_error $model $transistors] frequency_error frequency_index
+    lassign [agreement::kvco_error $model $transistors $decided] kvco_error kvco_index
+} message]} {
+    fail $message
+}
+set cpu_minutes [expr {([cpu_seconds] - $cpu_start) / 60.0}]
+
+puts "Tuning curves at $::env(SIGNOFF_CORNER), transistors with the extracted core against the tank model:"
+foreach vtune $vtunes point $points fm $model ft $transistors {
+    puts [format "  vtune %5.3f V  transistors %10.3f MHz (%d periods from %.1f ns)  model %10.3f MHz  difference %8.3f MHz" \
+        $vtune [expr {$ft / 1e6}] [agreement::longest $point] [expr {$count_start * 1e9}] \
+        [expr {$fm / 1e6}] [expr {($fm - $ft) / 1e6}]]
+}
+puts "Intervals, each with the change on the transistors and the count's own error on it:"
+foreach low [lrange $vtunes 0 end-1] high [lrange $vtunes 1 end] interval $intervals \
+        fm_low [lrange $model 0 end-1] fm_high [lrange $model 1 end] {
+    set change [dict get $interval change]
+    set count_error [dict get $interval error]
+    set share [expr {$change == 0.0 ? "inf" : [format %.2f [expr {100.0 * $count_error / abs($change)}]]}]
+    puts [format "  %5.3f to %5.3f V  change %10.4f MHz  count error %8.4f MHz (%s %%, %d periods)  model change %10.4f MHz  %s" \
+        $low $high [expr {$change / 1e6}] [expr {$count_error / 1e6}] $share [dict get $interval periods] \
+        [expr {($fm_high - $fm_low) / 1e6}] [expr {[dict get $interval decided] ? "decided" : "not decided"}]]
+}
+if {[llength $extended] == 0} {
+    puts "No run was extended, because every interval was decided with $periods periods."
+} else {
+    puts "Runs extended to $long_periods periods: [join [lmap index $extended {string cat [lindex $vtunes $index] " V"}] {, }]."
+}
+set undecided [lmap low [lrange $vtunes 0 end-1] high [lrange $vtunes 1 end] flag $decided {
+    if {$flag} continue
+    string cat $low " to " $high " V"
+}]
+if {[llength $undecided] > 0} {
+    puts "The Kvco error is not decided on [join $undecided {, }], where the count's own error stays at 5% of the change or more, so kvco_error_pct has no value."
+}
+puts [format "The bench took %.1f minutes of CPU time, %.1f of them in the model fit." $cpu_minutes [expr {$cpu_model / 60.0}]]
+
+puts [format "frequency_error_mhz = %.3f" $frequency_error]
+puts [format "frequency_error_vtune = %.3f" [lindex $vtunes $frequency_index]]
+if {$kvco_error eq "nan"} {
+    puts "kvco_error_pct = nan"
+} else {
+    puts [format "kvco_error_pct = %.3f" $kvco_error]
+    puts [format "kvco_error_vtune = %.4f" [expr {([lindex $vtunes $kvco_index] + [lindex $vtunes $kvco_index+1]) / 2.0}]]
+}
+puts [format "agreement_cpu_min = %.2f" $cpu_minutes]
