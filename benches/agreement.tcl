@@ -1,5 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root measure agreement.tcl]
+source [file join $root measure bench.tcl]
 
 # SETTINGS
 # The count starts at 3.2 ns, not at the tune bench's 5.5 ns, which saves a third of every run.
@@ -13,15 +14,10 @@ set long_runs 4        ;# most extended runs at a corner
 set slowest 15.4e-12   ;# period at 65 GHz, which sizes every run
 
 proc fail {message} {
-    puts stderr "agreement: $message"
-    exit 1
+    bench::fail agreement $message
 }
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD PDK_ROOT} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set"
-    }
-}
+bench::start agreement {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD PDK_ROOT}
 
 # CPU TIME
 # utime, stime, cutime and cstime of this process in clock ticks, children included once they
@@ -40,19 +36,19 @@ if {[catch {exec getconf CLK_TCK} clock_ticks] || ![string is integer -strict $c
 set cpu_start [cpu_seconds]
 
 # MODEL
+# The model is fitted again here, in this run folder, because benches share no results.
 set fit_file [file join $root model fit.tcl]
+set osdi [file join $root build model tank.osdi]
 if {![file isfile $fit_file]} {
     fail "the tank model is not built: [file join model fit.tcl] is missing, so there is no model to compare"
 }
-set here [pwd]
 if {[catch {
     source $fit_file
-    set fit [tank::fit]
+    set fit [tank::fit $osdi]
     set model [tank::tuning $fit $vtunes]
 } message]} {
     fail "tank model: $message"
 }
-cd $here
 if {[llength $model] != [llength $vtunes]} {
     fail "tank::tuning gave [llength $model] frequencies for [llength $vtunes] tuning voltages"
 }
@@ -64,13 +60,6 @@ foreach frequency $model {
 set cpu_model [expr {[cpu_seconds] - $cpu_start}]
 
 # TRANSISTOR RUNS
-cd $::env(SIGNOFF_DIR)
-set ::env(PDK) ihp-sg13g2
-file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] .spiceinit
-set channel [open .spiceinit a]
-puts $channel "set num_threads=1"
-close $channel
-
 proc read_text {path} {
     set channel [open $path r]
     set text [read $channel]
