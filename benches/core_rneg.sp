@@ -17,7 +17,7 @@ lbn bias basen 1u
 idrive basen basep dc 0 ac 1
 
 * R_NEG
-* differential, with the series loss of both 55.2 pH tank inductors (Q = 15 at 77 GHz) added;
+* differential, with the series loss of both 55.45 pH tank inductors (Q = 15 at 77 GHz) added;
 * printed as a magnitude, positive while the core still overcomes that loss
 .control
 op
@@ -25,7 +25,7 @@ ac lin 1 76.5e9 76.5e9
 let z = v(basep) - v(basen)
 let zre = real(z)
 let zim = imag(z)
-let rloss = 2 * 2 * 3.14159265 * 77e9 * 55.2e-12 / 15
+let rloss = 2 * 2 * 3.14159265 * 77e9 * 55.45e-12 / 15
 let rneg = -(zre + rloss)
 echo "core_re_ohm = $&zre"
 echo "core_im_ohm = $&zim"

@@ -166,6 +166,21 @@ proc tank::core_devices {netlist} {
     return $segments
 }
 
+# the tank inductor and Rcm lines of the vco cell, for the operating point
+proc tank::tank_lines {} {
+    variable root
+    set lines {}
+    foreach line [split [read_text [file join $root cells vco.sp]] \n] {
+        if {[regexp {^x\S+\s+tap\s+base[pn]\s+tank_inductor\s} $line] || [regexp {^x\S+\s+tap\s+vbias\s+gnd\s+rppd\s} $line]} {
+            lappend lines [string map {" gnd " " 0 "} $line]
+        }
+    }
+    if {[llength $lines] != 3} {
+        error "cells/vco.sp: expected two tank inductors and Rcm, found [llength $lines] lines"
+    }
+    return $lines
+}
+
 # LB, its Q and its end capacitance from the vco and tank_inductor cells
 proc tank::inductor {} {
     variable root
@@ -384,8 +399,7 @@ proc tank::circuit_lines {vdd vtune} {
 proc tank::operating_deck {vdd} {
     set deck [deck_head "core operating point"]
     lappend deck {*}[circuit_lines $vdd 0.9]
-    lappend deck "xbias vbias vdd 0 base_bias" "xlbp tap basep tank_inductor l=55.2p" \
-        "xlbn tap basen tank_inductor l=55.2p" "xrcm tap vbias 0 rppd w=1u l=1.2u"
+    lappend deck "xbias vbias vdd 0 base_bias" {*}[tank_lines]
     lappend deck ".control" "op" "let vbase = v(basep)" "let vemitter = v(emitp)" "let vgate = v(vgate)"
     lappend deck "echo \"vbase vemitter vgate\" > operating.txt"
     lappend deck "echo \"\$&vbase \$&vemitter \$&vgate\" >> operating.txt"
