@@ -591,6 +591,139 @@ mismatch samples of startup_mismatch, because mismatch converts the
 differential mode into common mode at the fundamental, where the peak-to-peak
 ratio would hide it under the second harmonic.
 
+Tank model
+----------
+
+model/tank.va holds one side of the tank twice, base and emitter, with the
+equations of the design: LB with its series loss, a fixed base load, C1 with the
+pair's charge, the pair's current as a held cubic (i = g1 v - g3 v^3, followed
+up to its flat points and held there, because past them its slope turns
+negative and the follower runs away), a first-order lag of the collector
+current (taud), the tail, and two varactor segments per side. Each segment has
+its coupling capacitor, a gate node with its wiring capacitance and gate
+resistor, a channel charge Q(v_sg, v_bs) with a threshold that follows the body
+bias, a bias-dependent channel conductance and a depletion term in v_gb. The
+charge is three smoothed steps on a flat part, integrated in closed form, so
+the model stays charge-conserving. The well is on the vdd port, so the model
+sees pushing.
+
+The fit (model/fit.tcl) takes, at the corner:
+
+- a two-dimensional .ac sweep of one varactor unit (v_sg from -0.6 to 2.2 V,
+  v_bs from 0 to 2 V) at 76.5 GHz, whose real and imaginary parts give the
+  capacitance and the channel conductance;
+- the coupling capacitors and gate resistors alone;
+- the core's operating point with the real inductors, and its two-port
+  admittance per side at 15 tuning voltages, with the bases and emitters held
+  at their operating voltages;
+- a driven large-signal run: the bases driven in antiphase at 76.5 GHz with
+  nine amplitudes from 0.2 to 1.0 V at 0.2, 0.9 and 1.6 V tuning, with the
+  emitters, varactors, tail and buffer free.
+
+The two-port gives the base load, the base-emitter branch, gm and its phase
+directly. The emitter network is fitted to it with the varactor equations in
+place (0.19 mS rms at tt). The driven run fixes g3 and four terms that grow
+with the squared base and emitter amplitudes, read through a low-pass, so
+that they act on the fundamental and make no harmonics. They are fitted to the
+point where the driven input conductance cancels the inductor's, in amplitude
+and susceptance, at each of the three tuning voltages (0.40 fF rms at tt).
+
+The large-signal capacitance at the bases grows by 9 to 11 fF from 0.2 to
+0.8 V of drive at 0.2, 1.0 and 1.6 V tuning (tt, hand-run driven decks of the
+extracted core), and the growth does
+not follow the varactor, so it belongs to the base side: the pair's
+base-collector junction, which is forward biased by up to 0.5 V at the top of
+the swing, and the buffer's input. With the emitters held at RF the
+base-emitter capacitance stays at 137 fF within 1 fF from 0.05 to 0.54 V of
+v_be (hand-run driven deck, tt, 0.9 V), so the pair's diffusion charge (tau)
+is left at zero.
+
+Agreement with the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rows ask for 150 MHz and 20% at every tuning voltage and interval. We
+made these attempts, each compared at tt with the tune curve of the sign-off
+run (LB 55.2 pH, model bench or hand-run fits):
+
+1. The pair from a driven run with the emitters held, g3 from the describing
+   function of the cubic, no large-signal base terms: 79.1 GHz at 1.0 V against
+   77.4 GHz on the transistors (hand-run tune point), 1.7 GHz high.
+2. Bases driven with the emitters free at 1.0 V, cubic base terms fitted over
+   the driven amplitudes: +22 to +611 MHz over the nine voltages. The Kvco of
+   the steep intervals agreed within 18%.
+3. Cubic base and emitter terms over three tuning voltages: -248 to +403 MHz,
+   and Kvco 37% low between 0.725 and 0.9 V.
+4. The same terms fitted to the oscillation point instead of the whole driven
+   curve: -923 to -144 MHz.
+5. Amplitude terms through a low-pass in place of the cubic terms: -680 to
+   -54 MHz.
+6. The final fit, with the tune bench's tuning ramp and gate holds in the
+   driven run: -517 to +47 MHz at tt, -560 to +470 MHz at slow_cold, +60 to
+   +170 MHz at slow_hot, -140 to +470 MHz at fast_cold and -1220 to -290 MHz
+   at fast_hot (model bench, ``signoff sim``, against the sign-off run's tune
+   curves).
+
+Driving the core at the oscillation frequency shows where the rest comes
+from (tt, 0.2 V). The transistors oscillate 0.2 to 0.3 GHz above their own
+first-harmonic balance, and the model 0.15 GHz below its own, because their
+harmonics differ. The model's large-signal capacitance also grows 0.5 fF
+faster than the transistors' from 76.5 to 78.7 GHz. No fit of the
+fundamental at one frequency can carry either, so model_frequency stays out
+of reach with a best figure of 0.17 GHz at slow_hot and 1.2 GHz at fast_hot.
+
+On the flat intervals below about 0.7 V the transistors' frequency changes by
+0 to 50 MHz. The agreement bench counts those ends over 250 periods, but the
+count's own error (the change counted in the first halves against the
+second, and the spread of 25-period groups) stays above 5% of the change on
+the first interval at tt and on the first three at slow_cold, so the bench
+prints no Kvco error there. Longer counts did not help, because the frequency
+wanders by about 1 MHz between groups (hand-run 12 ns points at tt).
+
+Kvco ratio and the varactor-bias slip
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench sweeps its curve in 0.02 V steps across the band. Its Kvco
+ratio across 76 to 77 GHz was 1.23 at tt, 1.36 at slow_cold, 2.11 at
+slow_hot, 1.42 at fast_cold and 1.10 at fast_hot (``signoff sim``, LB
+55.2 pH). slow_hot is highest because the top of its band sits at the knee of
+the curve.
+
+The band is carried by the early segment, whose gate returns to gnd inside
+the core, so the late segment's gate voltage moves the ratio little. With
+vgate held at 0, 0.2, 0.4, 0.6, 0.8, 1.0 and 1.6 V the model's ratio stayed
+between 1.08 and 1.31 at tt and between 1.76 and 2.05 at slow_hot (hand-run
+model sweeps with the tt and slow_hot fits), so no slip in varactor_bias can
+move it past 3 at those corners. The planted slip exchanges the divider's
+taps. The late segment then never inverts, and at fast_cold the model's curve
+stops at 77.0 GHz at 1.6 V, so the ratio across the band has no value and the
+kvco_ratio row fails.
+
+Simulator settings
+------------------
+
+The agreement work showed that the transistors' frequency is not converged in
+the benches' settings (trapezoidal, 0.05 ps, reltol 1e-3). Hand-run tune
+points (extracted core):
+
+- reltol 1e-4 reads 0.2 to 0.6 GHz higher: 79.88 against 79.41 GHz at tt and
+  0.2 V, 76.05 against 75.62 GHz at fast_cold and 1.6 V, 77.49 against
+  77.31 GHz at slow_hot and 0.2 V, 79.16 against 78.72 GHz at slow_cold and
+  0.725 V. At slow_cold and 0.725 V the tail's lowest Vce falls to 0.177 V,
+  and at slow_cold and 0.2 V the run stops with timestep too small. reltol
+  1e-5 stops at tt.
+- With the HBTs' self-heating, tt at 0.55 V reads 79.25, 79.18, 79.56 and
+  80.16 GHz at steps of 50, 25, 12.5 and 6.25 fs; without it, 79.37 and
+  79.38 GHz at 50 and 12.5 fs.
+- The noise seed's breakpoints every 0.1 ps can hold the period on a multiple
+  of 0.1 ps: slow_cold at 0.2 to 0.55 V reads 12.700 ps, tt at 0.9 V
+  12.800 ps.
+
+The benches keep reltol 1e-3, which runs at every corner, and LB moved from
+55.2 to 55.45 pH so that the band is covered at both settings: slow_hot at
+0.2 V reads 77.14 GHz and fast_cold at 1.6 V 75.44 GHz at 1e-3, and about
+77.32 and 75.87 GHz at 1e-4 by the same shift. The settings stay open in
+``signoff/pending``.
+
 Design failures
 ---------------
 
