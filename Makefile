@@ -107,3 +107,43 @@ doc/kvco.png: plots/kvco.gp $(PLOT_SCRIPTS) $(TUNE_LOGS)
 doc/startup.png: plots/startup.gp $(PLOT_SCRIPTS) $(STARTUP_RUN)/run.log
 	settings=$$(tclsh measure/runlog.tcl startup $(STARTUP_RUN)) && \
 	    gnuplot -e "data = '$(STARTUP_RUN)/supply_step.txt'; output = '$@'; $$settings" plots/startup.gp
+
+# CHIRP
+# The tank model is fitted at each corner and then driven by a 1 us triangular chirp between its
+# own 76.0 and 77.0 GHz voltages. Each fit has an --out of its own because signoff empties it.
+# A corner that fails leaves no result, and make chirp fails after printing the others.
+CHIRP_CORNERS := tt $(CORNERS)
+CHIRP_RESULTS := $(foreach corner,$(CHIRP_CORNERS),build/chirp/$(corner)/result.txt)
+CHIRP_FIT_INPUTS := build/layout/vco_core.spice build/model/tank.osdi model/fit.tcl model/numeric.tcl \
+    benches/model.tcl signoff/vco.toml signoff/vco.limits.toml $(wildcard cells/*.sp)
+
+define chirp_corner
+build/chirp/fit/$(1)/spec/model/$(1)/tank_fit.mod: $(CHIRP_FIT_INPUTS)
+	@rm -rf build/chirp/fit/$(1) build/chirp/$(1)
+	@mkdir -p build/chirp/fit
+	@status=0; $(SIGNOFF) sim signoff/vco.toml model --corner $(1) --out build/chirp/fit/$(1) \
+	    > build/chirp/fit/$(1).log 2>&1 || status=$$$$?; cat build/chirp/fit/$(1).log; \
+	    test -s $$@ || { echo "no fitted card at $(1)"; exit 1; }; \
+	    test $$$$status -eq 0 || echo "signoff sim exited with $$$$status after the fit at $(1); its card is used"
+
+build/chirp/$(1)/result.txt: build/chirp/fit/$(1)/spec/model/$(1)/tank_fit.mod model/chirp.tcl
+	tclsh model/chirp.tcl build/chirp/fit/$(1)/spec/model/$(1) build/chirp/$(1)
+endef
+$(foreach corner,$(CHIRP_CORNERS),$(eval $(call chirp_corner,$(corner))))
+
+.PHONY: chirp chirp-plot
+chirp: layout model
+	@status=0; $(MAKE) --no-print-directory -k $(CHIRP_RESULTS) || status=$$?; \
+	    for corner in $(CHIRP_CORNERS); do \
+	        echo; cat build/chirp/$$corner/result.txt 2>/dev/null || echo "Chirp at $$corner: no result"; \
+	    done; \
+	    $(MAKE) --no-print-directory chirp-plot || status=$$?; \
+	    exit $$status
+
+# the corners that have run; the title names the others
+CHIRP_PRESENT = $(foreach corner,$(CHIRP_CORNERS),$(if $(wildcard build/chirp/$(corner)/result.txt),$(corner)))
+
+chirp-plot: plots/chirp.gp plots/style.gp
+	@test -n "$(CHIRP_PRESENT)" || { echo "no chirp has run: make chirp" >&2; exit 1; }
+	gnuplot -e "folder = 'build/chirp'; output = 'doc/chirp.png'; present = '$(CHIRP_PRESENT)'; \
+	    missing = '$(filter-out $(CHIRP_PRESENT),$(CHIRP_CORNERS))'" plots/chirp.gp

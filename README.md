@@ -99,6 +99,8 @@ C1 is 123 fF, not the 11 to 15 fF where the small-signal negative resistance of 
 | `make corners` | the tuning curve at each extreme corner, one at a time |
 | `make ft` | the fT sweep of npn13G2 |
 | `make c1` | the C1 sweep at tt |
+| `make chirp` | fits the tank model at each corner, drives it with the 1 us triangular chirp across 76 to 77 GHz and prints each corner's deviation and Kvco (doc/chirp.rst); `make -j2 chirp` runs two corners at once |
+| `make chirp-plot` | draws doc/chirp.png from the chirp runs under build/chirp |
 
 CI runs `.ci/run`, which installs the Debian packages it uses (tcl8.6, tcllib, make, patch), checks that ngspice, signoff, Magic, KLayout, Netgen and the IHP kit are present, and calls `make test`. `make plots` also needs gnuplot, from Debian's gnuplot-nox package (`apt-get install -y gnuplot-nox`). CI makes no plots and does not install it.
 
