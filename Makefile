@@ -124,7 +124,7 @@ build/chirp/fit/$(1)/spec/model/$(1)/tank_fit.mod: $(CHIRP_FIT_INPUTS)
 	@status=0; $(SIGNOFF) sim signoff/vco.toml model --corner $(1) --out build/chirp/fit/$(1) \
 	    > build/chirp/fit/$(1).log 2>&1 || status=$$$$?; cat build/chirp/fit/$(1).log; \
 	    test -s $$@ || { echo "no fitted card at $(1)"; exit 1; }; \
-	    test $$$$status -eq 0 || echo "signoff sim exited with $$$$status after the fit at $(1); its card is used"
+	    test $$$$status -eq 0 || echo "signoff sim exited with $$$$status after the fit at $(1), and its card is used"
 
 build/chirp/$(1)/result.txt: build/chirp/fit/$(1)/spec/model/$(1)/tank_fit.mod model/chirp.tcl
 	tclsh model/chirp.tcl build/chirp/fit/$(1)/spec/model/$(1) build/chirp/$(1)
@@ -140,8 +140,8 @@ chirp: layout model
 	    $(MAKE) --no-print-directory chirp-plot || status=$$?; \
 	    exit $$status
 
-# the corners that have run; the title names the others
-CHIRP_PRESENT = $(foreach corner,$(CHIRP_CORNERS),$(if $(wildcard build/chirp/$(corner)/result.txt),$(corner)))
+# the corners that have run, and the plot title names the others
+CHIRP_PRESENT = $(strip $(foreach corner,$(CHIRP_CORNERS),$(if $(wildcard build/chirp/$(corner)/result.txt),$(corner))))
 
 chirp-plot: plots/chirp.gp plots/style.gp
 	@test -n "$(CHIRP_PRESENT)" || { echo "no chirp has run: make chirp" >&2; exit 1; }

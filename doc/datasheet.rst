@@ -280,8 +280,10 @@ Their cells stay empty until the model's sign-off run fills them.
      -
      -
 
-``make chirp`` will drive the tank model with a 1 us triangular chirp across
-76 to 77 GHz and record the tuning linearity. It has not been run yet.
+``make chirp`` drives the tank model with a 1 us triangular chirp across
+76 to 77 GHz and records the tuning linearity. The chirp record gives its
+results at tt, slow_cold and fast_cold. The model fit fails at the two hot
+corners, so they have no chirp yet.
 
 Plots
 -----

@@ -231,7 +231,7 @@ proc chirp::read_crossings {path} {
 }
 
 # IDEAL RAMP
-# Phase of the ideal triangle in cycles since start: 76 to 77 GHz over half, and back.
+# Phase of the ideal triangle in cycles since start, rising from 76 to 77 GHz over half and back.
 proc chirp::ideal_phase {time start half low high} {
     set span [expr {$high - $low}]
     set age [expr {$time - $start}]
