@@ -837,6 +837,20 @@ Design failures
   on nodes of their own and stopped at 0.34 ns at tt, so the schematic figures
   of the README come from hand-run tune points that name the schematic's
   gates instead.
+- The fit first took the driven runs' fundamentals from ngspice's ``meas
+  integ`` inside the control loop. For the model they jumped from step to
+  step (-5.0, -6.7, -4.5 and -4.7 mS at 0.2 to 0.5 V of drive, tt, where an
+  integration of the same waveform gives -5.8, -5.4, -4.9 and -4.4 mS), and
+  at reltol 1e-4 they were meaningless. Each driven run now writes its
+  waveform and the fit integrates the last twelve periods of each step
+  itself. The attempts of the Tank model section before the final fit used
+  the old fundamentals.
+- At reltol 1e-3 the model's vtune pin carried a spurious DC current of
+  about 18 uA, which read the model 51 MHz low at tt and 1.16 V. The model's
+  own runs now use reltol 1e-4 for the driven fit and 1e-5 for the tuning
+  curve. The model had no capacitance on vtune either, so through 1 kohm the
+  pin rippled at twice the carrier; the source and drain junctions to the
+  well (0.7 fF per unit at tt, from the unit's .ac) now hold it.
 - The noise bench ran its carrier transient in the same deck as .noise, from
   the operating point at the real tuning voltage, and stopped at 1.6 V at
   slow_cold, slow_hot and fast_hot with the same timestep failure. The

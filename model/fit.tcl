@@ -224,6 +224,22 @@ proc tank::varactor_deck {unit vdd} {
     join $deck \n
 }
 
+# The source and drain of one unit driven against the well, gate held, for the junction
+# capacitance on vtune
+proc tank::junction_deck {unit vdd} {
+    variable frequency
+    set deck [deck_head "varactor unit junctions"]
+    lappend deck "vgate gate 0 0" "vsource source 0 0.9 ac 1" "vwell well 0 $vdd"
+    lappend deck "xunit source gate source well sg13_hv_pmos $unit m=1"
+    lappend deck ".control" "echo \"vtune cj\" > junction.txt"
+    foreach vtune {0.2 0.9 1.6} {
+        lappend deck "alter vsource dc = $vtune" "ac lin 1 $frequency $frequency"
+        lappend deck "let cj = imag(i(vwell))/(2*pi*$frequency)" "echo \"$vtune \$&cj\" >> junction.txt" "destroy"
+    }
+    lappend deck ".endc" ".end"
+    join $deck \n
+}
+
 proc tank::logistic {x} { expr {0.5 * (1 + tanh($x))} }
 
 proc tank::threshold {vbs vt0 gam phi} {
@@ -458,38 +474,90 @@ proc tank::drive_lines {vbase} {
         "bbn basen 0 v = $vbase - v(amplitude)*sin(2*pi*$frequency*time)"
 }
 
+# ngspice's meas integ gave fundamentals that jumped from step to step, so each run writes its
+# waveform and the fundamentals are integrated here.
 proc tank::drive_control {output} {
-    variable frequency
     variable drive_vtunes
     variable drive_amplitudes
     variable drive_step
     variable drive_settle
     set stop [expr {$drive_settle + [llength $drive_amplitudes] * $drive_step}]
-    set window [expr {12.0 / $frequency}]
-    set deck [list "save v(basep) v(emitp) i(bbp)"]
-    lappend deck "echo \"vtune amplitude vbs vbc ves vec ibs ibc\" > $output"
+    set deck [list "set wr_singlescale" "set wr_vecnames" "save v(basep) v(emitp) i(bbp)"]
+    set index 0
     foreach vtune $drive_vtunes {
         lappend deck "alter vtarget dc = $vtune" "tran 0.05p $stop 0 0.05p"
-        lappend deck "let wt = 2*pi*$frequency*time" "let ib = -i(bbp)"
-        set index 0
-        foreach amplitude $drive_amplitudes {
-            set to [expr {$drive_settle + ($index + 1) * $drive_step - 1e-12}]
-            set from [expr {$to - $window}]
-            set values {}
-            foreach {signal name} {v(basep) vb v(emitp) ve ib ib} {
-                foreach {function suffix} {sin s cos c} {
-                    lappend deck "let w$name$suffix = $signal*${function}(wt)"
-                    lappend deck "meas tran m$name$suffix integ w$name$suffix from=$from to=$to"
-                    lappend deck "let f$name$suffix = 2*m$name$suffix/$window"
-                    lappend values "\$&f$name$suffix"
-                }
-            }
-            lappend deck "echo \"$vtune $amplitude [join $values { }]\" >> $output"
-            incr index
-        }
-        lappend deck "destroy"
+        lappend deck "wrdata ${output}_$index.txt v(basep) v(emitp) i(bbp)" "destroy"
+        incr index
     }
     return $deck
+}
+
+# waveform columns time, v(basep), v(emitp), i(bbp); fundamentals of the last twelve periods
+# of each drive step, against the drive's sine, in one pass over the samples
+proc tank::drive_fundamentals {output} {
+    variable frequency
+    variable drive_vtunes
+    variable drive_amplitudes
+    variable drive_step
+    variable drive_settle
+    set window [expr {12.0 / $frequency}]
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set rows {}
+    set index 0
+    foreach vtune $drive_vtunes {
+        set path ${output}_$index.txt
+        set lines [split [string trim [read_text $path]] \n]
+        if {[llength [lindex $lines 0]] != 4 || [llength $lines] < 100} {
+            error "$path: garbled or short waveform"
+        }
+        set step 0
+        set to [expr {$drive_settle + $drive_step - 1e-12}]
+        set from [expr {$to - $window}]
+        set sums [lrepeat 6 0.0]
+        set previous ""
+        foreach line [lrange $lines 1 end] {
+            if {[llength $line] != 4 || ![string is double -strict [lindex $line 0]]} {
+                error "$path: garbled line '$line'"
+            }
+            lassign $line time base emitter current
+            if {$time < $from} {
+                continue
+            }
+            if {$time > $to} {
+                if {$previous eq ""} {
+                    error "$path: no samples between $from and $to s"
+                }
+                lappend rows [concat $vtune [lindex $drive_amplitudes $step] [lmap sum $sums {expr {2 * $sum / $window}}]]
+                incr step
+                if {$step == [llength $drive_amplitudes]} {
+                    break
+                }
+                set to [expr {$drive_settle + ($step + 1) * $drive_step - 1e-12}]
+                set from [expr {$to - $window}]
+                set sums [lrepeat 6 0.0]
+                set previous ""
+                continue
+            }
+            set sine [expr {sin($omega * $time)}]
+            set cosine [expr {cos($omega * $time)}]
+            set values [list [expr {$base * $sine}] [expr {$base * $cosine}] [expr {$emitter * $sine}] \
+                [expr {$emitter * $cosine}] [expr {-$current * $sine}] [expr {-$current * $cosine}]]
+            if {$previous ne ""} {
+                lassign $previous last_time last_values
+                set width [expr {$time - $last_time}]
+                set sums [lmap sum $sums value $values last $last_values {expr {$sum + 0.5 * $width * ($value + $last)}}]
+            }
+            set previous [list $time $values]
+        }
+        if {$step < [llength $drive_amplitudes]} {
+            if {$previous eq ""} {
+                error "$path: the waveform ends before the last drive step"
+            }
+            lappend rows [concat $vtune [lindex $drive_amplitudes $step] [lmap sum $sums {expr {2 * $sum / $window}}]]
+        }
+        incr index
+    }
+    return $rows
 }
 
 # The operating point is solved at vtune = 0 and the tuning voltage ramps in over 50 ps while
@@ -507,16 +575,16 @@ proc tank::drive_deck {vdd operating segments} {
         }
     }
     lappend deck {*}[drive_lines $vbase]
-    lappend deck ".control" {*}[drive_control drive.txt] ".endc" ".end"
+    lappend deck ".control" {*}[drive_control drive] ".endc" ".end"
     join $deck \n
 }
 
 proc tank::model_drive_deck {card osdi vdd} {
     set deck [deck_head "tank model driven by a stepped amplitude"]
-    lappend deck $card "vsupply vdd 0 $vdd" "vtarget vtune 0 0.9" \
+    lappend deck $card ".option reltol=1e-4" "vsupply vdd 0 $vdd" "vtarget vtune 0 0.9" \
         "xvgate vgate vdd 0 varactor_bias" \
         "ntank basep basen emitp emitn vtune vgate vdd 0 tank_fit" {*}[drive_lines 0]
-    lappend deck ".control" "pre_osdi $osdi" {*}[drive_control model_drive.txt] ".endc" ".end"
+    lappend deck ".control" "pre_osdi $osdi" {*}[drive_control model_drive] ".endc" ".end"
     join $deck \n
 }
 
@@ -696,7 +764,7 @@ proc tank::split_by_vtune {table points} {
 
 proc tank::model_drive {parameters osdi vdd} {
     run_deck model_drive [model_drive_deck [card tank_fit $parameters] $osdi $vdd]
-    set table [read_table model_drive.txt {vtune amplitude vbs vbc ves vec ibs ibc}]
+    set table [drive_fundamentals model_drive]
     split_by_vtune $table [input_admittance $table [inductor_admittance $parameters]]
 }
 
@@ -829,7 +897,7 @@ proc tank::model_parameters {inductor core unit} {
 proc tank::tuning_deck {card osdi vdd vtunes tcount} {
     set stop [expr {$tcount + 0.9e-9}]
     set deck [deck_head "tank model"]
-    lappend deck $card "vsupply vdd 0 $vdd" "vtunesource vtune 0 [lindex $vtunes 0]" \
+    lappend deck $card ".option reltol=1e-5" "vsupply vdd 0 $vdd" "vtunesource vtune 0 [lindex $vtunes 0]" \
         "xvgate vgate vdd 0 varactor_bias" \
         "ntank basep basen emitp emitn vtune vgate vdd 0 tank_fit" \
         "ikick basen basep dc 0 pulse(0 1m 20p 1p 1p 5p)"
@@ -860,6 +928,49 @@ proc tank::model_tuning {card osdi vdd vtunes {tcount 2.5e-9}} {
     return $rows
 }
 
+# HARMONIC OFFSET
+# The model's harmonics differ from the transistors', so it oscillates off the point where its
+# fundamental balances. The fixed base capacitance and its amplitude term are moved until the
+# model's own oscillation sits where the transistors' driven run balances at each drive voltage.
+proc tank::balance_frequency {capacitance inductor} {
+    dict with inductor {
+        set total [expr {$capacitance + 0.5 * $cpar}]
+        set square [expr {$lb / $total - $rl * $rl}]
+    }
+    if {$square <= 0} {
+        error "no balance for $capacitance F"
+    }
+    expr {sqrt($square) / ($lb * 2 * acos(-1))}
+}
+
+proc tank::calibrate {parameters transistors osdi vdd {steps 3}} {
+    variable omega
+    variable drive_vtunes
+    set conductance [lindex [inductor_admittance $parameters] 0]
+    set targets {}
+    foreach vtune $drive_vtunes {
+        lassign [oscillation_point [dict get $transistors $vtune] $conductance] amplitude susceptance
+        lappend targets [balance_frequency [expr {$susceptance / $omega}] $parameters]
+    }
+    set frequencies [tuning [dict create card [card tank_fit $parameters] osdi $osdi vdd $vdd] $drive_vtunes]
+    for {set step 0} {$step < $steps} {incr step} {
+        set rows {}
+        foreach name {cb cb2} change {1e-15 2e-15} {
+            set trial [dict replace $parameters $name [expr {[dict get $parameters $name] + $change}]]
+            set moved [tuning [dict create card [card tank_fit $trial] osdi $osdi vdd $vdd] $drive_vtunes]
+            lappend rows [lmap a $moved b $frequencies {expr {($a - $b) / $change}}]
+        }
+        set jacobian [lmap k [lsearch -all $drive_vtunes *] {list [lindex $rows 0 $k] [lindex $rows 1 $k]}]
+        set errors [lmap target $targets frequency $frequencies {expr {$target - $frequency}}]
+        lassign [numeric::lsq $jacobian $errors] dcb dcb2
+        dict set parameters cb [expr {max(0.0, [dict get $parameters cb] + $dcb)}]
+        dict set parameters cb2 [expr {[dict get $parameters cb2] + $dcb2}]
+        set frequencies [tuning [dict create card [card tank_fit $parameters] osdi $osdi vdd $vdd] $drive_vtunes]
+    }
+    set offsets [lmap target $targets frequency $frequencies {expr {($frequency - $target) / 1e6}}]
+    list $parameters $targets $offsets
+}
+
 # FIT
 # Every simulation runs in the current folder at the corner of SIGNOFF_HEADER. Returns the
 # model's parameters, the card and the residuals of each step.
@@ -878,6 +989,9 @@ proc tank::fit {osdi} {
     run_deck varactor [varactor_deck [dict get $segments early unit] $vdd]
     set varactor [fit_varactor [read_table varactor.txt {vbs u ysr ysi ywr ywi}]]
     set unit [dict get $varactor unit]
+    run_deck junction [junction_deck [dict get $segments early unit] $vdd]
+    set junctions [lmap row [read_table junction.txt {vtune cj}] {lindex $row 1}]
+    dict set unit cj [expr {abs([tcl::mathop::+ {*}$junctions]) / [llength $junctions]}]
 
     run_deck passives [passives_deck $segments]
     set passives [read_table passives.txt {cearly clate rearly rlate}]
@@ -888,13 +1002,14 @@ proc tank::fit {osdi} {
         $unit $vdd [lindex $operating 2]]
 
     run_deck drive [drive_deck $vdd $operating $segments]
-    set table [read_table drive.txt {vtune amplitude vbs vbc ves vec ibs ibc}]
+    set table [drive_fundamentals drive]
     set transistors [split_by_vtune $table [input_admittance $table]]
     set parameters [model_parameters [inductor] [dict get $core core] $unit]
     set large [fit_large_signal $parameters $transistors $osdi $vdd]
     foreach name {g3 gb2 cb2 ge2 ce2} {
         dict set parameters $name [dict get $large $name]
     }
+    lassign [calibrate $parameters $transistors $osdi $vdd] parameters balance offsets
     set card [card tank_fit $parameters]
     write_text tank_fit.mod $card
     dict create parameters $parameters card $card osdi $osdi vdd $vdd \
@@ -902,6 +1017,7 @@ proc tank::fit {osdi} {
         varactor_g_rms_ms [dict get $varactor conductance_rms_ms] \
         emitter_rms_ms [dict get $core emitter_rms_ms] \
         oscillation_rms_ff [dict get $large residual_ff] oscillation_points [dict get $large points] \
+        balance_ghz [lmap value $balance {expr {$value / 1e9}}] balance_offsets_mhz $offsets \
         vgate [lindex $operating 2]
 }
 

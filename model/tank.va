@@ -53,6 +53,7 @@ module tank(basep, basen, emitp, emitn, vtune, vgate, vdd, gnd);
     parameter real rgb = 2.2e3 from (0:inf);
     parameter real ma = 4 from (0:inf);
     parameter real mb = 2 from (0:inf);
+    parameter real cj = 2e-15 from [0:inf);     // source and drain to well, per unit
 
     // VARACTOR UNIT: threshold with body effect
     parameter real vt0 = 0.48;
@@ -218,6 +219,10 @@ module tank(basep, basen, emitp, emitn, vtune, vgate, vdd, gnd);
             gf0, gf1, ga1, ga2, ga3, ex1, ex2, ex3, wg1, wg2, wg3, gmin);
         I(chbn, vtune) <+ mb * V(chbn, vtune) * gchannel(V(vtune, gbn), vbs, vt0, gam, phi,
             gf0, gf1, ga1, ga2, ga3, ex1, ex2, ex3, wg1, wg2, wg3, gmin);
+
+        // SOURCE AND DRAIN JUNCTIONS
+        // They hold vtune at twice the carrier, where the two sides' channel currents add.
+        I(vtune, vdd) <+ 2 * (ma + mb) * cj * ddt(V(vtune, vdd));
 
         // DEPLETION TERM, GATE TO WELL
         I(gap, vdd) <+ ma * ddt(cd0 * V(gap, vdd) + 0.5 * cd1 * V(gap, vdd) * V(gap, vdd));

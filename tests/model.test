@@ -183,4 +183,55 @@ test point-2 {no crossing fails} -body {
     tank::oscillation_point [list {0.5 {0.6 0} 0.3 {-6e-3 34e-3}} {0.6 {0.6 0} 0.36 {-5e-3 36e-3}}] 2.5e-3
 } -returnCodes error -match glob -result {*does not cross*}
 
+# DRIVE FUNDAMENTALS
+# A base of 0.5 V sine, an emitter of 0.3 V cosine and a current of -2 mA sine into the source
+# (2 mA into the core) give exactly those phasors in every step.
+proc drive_wave {path} {
+    set channel [open $path w]
+    puts $channel "time v(basep) v(emitp) i(bbp)"
+    set omega [expr {2 * acos(-1) * $tank::frequency}]
+    set stop [expr {$tank::drive_settle + [llength $tank::drive_amplitudes] * $tank::drive_step}]
+    for {set time 0.0} {$time <= $stop} {set time [expr {$time + 0.05e-12}]} {
+        puts $channel [format "%.10e %.10e %.10e %.10e" $time [expr {0.5 * sin($omega * $time)}] \
+            [expr {0.3 * cos($omega * $time)}] [expr {-2e-3 * sin($omega * $time)}]]
+    }
+    close $channel
+}
+
+test drive-1 {fundamentals of a known waveform} -setup {
+    set saved $tank::drive_vtunes
+    set tank::drive_vtunes {0.9}
+    drive_wave [file join [temporaryDirectory] wave_0.txt]
+} -body {
+    set rows [tank::drive_fundamentals [file join [temporaryDirectory] wave]]
+    list [llength $rows] [lmap value [lrange [lindex $rows 3] 2 end] {format %.4f [expr {$value + 0.0}]}]
+} -cleanup {
+    set tank::drive_vtunes $saved
+    file delete [file join [temporaryDirectory] wave_0.txt]
+} -result {9 {0.5000 0.0000 0.0000 0.3000 0.0020 0.0000}}
+
+test drive-2 {a garbled waveform fails} -setup {
+    set saved $tank::drive_vtunes
+    set tank::drive_vtunes {0.9}
+    makeFile "time v(basep) v(emitp) i(bbp)\n1e-12 0.1 0.2\n" wave2_0.txt
+} -body {
+    tank::drive_fundamentals [file join [temporaryDirectory] wave2]
+} -cleanup {
+    set tank::drive_vtunes $saved
+} -returnCodes error -match glob -result {*garbled or short*}
+
+test drive-3 {a waveform that ends early fails} -setup {
+    set saved $tank::drive_vtunes
+    set tank::drive_vtunes {0.9}
+    set lines [list "time v(basep) v(emitp) i(bbp)"]
+    for {set k 0} {$k < 200} {incr k} {
+        lappend lines "[expr {$k * 1e-12}] 0.1 0.2 0.3"
+    }
+    makeFile [join $lines \n] wave3_0.txt
+} -body {
+    tank::drive_fundamentals [file join [temporaryDirectory] wave3]
+} -cleanup {
+    set tank::drive_vtunes $saved
+} -returnCodes error -match glob -result {*ends before the last drive step*}
+
 cleanupTests

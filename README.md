@@ -2,7 +2,7 @@
 
 ANDOC is a 77 GHz differential Colpitts VCO in IHP SG13G2, the local oscillator of an FMCW automotive radar. It tunes across 76.0 to 77.0 GHz at every corner of the specification from a 0.2 to 1.6 V tuning input, runs from 1.8 V and drives 50 ohm per side. Its distinguishing part is a cap_cmim C1 across each base-emitter junction of the pair, which shunts the base resistance. A Tcl measurement compares the core's small-signal impedance from ngspice with the design equations and finds the C1 where the negative resistance peaks.
 
-The core (pair, C1, varactors with their gate resistors, tail mirror) is drawn in Magic by a short Tcl script, and every bench simulates its extracted netlist. The tank inductors, Rcm, the base bias, the varactor bias and the buffer stay schematic cells outside the core. The datasheet is doc/datasheet.rst, with its plots beside it. The Verilog-A tank model, its agreement with the transistors and the chirp record are not built yet; `signoff/pending` lists them.
+The core (pair, C1, varactors with their gate resistors, tail mirror) is drawn in Magic by a short Tcl script, and every bench simulates its extracted netlist. The tank inductors, Rcm, the base bias, the varactor bias and the buffer stay schematic cells outside the core. The datasheet is doc/datasheet.rst, with its plots beside it. The Verilog-A tank model (model/tank.va, compiled by OpenVAF) is fitted at each corner from block simulations of the extracted core (model/fit.tcl). The model bench judges the Kvco ratio on it, the agreement bench compares it with the transistors, and `make chirp` drives it with the 1 us triangular chirp (doc/chirp.rst).
 
 ## Block diagram
 
@@ -27,7 +27,7 @@ The core (pair, C1, varactors with their gate resistors, tail mirror) is drawn i
 | varactor_bias | cells/varactor_bias.sp | vgate vdd gnd | rppd divider at 0.2 V for the late varactor segments, cap_cmim decoupling |
 | base_bias | cells/base_bias.sp | vbias vdd gnd | rppd divider at 0.95 vdd, cap_cmim decoupling |
 | buffer | cells/buffer.sp | inp inn outp outn vdd gnd | two AC-coupled emitter followers per side |
-| vco | cells/vco.sp | vtune iref outp outn vdd gnd | vco_core, two 55.2 pH tank inductors, Rcm, base_bias, varactor_bias, buffer |
+| vco | cells/vco.sp | vtune iref outp outn vdd gnd | vco_core, two 55.45 pH tank inductors, Rcm, base_bias, varactor_bias, buffer |
 | tank_inductor | cells/tank_inductor.sp | a b | lumped L with Q = 15 at 77 GHz; no kit device, given through spice.include |
 
 The drawn core measures 6013 um2 and carries 213 fF of extracted wiring capacitance (`signoff run signoff/core.toml`). Its picture is doc/vco_core.png (`make picture`).
@@ -94,6 +94,7 @@ C1 is 123 fF, not the 11 to 15 fF where the small-signal negative resistance of 
 | `make` | draws and extracts the core, simulates the tuning curve at tt and prints it, one line per tuning voltage with the frequency, the output power and the Kvco of the interval to the next voltage |
 | `make test` | what CI runs: the Tcl tests (last line `N passed, N failed`), `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
 | `make layout` | draws vco_core in Magic, runs the match and writes the extracted netlist under build/layout |
+| `make model` | compiles the tank model with OpenVAF into build/model/tank.osdi |
 | `make picture` | renders doc/vco_core.png from the drawn core |
 | `make plots` | draws the datasheet's plots (doc/tuning.png, doc/pout.png, doc/kvco.png, doc/startup.png) with gnuplot from the output of `signoff run signoff/vco.toml` |
 | `make corners` | the tuning curve at each extreme corner, one at a time |
@@ -102,7 +103,7 @@ C1 is 123 fF, not the 11 to 15 fF where the small-signal negative resistance of 
 | `make chirp` | fits the tank model at each corner, drives it with the 1 us triangular chirp across 76 to 77 GHz and prints each corner's deviation and Kvco (doc/chirp.rst); `make -j2 chirp` runs two corners at once |
 | `make chirp-plot` | draws doc/chirp.png from the chirp runs under build/chirp |
 
-CI runs `.ci/run`, which installs the Debian packages it uses (tcl8.6, tcllib, make, patch), checks that ngspice, signoff, Magic, KLayout, Netgen and the IHP kit are present, and calls `make test`. `make plots` also needs gnuplot, from Debian's gnuplot-nox package (`apt-get install -y gnuplot-nox`). CI makes no plots and does not install it.
+CI runs `.ci/run`, which installs the Debian packages it uses (tcl8.6, tcllib, make, patch), checks that ngspice, OpenVAF, signoff, Magic, KLayout, Netgen and the IHP kit are present, and calls `make test`. `make plots` also needs gnuplot, from Debian's gnuplot-nox package (`apt-get install -y gnuplot-nox`). CI makes no plots and does not install it.
 
 The crossings of the specification's ranges are configurations outside `signoff/`, run by hand with `signoff sim crossings/vco.toml BENCH --corner NAME` and `signoff sim crossings/core.toml rneg --corner NAME`; the design notes give their results.
 
