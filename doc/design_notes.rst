@@ -626,7 +626,12 @@ place (0.19 mS rms at tt). The driven run fixes g3 and four terms that grow
 with the squared base and emitter amplitudes, read through a low-pass, so
 that they act on the fundamental and make no harmonics. They are fitted to the
 point where the driven input conductance cancels the inductor's, in amplitude
-and susceptance, at each of the three tuning voltages (0.40 fF rms at tt).
+and susceptance, at each of the three tuning voltages (0.15 fF rms at tt).
+Last, the fixed base capacitance and its amplitude term are moved until the
+model's own oscillation sits at the frequency where the transistors' driven
+run balances the inductor, at the same three voltages (within 30 MHz at tt
+and slow_hot), because the model's harmonics pull it 0.3 to 0.5 GHz below
+its own balance.
 
 The large-signal capacitance at the bases grows by 9 to 11 fF from 0.2 to
 0.8 V of drive at 0.2, 1.0 and 1.6 V tuning (tt, hand-run driven decks of the
@@ -657,19 +662,29 @@ run (LB 55.2 pH, model bench or hand-run fits):
    curve: -923 to -144 MHz.
 5. Amplitude terms through a low-pass in place of the cubic terms: -680 to
    -54 MHz.
-6. The final fit, with the tune bench's tuning ramp and gate holds in the
-   driven run: -517 to +47 MHz at tt, -560 to +470 MHz at slow_cold, +60 to
-   +170 MHz at slow_hot, -140 to +470 MHz at fast_cold and -1220 to -290 MHz
-   at fast_hot (model bench, ``signoff sim``, against the sign-off run's tune
-   curves).
+6. With the tune bench's tuning ramp and gate holds in the driven run:
+   -517 to +47 MHz at tt, -560 to +470 MHz at slow_cold, +60 to +170 MHz at
+   slow_hot, -140 to +470 MHz at fast_cold and -1220 to -290 MHz at fast_hot
+   (model bench, ``signoff sim``, against the sign-off run's tune curves).
+7. Attempts 2 to 6 took their driven fundamentals from ngspice's ``meas
+   integ``, which proved wrong for the model (see Design failures). With the
+   fundamentals integrated by the fit, LB at 55.45 pH and the model at tight
+   tolerance, the model reads 78.47 GHz at tt and 0.2 V, about 0.76 GHz under
+   the transistors, and 76.67 GHz at slow_hot, 0.47 GHz under (hand-run fits,
+   against hand-run tune points and the sign-off curves moved by the LB
+   change).
+8. The final fit adds the calibration to the transistors' balance: 78.78 GHz
+   at tt and 0.2 V and 76.56 GHz at slow_hot, because the transistors
+   themselves oscillate 0.4 to 0.6 GHz above the balance of their driven
+   fundamental at the flat end.
 
-Driving the core at the oscillation frequency shows where the rest comes
-from (tt, 0.2 V). The transistors oscillate 0.2 to 0.3 GHz above their own
-first-harmonic balance, and the model 0.15 GHz below its own, because their
-harmonics differ. The model's large-signal capacitance also grows 0.5 fF
-faster than the transistors' from 76.5 to 78.7 GHz. No fit of the
-fundamental at one frequency can carry either, so model_frequency stays out
-of reach with a best figure of 0.17 GHz at slow_hot and 1.2 GHz at fast_hot.
+The transistors' offset from their own balance comes from their harmonics,
+which the driven run, with its bases forced to a sine, cannot show. Driving
+the core at the oscillation frequency instead of 76.5 GHz (tt, 0.2 V, hand-run)
+still left 0.26 to 0.28 GHz of it, with the balance taken without the
+inductor's series loss. No fit of the fundamental can carry that, so
+model_frequency stays out of reach. The agreement bench's sign-off figures are
+in the README.
 
 On the flat intervals below about 0.7 V the transistors' frequency changes by
 0 to 50 MHz. The agreement bench counts those ends over 250 periods, but the
@@ -682,21 +697,25 @@ wanders by about 1 MHz between groups (hand-run 12 ns points at tt).
 Kvco ratio and the varactor-bias slip
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model bench sweeps its curve in 0.02 V steps across the band. Its Kvco
-ratio across 76 to 77 GHz was 1.23 at tt, 1.36 at slow_cold, 2.11 at
-slow_hot, 1.42 at fast_cold and 1.10 at fast_hot (``signoff sim``, LB
-55.2 pH). slow_hot is highest because the top of its band sits at the knee of
-the curve.
+The model bench sweeps its curve in 0.02 V steps across the band. Before the
+fit's fundamentals were corrected its Kvco ratio across 76 to 77 GHz was 1.23
+at tt, 1.36 at slow_cold, 2.11 at slow_hot, 1.42 at fast_cold and 1.10 at
+fast_hot (``signoff sim``, LB 55.2 pH). slow_hot is highest because the top
+of its band sits at the knee of the curve. With the final fit the model's
+curve at slow_hot stops at 76.56 GHz, under the band's top, so the ratio has
+no value there and the row stays open; the transistors' own hand sweep gave
+2.38 there.
 
 The band is carried by the early segment, whose gate returns to gnd inside
 the core, so the late segment's gate voltage moves the ratio little. With
 vgate held at 0, 0.2, 0.4, 0.6, 0.8, 1.0 and 1.6 V the model's ratio stayed
 between 1.08 and 1.31 at tt and between 1.76 and 2.05 at slow_hot (hand-run
-model sweeps with the tt and slow_hot fits), so no slip in varactor_bias can
-move it past 3 at those corners. The planted slip exchanges the divider's
-taps. The late segment then never inverts, and at fast_cold the model's curve
-stops at 77.0 GHz at 1.6 V, so the ratio across the band has no value and the
-kvco_ratio row fails.
+model sweeps with the earlier tt and slow_hot fits), so no slip in
+varactor_bias can move it past 3 at those corners. The planted slip exchanges
+the divider's taps. The late segment then never inverts, and at fast_cold the
+model's curve stops at 77.0 GHz at 1.6 V, so the ratio across the band has no
+value there. Because the row already fails at slow_hot, the slip turns no
+passing row into a failing one, and it stays listed as a miss.
 
 Simulator settings
 ------------------
