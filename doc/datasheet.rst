@@ -13,7 +13,7 @@ oxide pMOS varactors load the emitters through coupling capacitors, and an
 npn13G2 mirror sets the tail current from the reference input. The tank
 inductors, the base bias, the varactor bias and two emitter followers per side
 complete the VCO. The kit has no inductor model, so each tank inductor is a
-lumped 55.2 pH with Q = 15 at 77 GHz. The pair, C1, the varactors with
+lumped 55.45 pH with Q = 15 at 77 GHz. The pair, C1, the varactors with
 their gate resistors and the tail mirror form the drawn core.
 
 .. figure:: vco_core.png
@@ -98,11 +98,11 @@ Results
 Every figure in the table comes from the extracted core, that is the
 transistors of Magic's extraction of the drawn core with each MOS's fingers
 joined, together with the base bias, the varactor bias, Rcm, the tank
-inductors and the buffer as schematic cells. The run is the last
-``signoff run signoff/vco.toml`` of this design (tune, startup and noise
-benches). signoff's own table labels these figures "schematic", because the
-configuration is of kind models. No figure comes from the tank model, which is
-not built yet.
+inductors and the buffer as schematic cells. The run is the ``.ci/run`` of
+this design on a clean clone, that is ``signoff run signoff/vco.toml`` (tune,
+startup and noise benches). signoff's own table labels these figures
+"schematic", because the configuration is of kind models. The tank model's
+figures follow in their own table.
 
 .. list-table::
    :header-rows: 1
@@ -116,44 +116,44 @@ not built yet.
      - fast_hot
    * - f at vtune 0.2 V (GHz)
      -
-     - 79.41
-     - 78.74
-     - 77.31
-     - 80.81
-     - 80.50
+     - 79.24
+     - 78.56
+     - 77.14
+     - 80.65
+     - 80.32
    * - f at vtune 1.6 V (GHz)
      -
-     - 73.38
-     - 72.29
-     - 70.77
-     - 75.61
-     - 74.44
+     - 73.21
+     - 72.12
+     - 70.61
+     - 75.43
+     - 74.27
    * - band margin, 76.0 to 77.0 GHz (MHz)
      - at least 0
-     - 2413
-     - 1740
-     - 312
-     - 386
-     - 1558
+     - 2239
+     - 1560
+     - 140
+     - 566
+     - 1731
    * - span (GHz)
      - at least 4 at tt
-     - 6.04
-     - 6.45
-     - 6.54
+     - 6.03
+     - 6.44
+     - 6.53
      - 5.21
-     - 6.06
+     - 6.05
    * - lowest output power over tuning, into 100 ohm differential (dBm)
      - at least -6
-     - 2.06
-     - 0.32
-     - -2.64
-     - 4.03
-     - 2.97
+     - 2.07
+     - 0.33
+     - -2.58
+     - 4.04
+     - 2.98
    * - start-up to 90% after a supply step (ns)
      - at most 2
      - 0.60
      - 0.99
-     - 1.20
+     - 1.19
      - 0.41
      - 0.42
    * - tuning voltage of the least gain margin (V)
@@ -169,7 +169,7 @@ not built yet.
      - 50.6
      - 52.2
      - 76.9
-     - 78.9
+     - 78.8
    * - DC collector-emitter voltage of the pair (V)
      - at most 1.5
      - 1.00
@@ -188,36 +188,38 @@ not built yet.
      - at least 0.2
      - 0.251
      - 0.201
-     - 0.313
-     - 0.322
-     - 0.310
+     - 0.312
+     - 0.321
+     - 0.309
    * - base common mode against differential mode, fundamental (dB)
      - at most -20
-     - -62.9
-     - -63.6
      - -62.8
-     - -63.0
-     - -62.4
+     - -64.0
+     - -62.8
+     - -63.1
+     - -62.3
    * - phase noise at 1 MHz, Leeson estimate (dBc/Hz)
      - at most -85 (stretch)
      - -85.8
      - -85.9
-     - -82.4
+     - -82.5
      - -87.1
      - -85.0
 
 Note the following about these figures:
 
-- The band is covered at every corner, with 312 MHz to spare at worst
-  (slow_hot, whose top is 77.31 GHz).
+- The band is covered at every corner, with 140 MHz to spare at worst
+  (slow_hot, whose top is 77.14 GHz). LB is 55.45 pH so that the band stays
+  covered if the simulator's tolerance is tightened (design notes, Simulator
+  settings).
 - The supply power at the fast corners is above 70 mW. The specification
   limits it at typical only.
 - With eight fixed-seed mismatch samples at tt, start-up takes 0.57 to
   0.69 ns, and the base common mode stays at -44.7 dB or below.
-- Supply pushing at tt has no value, because the count at 1.71 V did not
-  settle (22 MHz between its halves). It is a stretch row.
-- The phase noise misses the stretch row of -85 dBc/Hz at slow_hot and, by
-  0.01 dB, at fast_hot.
+- Supply pushing at tt is 823 MHz/V at 0.9 V, against the stretch row's
+  300 MHz/V. The well on vdd moves the varactor's onset with the supply.
+- The phase noise misses the stretch row of -85 dBc/Hz at slow_hot and
+  meets it with nothing to spare at fast_hot (-85.00 dBc/Hz).
 - The peak collector-emitter voltage, the tail Vce and the base common mode
   are rows of the project, not of the specification.
 
@@ -234,7 +236,7 @@ periodic noise analysis and its devices are silent in transient. The noise
 bench takes the loaded Q from the phase slope of the tank's .ac, the noise
 factor from .noise at the tank, and the carrier from a transient, at 0.2, 0.9
 and 1.6 V. Each figure in the table is the worst of the three. At tt and
-0.9 V the loaded Q is 12.6, the noise factor 34.6 and the carrier 0.93 dBm,
+0.9 V the loaded Q is 12.6, the noise factor 34.5 and the carrier 0.94 dBm,
 which gives -85.8 dBc/Hz. Flicker noise upconversion is not included.
 
 Tank model and chirp
@@ -290,22 +292,23 @@ Plots
 
 Each plot is drawn by gnuplot from the benches' own output. ``make plots``
 makes all four, one rule for each file, from the run folders of
-``signoff run signoff/vco.toml``.
+``signoff run signoff/vco.toml``; these were made from the CI run's folders
+with ``SPEC_RUN`` set to them.
 
 .. figure:: tuning.png
 
    Tuning curves at the five corners, extracted core, with the band shaded
-   (``make doc/tuning.png``, tune bench of the sign-off run).
+   (``make doc/tuning.png``, tune bench of the CI run).
 
 .. figure:: pout.png
 
    Differential output power into 100 ohm against the tuning voltage,
-   extracted core (``make doc/pout.png``, tune bench of the sign-off run).
+   extracted core (``make doc/pout.png``, tune bench of the CI run).
 
 .. figure:: kvco.png
 
    Kvco of each tuning interval against the interval's mean frequency,
-   extracted core (``make doc/kvco.png``, tune bench of the sign-off run).
+   extracted core (``make doc/kvco.png``, tune bench of the CI run).
    The steps are 0.175 V wide, so the ratio across the band itself is the
    kvco_ratio row's to judge.
 
@@ -314,10 +317,7 @@ makes all four, one rule for each file, from the run folders of
    Differential base voltage after the supply step at tt, at 0.9 V and at
    the tuning voltage of the least gain margin, extracted core. The dashed
    line is the supply's 50% point and the red line is t90 at the output
-   (``make doc/startup.png``). The sign-off run predates the waveform file,
-   so this plot was made from ``signoff sim signoff/vco.toml startup --corner
-   tt --samples 0`` with ``STARTUP_RUN=build/signoff/vco.sim.startup/spec/startup/tt``.
-   Its start-up times equal the sign-off run's.
+   (``make doc/startup.png``, startup bench of the CI run).
 
 Design choices
 --------------
@@ -355,7 +355,7 @@ The collectors sit on vdd, so each transistor's Vce is vdd less its emitter
 voltage, and it peaks at the emitter's trough. The DC Vce is 1.06 V at worst
 (slow_cold), against the specification's 1.5 V. The peak Vce is 1.53 V at
 fast_hot and vtune 0.2 V, where the varactor is depleted and the emitter swing
-is largest (tune bench of the sign-off run, extracted core).
+is largest (tune bench of the CI run, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -374,7 +374,7 @@ is largest (tune bench of the sign-off run, extracted core).
      - SG13G2 Process Specification, section 3.1
    * - peak Vce of the pair, worst corner
      - 1.53 V
-     - tune bench at fast_hot, sign-off run, extracted
+     - tune bench at fast_hot, CI run, extracted
 
 The peak stays 0.07 V under the model card's vce_max, which the project row
 holds it to. It lies 0.13 V above the minimum BVceo, and it exceeds 1.4 V
@@ -410,31 +410,22 @@ row.
    :header-rows: 1
 
    * - corner
-     - run (tune bench, extracted core)
-     - gate to vtune, largest (V)
-     - gate to vdd, largest (V)
-     - varactor_vox_max_v (V)
+     - varactor_vox_max_v (V), tune bench of the CI run, extracted core
    * - tt
-     - ``make``
-     - 1.81 at 1.6 V
-     - 2.23 at 0.2 V
      - 2.23
+   * - slow_cold
+     - 2.10
+   * - slow_hot
+     - 2.01
    * - fast_cold
-     - ``signoff sim signoff/vco.toml tune --corner fast_cold``
-     - 1.82 at 1.6 V
-     - 2.36 at 0.2 V
      - 2.36
    * - fast_hot
-     - ``signoff sim signoff/vco.toml tune --corner fast_hot``
-     - 1.81 at 1.6 V
-     - 2.35 at 0.2 V
      - 2.35
 
 The largest figure belongs to the early gates, whose DC is 0 V, against the
-well at the top of the supply. It falls as vtune rises and the varactor
-inverts. Hand-run copies of the deck at vtune 1.6 V alone gave the same
-figures at that voltage at both fast corners. Each of these runs repeats
-every other figure of the sign-off run exactly.
+well at the top of the supply, at 0.2 V of tuning. It falls as vtune rises and
+the varactor inverts. Against the channel, the gates see at most about 1.8 V,
+at 1.6 V of tuning (hand-run tune points at both fast corners, LB 55.2 pH).
 
 The rating of the hv pMOS is VGS of 3.3 V at most, at 27 C, for gate lengths
 of 0.5 um and more (SG13G2 Process Specification, section 2.5). The largest
@@ -461,11 +452,11 @@ the Miller capacitors, for these reasons:
 - Negative Miller capacitors need a collector swing in antiphase to the base
   they load, which a grounded collector does not have. Cross-coupled to the
   other side's base, they would add a fixed capacitance and its wiring to a
-  tank that already has no span to spare at fast_cold.
+  tank that already has little span to spare at slow_hot.
 - The output is taken from the bases through the emitter followers, so a
   cascode has no output to isolate.
 - The base bias is 0.95 vdd and each base swings by 0.5 to 0.7 V at tt (tune
-  bench of the sign-off run), so the base already rises above the collector
+  bench of the CI run), so the base already rises above the collector
   at its peaks. A cascode that lowered the collectors by the 0.5 V or more
   that it needs would drive the pair into saturation.
 - The tail cannot give up that voltage either. Its Vce is down to 0.201 V at

@@ -34,54 +34,61 @@ The drawn core measures 6013 um2 and carries 213 fF of extracted wiring capacita
 
 ## Results
 
-The extracted figures come from `signoff run signoff/vco.toml` on this tree (benches tune, startup, pushing, bias, c1 and noise at the five corners of the specification, startup also with 8 fixed-seed mismatch samples at tt). In them vco_core is the extracted netlist (Magic's extraction with each MOS's fingers joined into the schematic's units), and the base bias, varactor bias, Rcm, LB and buffer are schematic cells; signoff's own table calls every row of this configuration "schematic", because it is of kind models. The schematic figures come from hand-run copies of the tune deck at tt (0.2, 0.9 and 1.6 V, 6.3 ns from the operating point, 50 periods from 5.5 ns) with the schematic core and no wire loads. Nothing comes from the model, which is not built yet.
+The extracted figures come from the `.ci/run` of this tree on a clean clone (`signoff run signoff/vco.toml`: benches tune, startup, pushing, bias, c1, noise, model and agreement at the five corners of the specification, startup also with 8 fixed-seed mismatch samples at tt). In them vco_core is the extracted netlist (Magic's extraction with each MOS's fingers joined into the schematic's units), and the base bias, varactor bias, Rcm, LB and buffer are schematic cells; signoff's own table calls every row of this configuration "schematic", because it is of kind models. The model figures come from the tank model that the model and agreement benches fit at each corner from block simulations of that extracted core. The schematic figures come from hand-run copies of the tune deck at tt (0.2, 0.9 and 1.6 V) with the schematic core and no wire loads, before LB moved from 55.2 to 55.45 pH.
 
 Rows of the specification:
 
-| row | limit | schematic, tt (hand-run points) | extracted (sign-off run) | status |
+| row | limit | schematic, tt (hand-run points) | extracted or model (CI run) | status |
 |---|---|---|---|---|
-| band_tt: band margin at tt | at least 0 MHz | -5444 MHz (81.44 to 98.04 GHz; LB is set for the extracted core) | 2413 MHz (73.38 to 79.41 GHz) | met |
-| band: band margin at every corner | at least 0 MHz | not run | 312 MHz at slow_hot (top 77.31 GHz), 386 MHz at fast_cold (bottom 75.61 GHz), 1558 MHz or more elsewhere | met |
-| span_tt | at least 4 GHz | 16.6 GHz | 6.04 GHz | met |
-| pout: lowest over tuning | at least -6 dBm | -0.24 dBm (lowest of the three points) | -2.64 dBm (slow_hot, 1.425 V); 2.06 dBm at tt | met |
-| startup: t90 after a supply step | at most 2 ns | not run | 1.20 ns (slow_hot, weakest tuning voltage 1.25 V); 0.60 ns at tt | met |
+| band_tt: band margin at tt | at least 0 MHz | -5444 MHz (81.44 to 98.04 GHz; LB is set for the extracted core) | 2239 MHz (73.21 to 79.24 GHz) | met |
+| band: band margin at every corner | at least 0 MHz | not run | 140 MHz at slow_hot (top 77.14 GHz), 566 MHz at fast_cold (bottom 75.43 GHz), 1560 MHz or more elsewhere | met |
+| span_tt | at least 4 GHz | 16.6 GHz | 6.03 GHz | met |
+| pout: lowest over tuning | at least -6 dBm | -0.24 dBm (lowest of the three points) | -2.58 dBm (slow_hot, 1.425 V); 2.07 dBm at tt | met |
+| startup: t90 after a supply step | at most 2 ns | not run | 1.19 ns (slow_hot, weakest tuning voltage 1.25 V); 0.60 ns at tt | met |
 | startup_mismatch | at most 2 ns | not run | 0.57 to 0.69 ns over 8 samples | met |
 | power_tt | at most 70 mW | 59.2 mW (highest of the three points) | 63.4 mW | met |
 | vce_dc | at most 1.5 V | not run | 1.06 V (slow_cold) | met |
-| kvco_ratio, model_frequency, model_kvco | see the specification | | the tank model is not built | pending |
-| pushing_tt (stretch) | at most 300 MHz/V | not run | no value: the count at 1.71 V was unsettled (22 MHz between halves) | unmet, printed |
-| phase_noise (stretch, an estimate) | at most -85 dBc/Hz | not run | -85.8 at tt, -82.4 at slow_hot | unmet, printed |
+| kvco_ratio (model) | at most 3 | | 1.22 at tt, 1.38 at slow_cold, 1.58 at fast_cold, 1.13 at fast_hot; no value at slow_hot, where the model's curve stops at 76.56 GHz | unmet at slow_hot, pending |
+| model_frequency (model against transistors) | at most 150 MHz | | AGR_F | unmet, pending |
+| model_kvco (model against transistors) | at most 20% | | AGR_K | unmet, pending |
+| pushing_tt (stretch) | at most 300 MHz/V | not run | 823 MHz/V | unmet, printed |
+| phase_noise (stretch, an estimate) | at most -85 dBc/Hz | not run | -85.8 at tt, -82.5 at slow_hot, -85.0 at fast_hot | unmet, printed |
 
-The project's own rows, from the same sign-off run, and the drawn core's rows from `signoff run signoff/core.toml`:
+The project's own rows, from the same run, and the drawn core's rows from `signoff run signoff/core.toml`:
 
 | row | limit | extracted | status |
 |---|---|---|---|
-| cm_ratio: base common mode against differential mode | at most -20 dB | -62.4 dB | met |
+| cm_ratio: base common mode against differential mode | at most -20 dB | -62.3 dB | met |
 | tail_vce: lowest tail Vce in oscillation | at least 0.2 V | 0.201 V (slow_cold) | met |
 | tail_vce_dc: lowest tail DC Vce (bias bench) | at least 0.2 V | 0.54 V (slow_cold) | met |
-| settle: difference of the two 25-period halves | at most 10 MHz | 7.2 MHz (fast_cold) | met |
+| settle: difference of the two 25-period halves | at most 10 MHz | 7.8 MHz (fast_cold) | met |
 | vce_peak: peak Vce of the pair | at most 1.6 V | 1.53 V (fast_hot) | met |
-| startup_cm_ratio: peak-to-peak common mode, op-started | at most -20 dB | -29.0 dB | met |
+| startup_cm_ratio: peak-to-peak common mode, op-started | at most -20 dB | -29.1 dB | met |
 | startup_cm_seed: growth under a common-mode seed alone | at most 6 dB | 4.5 dB | met |
 | mismatch_cm: fundamental common mode under 8 mismatch samples | at most -20 dB | -44.7 dB | met |
 | c1_rneg: R_NEG, equations against .ac | at most 0.5 ohm | 0.20 ohm | met |
 | c1_ceff: C_EFF, equations against .ac | at most 1 fF | 0.041 fF | met |
 | c1_optimum: the C1 of the R_NEG peak | at most 1 fF apart | 0 fF | met |
 | c1_sizing: the core's C1 over the peak's | 0.8 to 1.25 | 8.0 to 11.1 | out of reach, pending |
-| core rneg: net R_NEG of the drawn core at 76.5 GHz with both inductors' loss | at least 4.26 ohm | 4.39 ohm (slow_hot), 26.2 ohm (fast_cold) | met |
+| core rneg: net R_NEG of the drawn core at 76.5 GHz with both inductors' loss | at least 4.26 ohm | 4.37 ohm (slow_hot), 26.2 ohm (fast_cold) | met |
 | core drc, lvs | zero errors, a match | zero errors, match | met |
 
-Tuning curves of the sign-off run (extracted core), f in GHz at 0.2, 0.375 ... 1.6 V:
+Tuning curves of the CI run (extracted core) and of the model that the model bench fitted in it, f in GHz at 0.2, 0.375 ... 1.6 V:
 
-| corner | 0.2 | 0.375 | 0.55 | 0.725 | 0.9 | 1.075 | 1.25 | 1.425 | 1.6 |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 79.41 | 79.41 | 79.36 | 79.07 | 78.12 | 76.79 | 75.34 | 74.18 | 73.38 |
-| slow_cold | 78.74 | 78.74 | 78.74 | 78.72 | 78.04 | 76.68 | 74.82 | 73.24 | 72.29 |
-| slow_hot | 77.31 | 77.31 | 77.29 | 76.94 | 75.80 | 74.07 | 72.56 | 71.47 | 70.77 |
-| fast_cold | 80.81 | 80.82 | 80.76 | 80.45 | 79.93 | 79.06 | 77.64 | 76.44 | 75.61 |
-| fast_hot | 80.50 | 80.47 | 80.27 | 79.56 | 78.49 | 77.15 | 75.97 | 75.08 | 74.44 |
+| corner | source | 0.2 | 0.375 | 0.55 | 0.725 | 0.9 | 1.075 | 1.25 | 1.425 | 1.6 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | transistors | 79.24 | 79.24 | 79.18 | 78.90 | 77.96 | 76.61 | 75.16 | 74.01 | 73.21 |
+| | model | 78.78 | 78.77 | 78.73 | 78.52 | 77.88 | 76.65 | 75.09 | 73.92 | 73.15 |
+| slow_cold | transistors | 78.56 | 78.56 | 78.56 | 78.53 | 77.86 | 76.50 | 74.64 | 73.07 | 72.12 |
+| | model | 78.69 | 78.68 | 78.66 | 78.56 | 77.98 | 76.63 | 74.56 | 73.02 | 72.11 |
+| slow_hot | transistors | 77.14 | 77.14 | 77.11 | 76.77 | 75.63 | 73.90 | 72.39 | 71.30 | 70.61 |
+| | model | 76.56 | 76.55 | 76.52 | 76.28 | 75.35 | 73.70 | 72.30 | 71.28 | 70.61 |
+| fast_cold | transistors | 80.65 | 80.65 | 80.58 | 80.26 | 79.74 | 78.87 | 77.46 | 76.27 | 75.43 |
+| | model | 81.34 | 81.31 | 81.27 | 81.03 | 80.41 | 79.27 | 77.69 | 76.44 | 75.66 |
+| fast_hot | transistors | 80.32 | 80.29 | 80.09 | 79.37 | 78.32 | 76.97 | 75.79 | 74.91 | 74.27 |
+| | model | 79.20 | 79.18 | 79.07 | 78.65 | 77.82 | 76.57 | 75.42 | 74.52 | 73.86 |
 
-The schematic without wire loads runs 18 GHz above the extracted core at 0.2 V, which is why LB is set on the extracted core. The band is met at every corner with 0.31 GHz to spare at worst, not with the 2 GHz window that the design aimed for. A finer hand-run sweep around the band (0.05 V steps, extracted core) gives a Kvco ratio across 76 to 77 GHz of 1.06 at tt, 1.54 at slow_cold, 2.38 at slow_hot, 1.57 at fast_cold and 1.24 at fast_hot (4 ns runs counted from 3.2 ns); the model's kvco_ratio row will judge it. The planted faults (a dropped digit in the base-bias divider, C1's plate on the collector in the layout, a swapped gm sign and a doubled Cpi in the C1 measurement's tests) are each caught.
+The schematic without wire loads runs 18 GHz above the extracted core at 0.2 V, which is why LB is set on the extracted core. The band is met at every corner with 0.14 GHz to spare at worst, not with the 2 GHz window that the design aimed for. LB is 55.45 pH rather than 55.2 pH because ngspice's default tolerance reads the oscillator 0.2 to 0.6 GHz low (design notes, Simulator settings); at reltol 1e-4 the band's edges would sit near 77.32 GHz at slow_hot and 75.87 GHz at fast_cold, still covered. The planted faults (a dropped digit in the base-bias divider, C1's plate on the collector in the layout, a swapped gm sign and a doubled Cpi in the C1 measurement's tests) are each caught. The varactor-bias slip on the model bench is not caught, because the kvco_ratio row already fails at slow_hot without it; it stays listed in `signoff/pending`.
 
 C1 is 123 fF, not the 11 to 15 fF where the small-signal negative resistance of the extracted core peaks. At the peak the pair's large-signal charge sets the frequency and the span falls to about 1 GHz; the design notes give the three attempts, and `signoff/pending` keeps the row open.
 
