@@ -83,27 +83,26 @@ so we use 0.07 ps. The 1 us run then takes 8.7 to 9.3 minutes of one core. At
 each corner ``make chirp`` repeats the check on the first 20 ns of the rising
 ramp against a 0.05 ps run, and it fails the corner above 5 MHz.
 
-With ngspice's default reltol of 1e-3, the Newton iteration stops with a
+With ngspice's default reltol of 1e-3, the Newton iteration stopped with a
 residual of about 18 uA in the model's varactor channels, whose conductance
-is tens of mS. The vtune pin carries it as a DC current. From a stiff source
-it reads the frequency 51 MHz low at 0.05 ps, and through 1 kohm it moves the
+is tens of mS. The vtune pin carried it as a DC current. From a stiff source
+it read the frequency 51 MHz low at 0.05 ps, and through 1 kohm it moved the
 pin by 0 to 17 mV, depending on the step. reltol = 1e-4 removes it at 0.05 ps,
-and 1e-5 also at 0.02 ps. Note that the model fit and the model bench run at
-the default tolerance.
+and 1e-5 also at 0.02 ps. The chirp runs at 1e-5, and the model fit and the
+model bench now run the model at 1e-4 and 1e-5 as well.
 
-The model's vtune pin has no capacitance, so the 1 kohm carries a ripple of
-1.139 to 1.182 V at twice the carrier. It raises the frequency by 0.13 GHz
-against a stiff source (76.158 against 76.031 GHz at 0.05 ps). In the
-transistor circuit the varactors' source and drain junctions to the well
-decouple the pin. The band voltages here include the shift, so they sit
-about 13 mV above those of a stiff source at tt.
+The first model had no capacitance on its vtune pin, so the 1 kohm carried a
+ripple at twice the carrier that raised the frequency by 0.13 GHz. The model
+now carries the varactors' source and drain junctions to the well, as the
+transistor circuit does, and the record below was made with it.
 
 Results
 -------
 
-``make -j2 chirp`` ran the model fit and then the chirp at each corner of
-the specification. The fit failed at slow_hot and fast_hot (see Failures), so
-those corners have no chirp.
+``make -j3 chirp`` ran the model fit and then the chirp at each corner of
+the specification. At slow_hot the fitted model's static curve stops at
+76.56 GHz and never reaches 77.0 GHz, so that corner has no chirp (see
+Failures).
 
 .. list-table::
    :header-rows: 1
@@ -112,57 +111,69 @@ those corners have no chirp.
      - tt
      - slow_cold
      - fast_cold
+     - fast_hot
    * - vtune at 76.0 GHz (V)
-     - 1.1773
-     - 1.1647
-     - 1.5380
+     - 1.1558
+     - 1.1465
+     - 1.5159
+     - 1.1646
    * - vtune at 77.0 GHz (V)
-     - 1.0722
-     - 1.0676
-     - 1.3615
+     - 1.0522
+     - 1.0525
+     - 1.3450
+     - 1.0276
    * - vtune span (mV)
-     - 105.1
-     - 97.1
-     - 176.5
+     - 103.6
+     - 94.0
+     - 170.9
+     - 137.0
    * - largest deviation from the ideal ramp (MHz)
-     - +17.4
-     - +66.4
-     - -58.1
+     - +35.7
+     - +44.5
+     - -56.6
+     - -20.7
    * - largest deviation, share of the 1 GHz band (%)
-     - 1.74
-     - 6.64
-     - 5.81
-   * - deviation over the triangle (MHz)
-     - -12.1 to +17.4
-     - 0.0 to +66.4
-     - -58.1 to +0.3
+     - 3.57
+     - 4.45
+     - 5.66
+     - 2.07
+   * - deviation, rising half (MHz)
+     - -0.9 to +35.1
+     - -0.1 to +44.0
+     - -56.6 to -0.5
+     - -20.7 to -0.3
+   * - deviation, falling half (MHz)
+     - -0.2 to +35.7
+     - 0.0 to +44.5
+     - -55.2 to +0.4
+     - -20.0 to +0.2
    * - Kvco along the chirp (GHz/V)
-     - 8.36 to 10.35
-     - 8.09 to 13.26
-     - 4.45 to 6.86
+     - 8.11 to 10.56
+     - 9.02 to 12.68
+     - 4.61 to 7.12
+     - 6.88 to 8.01
    * - Kvco, largest over smallest
-     - 1.24
-     - 1.64
+     - 1.30
+     - 1.41
      - 1.54
+     - 1.17
    * - step check, 0.07 against 0.05 ps (MHz)
-     - -3.5
+     - -3.6
      - -3.7
-     - -3.3
+     - -2.8
+     - -3.5
 
-The shape of the deviation follows the Kvco along the chirp:
+At tt and slow_cold the frequency runs ahead of the ideal ramp over the
+middle of each half, by up to 36 and 45 MHz, and at fast_cold and fast_hot it
+trails the ramp by up to 57 and 21 MHz, as the curvature of each corner's
+curve across the band has it. The rising and falling halves agree within 1.4 MHz at
+every corner, so the model shows no hysteresis worth noting at this sweep
+rate.
 
-- At tt, Kvco peaks at 10.35 GHz/V near 76.48 GHz (1.127 V) and falls
-  towards both band edges, so the frequency first lags the ideal ramp by up
-  to 12 MHz and then leads it by up to 17 MHz.
-- At slow_cold, Kvco falls from 13.26 GHz/V at 76.0 GHz to 8.09 GHz/V at
-  77.0 GHz. The frequency runs ahead of the ramp over the whole sweep, by
-  66 MHz near its middle.
-- At fast_cold, Kvco rises from 4.45 GHz/V at 76.0 GHz to 6.86 GHz/V at
-  77.0 GHz, and the frequency trails the ramp by up to 58 MHz.
-
-The rising and falling ramps agree within 0.7 MHz at tt and slow_cold and
-within 2.1 MHz at fast_cold, so the model shows no hysteresis worth noting at
-this sweep rate.
+These are the model's figures. The model runs 0.14 to 1.12 GHz away from the
+transistors at the flat end of the curve and up to 0.47 GHz at tt (README,
+agreement rows), so the record shows the shape of the model's curve across
+the band, not a figure of the transistors.
 
 .. figure:: chirp.png
 
@@ -173,21 +184,20 @@ this sweep rate.
 Failures
 --------
 
-The model fit stops at slow_hot and fast_hot, so neither has a card or a
-chirp. In both, the fit's driven large-signal run of the extracted core ends
-at vtune = 1.6 V, where ngspice reports "Timestep too small" at 0.5 fs on the
-tail mirror's reference HBT (xtail_xqref). The tune bench meets the same
-stall at the hot corners and avoids it by ramping vtune in and holding the
-varactor gates for the first 150 ps. The fit's drive run has no such hold.
-The failure repeated in three separate runs of the slow_hot fit and in one of
-the fast_hot fit.
+At slow_hot the model fit ran, but the fitted model's curve tops at
+76.56 GHz at 0.2 V, 0.58 GHz under the transistors' 77.14 GHz. The chirp's
+band search found no crossing of 77.0 GHz and stopped, so slow_hot has no
+chirp, and ``make chirp`` ends with an error. The model bench's kvco_ratio has
+no value there for the same reason.
 
 Run
 ---
 
-The record comes from ``make -j2 chirp`` on this tree, started on
-Mon Dec 21 03:28 UTC 2026. It took 31.1 minutes of wall time and 52.5
-minutes of CPU time (46.8 user, 5.8 system) while other simulations ran on
-the machine. Each model fit took 5 to 6 minutes of one core, and each
-corner's chirp, with its static curve and step check, 10.3 to 11.1 minutes.
-``make chirp`` ended with an error, because two corners have no result.
+The record comes from ``make -j3 chirp`` on this tree, started on
+Mon Dec 21 05:22 UTC 2026, beside the CI run on a clean clone. The fits at
+tt, slow_cold and fast_cold were made by an earlier start of the same target
+on Mon Dec 21 04:41 UTC 2026 from the same sources, and were reused. The
+second start took 28.3 minutes of wall time and 58.6 minutes of CPU time
+(51.4 user, 7.2 system). Each model fit took about 7 minutes of one core and
+each corner's chirp, with its static curve and step check, 10.2 to 10.7
+minutes.

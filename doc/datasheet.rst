@@ -242,8 +242,11 @@ which gives -85.8 dBc/Hz. Flicker noise upconversion is not included.
 Tank model and chirp
 ~~~~~~~~~~~~~~~~~~~~
 
-These rows are judged on the Verilog-A tank model, which is not built yet.
-Their cells stay empty until the model's sign-off run fills them.
+These rows are judged on the Verilog-A tank model, which the model and
+agreement benches fit at each corner from block simulations of the extracted
+core. The transistor side of the agreement is the whole VCO with the extracted
+core, counted over 50 periods from 3.2 ns, and over 250 periods where a flat
+interval needs it. All figures come from the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -255,37 +258,41 @@ Their cells stay empty until the model's sign-off run fills them.
      - slow_hot
      - fast_cold
      - fast_hot
-     - source and run
-   * - kvco_ratio (Kvco maximum over minimum across 76.0 to 77.0 GHz)
+   * - kvco_ratio (Kvco maximum over minimum across 76.0 to 77.0 GHz, model)
      - at most 3
-     -
-     -
-     -
-     -
-     -
-     -
+     - 1.22
+     - 1.38
+     - no value
+     - 1.58
+     - 1.13
    * - model_frequency (largest frequency error of the model against the
        transistors, MHz)
      - at most 150
-     -
-     -
-     -
-     -
-     -
-     -
+     - 475
+     - 138
+     - 593
+     - 756
+     - 1116
    * - model_kvco (largest Kvco error of the model against the transistors, %)
      - at most 20
-     -
-     -
-     -
-     -
-     -
-     -
+     - 909
+     - no value
+     - no value
+     - no value
+     - 45
 
-``make chirp`` drives the tank model with a 1 us triangular chirp across
-76 to 77 GHz and records the tuning linearity. The chirp record gives its
-results at tt, slow_cold and fast_cold. The model fit fails at the two hot
-corners, so they have no chirp yet.
+At slow_hot the model's curve stops at 76.56 GHz, under the band's top, so its
+Kvco ratio has no value there. The model's frequency error is largest at the
+flat end of the curve, where the transistors oscillate 0.4 to 0.6 GHz above
+the balance of their driven fundamental, which a fit of the fundamental cannot
+follow. On the first flat intervals the transistors' own change is under 3 MHz, so
+the Kvco error there is either undecided (the count's own error stays above
+5% of the change) or very large. All three rows stay open (design notes, Tank
+model).
+
+``make chirp`` drives the tank model with a 1 us triangular chirp across 76 to
+77 GHz and records the tuning linearity in doc/chirp.rst. It has results at
+every corner but slow_hot, where the model does not reach 77 GHz.
 
 Plots
 -----

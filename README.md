@@ -49,8 +49,8 @@ Rows of the specification:
 | power_tt | at most 70 mW | 59.2 mW (highest of the three points) | 63.4 mW | met |
 | vce_dc | at most 1.5 V | not run | 1.06 V (slow_cold) | met |
 | kvco_ratio (model) | at most 3 | | 1.22 at tt, 1.38 at slow_cold, 1.58 at fast_cold, 1.13 at fast_hot; no value at slow_hot, where the model's curve stops at 76.56 GHz | unmet at slow_hot, pending |
-| model_frequency (model against transistors) | at most 150 MHz | | AGR_F | unmet, pending |
-| model_kvco (model against transistors) | at most 20% | | AGR_K | unmet, pending |
+| model_frequency (model against transistors) | at most 150 MHz | | 475 MHz at tt (0.375 V), 138 at slow_cold, 593 at slow_hot, 756 at fast_cold, 1116 at fast_hot; met at slow_cold alone | unmet, pending |
+| model_kvco (model against transistors) | at most 20% | | 909% at tt (0.2 to 0.375 V, where the transistors move by +1.8 MHz and the model by -14.7 MHz) and 45% at fast_hot; no value at slow_cold, slow_hot and fast_cold, where flat intervals stay undecided after 250 periods | unmet, pending |
 | pushing_tt (stretch) | at most 300 MHz/V | not run | 823 MHz/V | unmet, printed |
 | phase_noise (stretch, an estimate) | at most -85 dBc/Hz | not run | -85.8 at tt, -82.5 at slow_hot, -85.0 at fast_hot | unmet, printed |
 
