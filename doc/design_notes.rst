@@ -889,3 +889,13 @@ signoff/vco.toml`` on this tree took 30.0 minutes on 8 cores and 179 minutes
 of CPU time, with two or three hand-run decks beside it. The tune bench at one
 corner takes 20 to 25 minutes and sets the critical path. ``.ci/run`` on a
 clean clone took 23.5 minutes and 164 minutes of CPU time.
+
+The tank model adds two command benches. The model bench takes 7.7 to 9.1
+minutes of one core a corner in the CI run, 6.5 to 7.8 of them in the fit, most
+of that in the driven run of the core and the model runs of the g3 search.
+The agreement bench fits again and then runs nine tune points from the
+operating point, 4 ns each, plus up to four 250-period runs at the flat end:
+20.6 minutes of CPU at tt, 25.6 at fast_cold, 27.7 at fast_hot, 31.1 at
+slow_hot and 32.3 at slow_cold. It runs as one job a corner and sets the
+critical path of CI now. The planted varactor-bias slip reruns the model
+bench at every corner.

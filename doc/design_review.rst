@@ -100,14 +100,17 @@ First review
        varactor whose tuning voltage moves both gate drive and body bias.
      - high
      - The model's varactor is C(v_gs, v_sb) with a depletion term in v_gb.
-     - ``model_kvco`` (pending: the model is not built yet).
+     - ``model_kvco`` and the model bench's fit; the row stays open, out of
+       reach on the flat intervals (design notes, Tank model).
    * - 11
      - agreement at every corner: the small-signal Cpi overstates the pair's
        capacitance in oscillation by 1 to 5 fF.
      - high
      - Two-node tank model with the pair's large-signal charge and a cubic
        transconductance, fitted from a driven run.
-     - ``model_frequency`` and ``model_kvco`` (pending).
+     - ``model_frequency`` and ``model_kvco``, both open and out of reach:
+       the fitted model still runs 0.14 to 1.12 GHz from the transistors
+       at the flat end (design notes, Tank model).
    * - 12
      - slow_cold: the output follower's pull-down cut off on the down-swing.
      - medium
@@ -208,7 +211,8 @@ design notes.
        late varactor gates moved to 0.2 V. The band is met at every corner on
        the extracted core, with no 2 GHz window.
      - ``band`` at every corner on the extracted core; the window table of
-       the design notes; ``kvco_ratio`` (pending with the model).
+       the design notes; ``kvco_ratio`` on the model, met at four corners
+       and open at slow_hot, where the model's curve stops under 77 GHz.
    * - 18
      - Every corner at high tuning voltage: the 320 and 444 ohm gate
        resistors set the varactor's Q near 2 and slow_hot's output fell to

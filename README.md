@@ -118,4 +118,10 @@ The IP has no logic and no band code: it needs no digital control to run. The si
 
 ## CPU time
 
-`.ci/run` on a clean clone, with an empty HOME, took 23.5 minutes of wall time and 164 minutes of CPU time (162 user, 2 system) on this 8-core machine. Nearly all of it is `signoff run signoff/vco.toml`; the Tcl tests, the layout and `signoff run signoff/core.toml` take under a minute together. The tune bench at one corner (nine 6.3 ns points on the extracted core) takes about 20 minutes and sets the critical path, so CI stays inside its 30-minute aim here. On a 2-core machine it would take about 85 minutes, which is an estimate from the CPU time, not a run. `make` at tt, with the layout already built, took 18.1 minutes of wall time and 17.1 minutes of CPU time on this machine while other simulations ran beside it.
+The last `.ci/run` on a clean clone, with an empty HOME, took 84.7 minutes of wall time and 427 minutes of CPU time (411 user, 16 system) on this 8-core machine, against CI's 30-minute aim. For part of it `make -j3 chirp` ran beside it on three cores, so the wall time is somewhat long. Nearly all of it is `signoff run signoff/vco.toml`; the Tcl tests, the layout and `signoff run signoff/core.toml` take about a minute together. The aim is missed because of the tank model's benches:
+
+- the agreement bench fits the model again and runs nine tune points and up to four 250-period points at each corner, one after another, 20.6 to 32.3 minutes of CPU a corner, and a corner's bench sets the critical path;
+- the model bench takes 7.7 to 9.1 minutes of CPU a corner, and the planted varactor-bias slip runs it again at every corner;
+- the tune bench at one corner still takes about 20 minutes.
+
+Benches share no results, so the agreement bench cannot reuse the tune bench's transient points. On a 2-core machine CI would take about 3.5 hours, which is an estimate from the CPU time, not a run. `make` at tt, with the layout already built, took 18.1 minutes of wall time and 17.1 minutes of CPU time on this machine while other simulations ran beside it.
