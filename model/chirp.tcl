@@ -100,22 +100,7 @@ proc chirp::static_deck {name card osdi vdd vtunes} {
 
 proc chirp::static_curve {name fit vtunes} {
     tank::run_deck $name [static_deck $name [dict get $fit card] [dict get $fit osdi] [dict get $fit vdd] $vtunes]
-    set rows [tank::read_table $name.txt {vtune frequency first second}]
-    if {[llength $rows] != [llength $vtunes]} {
-        error "chirp: [llength $rows] of [llength $vtunes] static points"
-    }
-    set frequencies {}
-    foreach row $rows vtune $vtunes {
-        lassign $row point frequency first second
-        if {abs($point - $vtune) > 1e-9} {
-            error "chirp: static point at $point V where $vtune V was asked"
-        }
-        if {abs($first - $second) > 2e6} {
-            error [format "chirp: at %.3f V the halves differ by %.2f MHz" $vtune [expr {abs($first - $second) / 1e6}]]
-        }
-        lappend frequencies $frequency
-    }
-    return $frequencies
+    tank::checked_frequencies [tank::read_table $name.txt {vtune frequency first second}] $vtunes "chirp static curve"
 }
 
 # Coarse curve over the whole tuning range, then a fine sweep across the coarse interval that

@@ -921,11 +921,7 @@ proc tank::tuning_deck {card osdi vdd vtunes tcount} {
 
 proc tank::model_tuning {card osdi vdd vtunes {tcount 2.5e-9}} {
     run_deck tuning [tuning_deck $card $osdi $vdd $vtunes $tcount]
-    set rows [read_table tuning.txt {vtune frequency first second vbe}]
-    if {[llength $rows] != [llength $vtunes]} {
-        error "tank model: [llength $rows] of [llength $vtunes] tuning points"
-    }
-    return $rows
+    read_table tuning.txt {vtune frequency first second vbe}
 }
 
 # HARMONIC OFFSET
@@ -1021,23 +1017,31 @@ proc tank::fit {osdi} {
         vgate [lindex $operating 2]
 }
 
-# the model's frequencies in Hz at the given tuning voltages
-# The amplitude rings down slowly at the flat end, so the halves may differ by a megahertz or two
+# Frequencies of model rows {vtune frequency first second} at the tuning voltages asked. The
+# amplitude rings down slowly at the flat end, so the halves may differ by a megahertz or two
 # while the 50-period count holds within 0.1 MHz.
-proc tank::tuning {fit vtunes} {
-    set rows [model_tuning [dict get $fit card] [dict get $fit osdi] [dict get $fit vdd] $vtunes]
+proc tank::checked_frequencies {rows vtunes label} {
+    if {[llength $rows] != [llength $vtunes]} {
+        error "$label: [llength $rows] of [llength $vtunes] tuning points"
+    }
     set frequencies {}
     foreach row $rows vtune $vtunes {
         lassign $row point frequency first second
         if {abs($point - $vtune) > 1e-9} {
-            error "tank model: tuning point $point V where $vtune V was asked"
+            error "$label: tuning point $point V where $vtune V was asked"
         }
         if {abs($first - $second) > 2e6} {
-            error [format "tank model at %.3f V: halves differ by %.2f MHz" $vtune [expr {abs($first - $second) / 1e6}]]
+            error [format "%s at %.3f V: halves differ by %.2f MHz" $label $vtune [expr {abs($first - $second) / 1e6}]]
         }
         lappend frequencies $frequency
     }
     return $frequencies
+}
+
+# the model's frequencies in Hz at the given tuning voltages
+proc tank::tuning {fit vtunes} {
+    set rows [model_tuning [dict get $fit card] [dict get $fit osdi] [dict get $fit vdd] $vtunes]
+    checked_frequencies $rows $vtunes "tank model"
 }
 
 # KVCO RATIO

@@ -234,4 +234,21 @@ test drive-3 {a waveform that ends early fails} -setup {
     set tank::drive_vtunes $saved
 } -returnCodes error -match glob -result {*ends before the last drive step*}
 
+# MODEL POINTS
+test points-1 {frequencies in the order asked} -body {
+    tank::checked_frequencies {{0.2 78e9 78.0005e9 77.9995e9 0.26} {0.9 77e9 77e9 77e9 0.25}} {0.2 0.9} model
+} -result {78e9 77e9}
+
+test points-2 {a missing point fails} -body {
+    tank::checked_frequencies {{0.2 78e9 78e9 78e9 0.26}} {0.2 0.9} model
+} -returnCodes error -match glob -result {*1 of 2 tuning points*}
+
+test points-3 {a point at another voltage fails} -body {
+    tank::checked_frequencies {{0.2 78e9 78e9 78e9} {1.0 77e9 77e9 77e9}} {0.2 0.9} model
+} -returnCodes error -match glob -result {*1.0 V where 0.9 V was asked*}
+
+test points-4 {unsettled halves fail} -body {
+    tank::checked_frequencies {{0.2 78e9 78.002e9 77.998e9}} {0.2} model
+} -returnCodes error -match glob -result {*halves differ by 4.00 MHz*}
+
 cleanupTests
