@@ -352,8 +352,8 @@ slightly below the peak for these reasons:
   power at 1.6 V.
 - At 2.5 mA per half the extra Cpi cost more than the extra gm, and slow_hot's
   output power at 1.6 V fell from -5.3 to -5.5 dBm (schematic, design notes).
-- A higher current also costs supply power, which is 63.4 mW at tt against the
-  limit of 70 mW.
+- A higher current also costs supply power, which is 63.4 mW at tt (CI run,
+  extracted core) against the limit of 70 mW.
 
 Collector-emitter voltage
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -856,6 +856,31 @@ Design failures
   on nodes of their own and stopped at 0.34 ns at tt, so the schematic figures
   of the README come from hand-run tune points that name the schematic's
   gates instead.
+- The first tank model held the pair as a plain cubic. Past the cubic's flat
+  points its slope turned negative, the follower ran away and the transient
+  reached 1.6e12 V (hand-run model deck, tt). The cubic is now followed up to
+  its flat points and held there.
+- The fit's driven run of the core stopped with timestep too small at
+  slow_hot and fast_hot (tail reference HBT, first femtoseconds), as the tune
+  bench once did. The driven run now solves its operating point at vtune = 0,
+  ramps vtune in and holds the varactor gates until 150 ps, as the tune bench
+  does, and drives only after 0.4 ns.
+- Trial values of g3 in the fit's search, and once the fitted emitter
+  amplitude term (ce2 of -0.17 pF/V^2, which left the emitter with a negative
+  capacitance at full swing), stalled the model's driven run at slow_hot.
+  A trial whose run stalls is now refused, the base and emitter capacitances
+  must keep a quarter of their small-signal values over the driven range, and
+  a step whose model no longer runs is taken back.
+- The model bench swept its fine curve up to the last step short of the
+  band's edge, so at slow_hot the sweep stopped at 76.08 GHz and the ratio
+  had no value. The fine sweep now ends exactly on the coarse point past the
+  band.
+- The model bench refused the tt fit because the two 25-period halves at
+  0.2 V differed by 1.2 MHz against its first bound of 1 MHz. Longer runs
+  showed a ring-down that alternates between the halves while the 50-period
+  count holds within 0.1 MHz (3.5 and 5 ns hand-run counts), so the bench's
+  own bound on the halves is 2 MHz. It is the bench's settling check, not a
+  row.
 - The fit first took the driven runs' fundamentals from ngspice's ``meas
   integ`` inside the control loop. For the model they jumped from step to
   step (-5.0, -6.7, -4.5 and -4.7 mS at 0.2 to 0.5 V of drive, tt, where an

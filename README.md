@@ -88,7 +88,7 @@ Tuning curves of the CI run (extracted core) and of the model that the model ben
 | fast_hot | transistors | 80.32 | 80.29 | 80.09 | 79.37 | 78.32 | 76.97 | 75.79 | 74.91 | 74.27 |
 | | model | 79.20 | 79.18 | 79.07 | 78.65 | 77.82 | 76.57 | 75.42 | 74.52 | 73.86 |
 
-The schematic without wire loads runs 18 GHz above the extracted core at 0.2 V, which is why LB is set on the extracted core. The band is met at every corner with 0.14 GHz to spare at worst, not with the 2 GHz window that the design aimed for. LB is 55.45 pH rather than 55.2 pH because ngspice's default tolerance reads the oscillator 0.2 to 0.6 GHz low (design notes, Simulator settings); at reltol 1e-4 the band's edges would sit near 77.32 GHz at slow_hot and 75.87 GHz at fast_cold, still covered. The planted faults (a dropped digit in the base-bias divider, C1's plate on the collector in the layout, a swapped gm sign and a doubled Cpi in the C1 measurement's tests) are each caught. The varactor-bias slip on the model bench is not caught, because the kvco_ratio row already fails at slow_hot without it; it stays listed in `signoff/pending`.
+The schematic without wire loads runs 18 GHz above the extracted core at 0.2 V, which is why LB is set on the extracted core. The band is met at every corner with 0.14 GHz to spare at worst, not with the 2 GHz window that the design aimed for. LB is 55.45 pH rather than 55.2 pH because ngspice's default tolerance reads the oscillator 0.2 to 0.6 GHz low (design notes, Simulator settings); at reltol 1e-4 the band's edges would sit near 77.32 GHz at slow_hot and 75.87 GHz at fast_cold, still covered (an estimate from hand-run tune points of the extracted core at both settings, not a run at 55.45 pH and 1e-4). The planted faults (a dropped digit in the base-bias divider, C1's plate on the collector in the layout, a swapped gm sign and a doubled Cpi in the C1 measurement's tests) are each caught. The varactor-bias slip on the model bench is not caught, because the kvco_ratio row already fails at slow_hot without it; it stays listed in `signoff/pending`.
 
 C1 is 123 fF, not the 11 to 15 fF where the small-signal negative resistance of the extracted core peaks. At the peak the pair's large-signal charge sets the frequency and the span falls to about 1 GHz; the design notes give the three attempts, and `signoff/pending` keeps the row open.
 
@@ -124,4 +124,4 @@ The last `.ci/run` on a clean clone, with an empty HOME, took 84.7 minutes of wa
 - the model bench takes 7.7 to 9.1 minutes of CPU a corner, and the planted varactor-bias slip runs it again at every corner;
 - the tune bench at one corner still takes about 20 minutes.
 
-Benches share no results, so the agreement bench cannot reuse the tune bench's transient points. On a 2-core machine CI would take about 3.5 hours, which is an estimate from the CPU time, not a run. `make` at tt, with the layout already built, took 18.1 minutes of wall time and 17.1 minutes of CPU time on this machine while other simulations ran beside it.
+Benches share no results, so the agreement bench cannot reuse the tune bench's transient points. On a 2-core machine CI would take about 3.5 hours, which is an estimate from the CPU time, not a run. `make` at tt, with the layout already built and LB still at 55.2 pH, took 18.1 minutes of wall time and 17.1 minutes of CPU time on this machine while other simulations ran beside it.
