@@ -25,9 +25,19 @@ let tail_vce_dc_min_v = tailp
 if tailn < tailp
   let tail_vce_dc_min_v = tailn
 end
+
+* LATE VARACTOR GATES
+* the gate farther from the 0.2 V design value is the one judged
+let gatep = v(xdut.xcore.xvaractor_gbp)
+let gaten = v(xdut.xcore.xvaractor_gbn)
+let late_gate_dc_v = gatep
+if abs(gaten-0.2) > abs(gatep-0.2)
+  let late_gate_dc_v = gaten
+end
+
 let vbias_v = v(xdut.vbias)
 let emitter_v = v(xdut.emitp)
 let pair_vce_dc_v = v(vdd)-v(xdut.emitp)
-print vbias_v emitter_v pair_vce_dc_v tail_vce_dc_min_v
+print vbias_v emitter_v pair_vce_dc_v tail_vce_dc_min_v late_gate_dc_v
 .endc
 .end
