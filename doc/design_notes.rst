@@ -714,8 +714,41 @@ model sweeps with the earlier tt and slow_hot fits), so no slip in
 varactor_bias can move it past 3 at those corners. The planted slip exchanges
 the divider's taps. The late segment then never inverts, and at fast_cold the
 model's curve stops at 77.0 GHz at 1.6 V, so the ratio across the band has no
-value there. Because the row already fails at slow_hot, the slip turns no
-passing row into a failing one, and it stays listed as a miss.
+value there. Because the row already fails at slow_hot, the slip turned no
+passing row into a failing one and was not caught.
+
+The slip is now aimed at the bias bench, which prints the late gates' DC at
+the operating point (row ``late_gate_dc``, 0.1 to 0.3 V). The late segment
+must invert about 0.2 V after the early one, whose gate sits at gnd. Below
+0.1 V the two onsets merge, and above 0.3 V the late segment is too shallow
+in inversion at 1.6 V to hold the band's bottom at fast_cold. The bias bench
+(``signoff sim``, extracted core) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - late gate DC (V)
+     - with the taps exchanged (V)
+   * - tt
+     - 0.200
+     - 1.594
+   * - slow_cold
+     - 0.189
+     - 1.516
+   * - slow_hot
+     - 0.182
+     - 1.522
+   * - fast_cold
+     - 0.219
+     - 1.664
+   * - fast_hot
+     - 0.209
+     - 1.673
+
+The bias bench is an operating point, so the fault costs seconds instead of
+the five model fits it cost on kvco_ratio, which keeps no fault until it is
+met.
 
 Simulator settings
 ------------------
