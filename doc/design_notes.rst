@@ -720,28 +720,388 @@ passing row into a failing one, and it stays listed as a miss.
 Simulator settings
 ------------------
 
-The agreement work showed that the transistors' frequency is not converged in
-the benches' settings (trapezoidal, 0.05 ps, reltol 1e-3). Hand-run tune
-points (extracted core):
+The transistors' frequency in ngspice 45 depends on the maximum time step
+because of a fault in ngspice's VBIC model. The model's quasi-saturation
+part holds an epi charge on the extrinsic side, qco times Kbcx, between the
+internal base and the extrinsic collector node. Every other charge of the
+model is loaded as its companion current minus geq times its branch voltage,
+but this one is loaded with the companion current alone. At a converged time
+point an extra current of ag0 times Cbcx times Vbcx then flows from the base
+to the collector, where ag0 is the integration coefficient (2/h for the
+trapezoidal rule and 1.5/h for second-order gear at a step h) and Cbcx is the
+charge's capacitance. The extra current grows as the step shrinks, and it is
+only large where Kbcx is large, that is where the extrinsic base-collector
+junction is forward biased. The pair's base rises above vdd at every peak of
+its swing, so the pair runs into it on every cycle. We found the missing term
+by reading the VBIC load routine of ngspice's source, where it is the same in
+the release and in the current development version, and confirmed it with the
+runs below. We did not change ngspice. The same routine leaves the cross
+terms of Qbe and Qbep against Vbci, and of every charge against the thermal
+node, out of the transient Jacobian, which slows Newton but does not move its
+solution, and no current is computed from a value of the previous time
+point.
 
-- reltol 1e-4 reads 0.2 to 0.6 GHz higher: 79.88 against 79.41 GHz at tt and
-  0.2 V, 76.05 against 75.62 GHz at fast_cold and 1.6 V, 77.49 against
-  77.31 GHz at slow_hot and 0.2 V, 79.16 against 78.72 GHz at slow_cold and
-  0.725 V. At slow_cold and 0.725 V the tail's lowest Vce falls to 0.177 V,
-  and at slow_cold and 0.2 V the run stops with timestep too small. reltol
-  1e-5 stops at tt.
-- With the HBTs' self-heating, tt at 0.55 V reads 79.25, 79.18, 79.56 and
-  80.16 GHz at steps of 50, 25, 12.5 and 6.25 fs; without it, 79.37 and
-  79.38 GHz at 50 and 12.5 fs.
-- The noise seed's breakpoints every 0.1 ps can hold the period on a multiple
-  of 0.1 ps: slow_cold at 0.2 to 0.55 V reads 12.700 ps, tt at 0.9 V
-  12.800 ps.
+The figures in this section come from hand-run decks that are not kept in the
+repository. The full circuit is a copy of the tune deck (extracted core) with
+one tuning point and the noise seed replaced by a 2 ps current kick of 1 mA
+into the bases at 10 ps. The frequency is counted over 50 periods from 5.5 ns,
+as in the tune bench. CPU times are user plus system seconds of one core.
 
-The benches keep reltol 1e-3, which runs at every corner, and LB moved from
-55.2 to 55.45 pH so that the band is covered at both settings: slow_hot at
-0.2 V reads 77.14 GHz and fast_cold at 1.6 V 75.44 GHz at 1e-3, and about
-77.32 and 75.87 GHz at 1e-4 by the same shift. The settings stay open in
-``signoff/pending``.
+Symptoms
+~~~~~~~~
+
+- At tt and 0.55 V the full circuit reads 79.075 GHz at reltol 1e-3 and
+  79.279 GHz at 1e-5 (trapezoidal, 50 fs), and 79.556 GHz at 1e-5 and 25 fs.
+  A tighter tolerance raises the frequency as a smaller step does, because the
+  step control then takes smaller steps near the peaks of the swing.
+- A lone npn13G2 (Nx = 1, self-heating off) held by constant sources at
+  Vbe = 0.95 V and Vce = 0.2 V cannot start a transient. ngspice stops with
+  timestep too small at the first time point, trapezoidal or gear, at reltol
+  1e-3 or 1e-6, although the operating point solves. At Vce = 0.4 V and above
+  it runs. A copy of the card with qco = 0 or gamm = 0 starts at
+  Vce = 0.2 V. This fits the stop that a trapezoidal maximum step of 0.1 ps
+  met at slow_cold (Design failures).
+
+Narrowing it down
+~~~~~~~~~~~~~~~~~
+
+The smallest oscillator that shows it is the pair alone: two npn13G2 halves
+per side with self-heating off, C1 as a plain 123 fF capacitor, 80 fF from
+each emitter to ground, ideal 4.5 mA tail sources, LB with its series loss,
+300 ohm to an ideal 1.71 V base bias and 10 fF on each base. It oscillates near
+80.7 GHz with the base 0.73 V above vdd. It is counted over 50 periods from
+1.5 ns at tt and reltol 1e-5. Copies of the model card with one term switched
+off (scratch copies, never used by a bench) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pair alone
+     - f at 100 / 50 / 25 / 12.5 / 6.25 / 3.125 fs (GHz)
+     - what it showed
+   * - kit card, trapezoidal
+     - 80.640 / 80.724 / 80.841 / 80.972 / 81.088 / 81.225
+     - rises by 0.12 to 0.14 GHz per halving, the differential base swing from
+       3.42 to 3.60 V pp
+   * - kit card, gear
+     - \- / 80.679 / 80.789 / 80.908 / - / -
+     - the same rise
+   * - kit card, reltol 1e-6
+     - \- / - / 80.848 / 80.993 / - / -
+     - not a tolerance effect
+   * - qco = 0
+     - 80.525 / 80.545 / 80.517 / 80.536 / 80.571 / 80.677
+     - flat within 30 MHz from 100 to 12.5 fs
+   * - gamm = 0
+     - \- / 80.397 / 80.376 / 80.392 / 80.438 / 80.550
+     - flat within 25 MHz from 50 to 12.5 fs
+   * - qco = 1e-19 C
+     - 80.541 / 80.568 / 80.563 / 80.588 / - / -
+     - the rise scales with qco
+   * - qco = 1e-20 C
+     - 80.526 / 80.547 / 80.542 / 80.559 / - / -
+     - the rise scales with qco
+   * - isp = 0, cjcp = 0, ikr = 1 A, xtf = 0 or tr = 0
+     - each rises by 0.09 to 0.17 GHz per halving from 50 to 12.5 fs
+     - the substrate transistor, high injection and transit-time modulation
+       are not the cause
+   * - kit card, emitter load 110 fF (base 0.64 V above vdd)
+     - \- / 75.328 / 75.378 / 75.416 / - / -
+     - a smaller swing rises less
+   * - kit card, emitter load 150 fF (base 0.54 V above vdd)
+     - \- / 70.996 / 71.006 / 70.998 / - / -
+     - converged within 10 MHz
+
+Both qco and gamm are needed because Cbcx is qco times the slope of Kbcx, and
+Kbcx only varies when gamm is not zero. Below 12.5 fs both copies also start
+to rise, by 35 to 110 MHz per halving at 6.25 and 3.125 fs, which we have not
+explained and which lies far below the steps any bench can afford.
+
+A lone pair half (two npn13G2, self-heating off, collectors on an ideal
+1.8 V) was then driven with the pair's own base and emitter voltages,
+recorded at 12.5 fs and rebuilt from their first twelve harmonics at
+80.97 GHz as smooth sources, so that the drive is exactly the same at every
+step. The table gives the quadrature part of the collector current's
+fundamental and the base's mean current over 20 periods.
+
+.. list-table::
+   :header-rows: 1
+
+   * - card
+     - Ic fundamental at 100 / 50 / 25 / 12.5 / 6.25 fs (mA)
+     - mean Ib at 100 / 50 / 6.25 fs (uA)
+   * - kit (qco = 1e-18 C)
+     - -6.554 / -6.525 / -6.472 / -6.388 / -6.268
+     - 35 / 48 / 163
+   * - qco = 0
+     - -6.590 / -6.592 / -6.592 / -6.590 / -6.587
+     - 19 / 18 / 20
+   * - qco = 1e-19 C
+     - -6.586 / -6.585 / -6.577 / -6.562 / -6.533
+     - 20 / 21 / 45
+   * - qco = 1e-17 C
+     - -6.357 / -6.226 / -6.058 / -5.852 / stops
+     - 125 / 182 / -
+
+With the kit's card the driven device loses 4% of its fundamental collector
+current and gains a base current nine times larger between 100 and 6.25 fs,
+while the copy without the epi charge holds its current within 0.1%. The
+deviation depends on qco over h alone (1e-19 C at 12.5 fs matches 1e-18 C at
+100 fs, and 1e-18 C at 12.5 fs matches 1e-17 C at 100 fs), which is what the
+missing term predicts. The epi charge's own physical effect at the kit's
+1e-18 C is therefore below what these runs resolve, about 0.1% of the
+fundamental, and a copy of the card with qco = 0 is a converged reference for
+what a correct VBIC would give. In the same driven test, avalanche off
+(avc1 = 0) leaves the currents unchanged, and with tr, tf, xtf, cjc, cje or
+cjcp at zero the step dependence stays.
+
+Attempts
+~~~~~~~~
+
+We made three attempts at a setting that converges with the kit's card.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - circuit and setting
+     - f (GHz)
+     - result
+   * - 1, integration method against a stiff epi node
+     - pair alone, gear; gear with maxord = 1; trapezoidal with xmu = 0.3;
+       at 50 / 25 / 12.5 fs
+     - 80.679 / 80.789 / 80.908; 80.820 / 80.782 / 80.832; 80.737 / 80.792 /
+       80.893
+     - the rise stays, and backward Euler damps the swing
+   * - 2, step control and tolerances
+     - pair alone, trtol = 1; bypass = 0 with chgtol = 1e-18, abstol = 1e-15,
+       vntol = 1e-8; reltol 1e-6; at 50 / 25 fs
+     - 80.724 / 80.841; 80.728 / 80.843; 80.848 at 25 fs
+     - no change
+   * - 3, a smaller ag0: gear (1.5/h) at 100 fs
+     - full circuit, tt, 0.55 V, reltol 1e-5
+     - 79.035 (kit card), 78.858 (qco = 0)
+     - the error against the reference falls from +383 MHz (trapezoidal,
+       50 fs) to +139 MHz but does not vanish
+
+Full circuit at tt and 0.55 V, self-heating on:
+
+.. list-table::
+   :header-rows: 1
+
+   * - card
+     - method
+     - reltol
+     - max step
+     - f (GHz)
+     - CPU (s)
+   * - kit
+     - trapezoidal
+     - 1e-3
+     - 50 fs
+     - 79.075
+     - 115
+   * - kit
+     - trapezoidal
+     - 1e-5
+     - 50 / 25 fs
+     - 79.279 / 79.556
+     - 153 / 282
+   * - kit
+     - trapezoidal
+     - 1e-5
+     - 100 fs
+     - 79.113
+     - 87
+   * - kit
+     - gear
+     - 1e-5
+     - 100 fs
+     - 79.035
+     - 121
+   * - qco = 0
+     - trapezoidal
+     - 1e-5
+     - 50 / 25 fs
+     - 78.896 / 78.909
+     - 164 / 289
+   * - qco = 0
+     - trapezoidal
+     - 1e-4
+     - 50 fs
+     - 78.904
+     - 134
+   * - qco = 0
+     - gear
+     - 1e-5
+     - 100 fs
+     - 78.858
+     - 105
+   * - qco = 0, self-heating off
+     - trapezoidal
+     - 1e-5
+     - 50 fs
+     - 79.051
+     - 138
+
+The reference converges. Half the step moves it by 13 MHz and a tenth of the
+tolerance by 8 MHz. Gear at 100 fs reads it 38 MHz low, which is the
+truncation error of the tank at that step.
+
+Setting and band-setting points
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+No setting converges with the kit's card while the pair's base-collector
+junction conducts, because the error grows as the step shrinks. We take the
+setting with the smallest ag0 that we found to run at every corner, which is
+also the cheapest. It is gear (maxord 2), a maximum step of 0.1 ps and
+reltol 1e-4, with no other options and with self-heating on. Switching
+self-heating off (selft = 0) moves the reference by +155 MHz at tt and
+0.55 V, far more than 20 MHz, so the benches keep it. A tune point of 6.3 ns
+costs 68 to 85 CPU seconds at this setting against about 150 s at
+trapezoidal, 50 fs and 1e-5.
+
+The two band-setting points of every corner at that setting, at half the step
+(gear, 50 fs, 1e-4) and at a tenth of the tolerance (gear, 0.1 ps, 1e-5),
+with the qco = 0 reference (trapezoidal, 50 fs, 1e-5) and the setting's error
+against it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vtune (V)
+     - setting (GHz)
+     - half step (GHz)
+     - tenth reltol (GHz)
+     - reference (GHz)
+     - error of the setting (MHz)
+     - CPU setting / half / tenth / reference (s)
+   * - tt
+     - 0.2
+     - 79.022
+     - 79.238
+     - 79.107
+     - 78.951
+     - +71
+     - 78 / 144 / 121 / 157
+   * - tt
+     - 1.6
+     - 73.317
+     - 73.394
+     - 73.333
+     - 73.373
+     - -56
+     - 68 / 123 / 87 / 143
+   * - slow_cold
+     - 0.2
+     - 78.793
+     - 79.049
+     - 78.859
+     - 78.405
+     - +389
+     - 82 / 174 / 117 / 155
+   * - slow_cold
+     - 1.6
+     - 72.075
+     - 72.145
+     - 72.079
+     - 72.097
+     - -22
+     - 69 / 137 / 76 / 146
+   * - slow_hot
+     - 0.2
+     - 76.799
+     - 76.992
+     - 76.820
+     - 76.647
+     - +152
+     - 70 / 155 / 104 / 170
+   * - slow_hot
+     - 1.6
+     - 70.551
+     - 70.600
+     - 70.551
+     - 70.581
+     - -30
+     - 75 / 161 / 89 / 155
+   * - fast_cold
+     - 0.2
+     - 80.826
+     - 80.911
+     - 80.864
+     - 80.873
+     - -47
+     - 85 / 174 / 149 / 174
+   * - fast_cold
+     - 1.6
+     - 75.750
+     - 75.838
+     - 75.762
+     - 75.809
+     - -60
+     - 83 / 149 / 105 / 158
+   * - fast_hot
+     - 0.2
+     - 79.443
+     - 79.818
+     - 79.502
+     - 79.060
+     - +383
+     - 78 / 168 / 103 / 183
+   * - fast_hot
+     - 1.6
+     - 74.158
+     - 74.284
+     - 74.185
+     - 74.192
+     - -35
+     - 78 / 157 / 90 / 164
+
+Half the step moves the setting's figures by +49 to +375 MHz and a tenth of
+the tolerance by 0 to +85 MHz, so the setting does not meet the 20 MHz
+criterion, and its error has to be taken from the reference. Against the
+reference it reads 22 to 60 MHz low at 1.6 V, which is mostly gear's
+truncation error at 0.1 ps, and between 47 MHz low (fast_cold) and 389 MHz
+high (slow_cold) at 0.2 V. The error at 0.2 V is largest at slow_cold and
+fast_hot rather than at fast_cold, where the pair's base rises highest above
+vdd. We have not traced this further. The tail mirror's HBTs also run near
+Vce = 0.2 V in oscillation, where the lone device shows the fault. At half the
+step the error at 0.2 V grows to between +38 and +757 MHz.
+
+On the reference, with LB at 55.45 pH, the top of the band at slow_hot is
+76.647 GHz, 353 MHz under 77 GHz, and the bottom at fast_cold is 75.809 GHz,
+191 MHz under 76 GHz. A change of LB moves both edges the same way, so no LB
+covers the band at both corners on these figures. Raising slow_hot's top to
+77 GHz would lift fast_cold's bottom to about 76.16 GHz (an estimate by
+scaling, not a run).
+
+The figures that the benches gave so far carry the same fault at their own
+setting (trapezoidal, 50 fs, reltol 1e-3, with the noise seed). The seed's
+breakpoints every 0.1 ps restart the integrator with small steps, which
+raises ag0 and so the error, and they can hold the period on a multiple of
+0.1 ps (slow_cold read 12.700 ps from 0.2 to 0.55 V and tt 12.800 ps at
+0.9 V). Earlier hand-run points at reltol 1e-4 read 0.2 to 0.6 GHz above
+1e-3 for the same reason, while on the reference a tenth of the tolerance
+moves the frequency by 8 MHz only. LB moved from 55.2 to 55.45 pH on those
+figures.
+
+Conclusion:
+
+- The step dependence is a fault of ngspice's VBIC, the missing geq times
+  Vbcx term of the extrinsic epi charge, and not a property of the circuit.
+  No setting of ngspice removes it with the kit's card.
+- The benches should run gear, a maximum step of 0.1 ps and reltol 1e-4 with
+  self-heating on, which costs 68 to 85 CPU seconds per tune point. Its
+  figures are 60 MHz low to 389 MHz high at the band-setting points against
+  the reference, as tabled above, and half the step would move them by up to
+  375 MHz.
+- LB and the band margin should be set on the reference column, not on the
+  benches' figures.
+- The fault acts only where an HBT's extrinsic base-collector junction is
+  forward biased. The pair alone converged within 10 MHz with its base 0.54 V
+  above vdd, so a design whose pair and tail stay out of that region would
+  give converged figures with the kit's card.
 
 Design failures
 ---------------
