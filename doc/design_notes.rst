@@ -734,8 +734,8 @@ only large where Kbcx is large, that is where the extrinsic base-collector
 junction is forward biased. The pair's base rises above vdd at every peak of
 its swing, so the pair runs into it on every cycle. We found the missing term
 by reading the VBIC load routine of ngspice's source, where it is the same in
-the release and in the current development version, and confirmed it with the
-runs below. We did not change ngspice. The same routine leaves the cross
+a 2015 snapshot and in the current development version, so ngspice 45 has it
+too, and confirmed it with the runs below. We did not change ngspice. The same routine leaves the cross
 terms of Qbe and Qbep against Vbci, and of every charge against the thermal
 node, out of the transient Jacobian, which slows Newton but does not move its
 solution, and no current is computed from a value of the previous time
@@ -1069,6 +1069,13 @@ vdd. We have not traced this further. The tail mirror's HBTs also run near
 Vce = 0.2 V in oscillation, where the lone device shows the fault. At half the
 step the error at 0.2 V grows to between +38 and +757 MHz.
 
+The reference converges at the band's edges as well. At half its step
+(trapezoidal, 25 fs) it moves by +5 MHz at slow_cold, +6 MHz at slow_hot,
++12 MHz at fast_cold and +12 MHz at fast_hot (all at 0.2 V) and by +7 MHz at
+fast_cold and 1.6 V, and a tenth of its tolerance (1e-6) moves slow_hot at
+0.2 V by +10 MHz. The half-step runs cost 242 to 281 CPU seconds each and
+the tenth-tolerance run 166 s.
+
 On the reference, with LB at 55.45 pH, the top of the band at slow_hot is
 76.647 GHz, 353 MHz under 77 GHz, and the bottom at fast_cold is 75.809 GHz,
 191 MHz under 76 GHz. A change of LB moves both edges the same way, so no LB
@@ -1082,9 +1089,9 @@ breakpoints every 0.1 ps restart the integrator with small steps, which
 raises ag0 and so the error, and they can hold the period on a multiple of
 0.1 ps (slow_cold read 12.700 ps from 0.2 to 0.55 V and tt 12.800 ps at
 0.9 V). Earlier hand-run points at reltol 1e-4 read 0.2 to 0.6 GHz above
-1e-3 for the same reason, while on the reference a tenth of the tolerance
-moves the frequency by 8 MHz only. LB moved from 55.2 to 55.45 pH on those
-figures.
+1e-3, most likely for the same reason, since on the reference a tenth of
+the tolerance moves the frequency by 8 MHz only. LB moved from 55.2 to
+55.45 pH on those figures.
 
 Conclusion:
 
