@@ -735,11 +735,11 @@ junction is forward biased. The pair's base rises above vdd at every peak of
 its swing, so the pair runs into it on every cycle. We found the missing term
 by reading the VBIC load routine of ngspice's source, where it is the same in
 a 2015 snapshot and in the current development version, so ngspice 45 has it
-too, and confirmed it with the runs below. We did not change ngspice. The same routine leaves the cross
-terms of Qbe and Qbep against Vbci, and of every charge against the thermal
-node, out of the transient Jacobian, which slows Newton but does not move its
-solution, and no current is computed from a value of the previous time
-point.
+too, and confirmed it with the runs below. We did not change ngspice. The
+same routine leaves the cross terms of Qbe and Qbep against Vbci, and of
+every charge against the thermal node, out of the transient Jacobian, which
+slows Newton but does not move its solution. No current is computed from a
+value of the previous time point.
 
 The figures in this section come from hand-run decks that are not kept in the
 repository. The full circuit is a copy of the tune deck (extracted core) with
