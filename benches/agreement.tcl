@@ -3,15 +3,9 @@ source [file join $root measure agreement.tcl]
 source [file join $root measure bench.tcl]
 
 # SETTINGS
-# The count starts at 3.2 ns, not at the tune bench's 5.5 ns, which saves a third of every run.
-# The earlier count read within 6 MHz of the later one at tt and within 9 MHz at slow_hot, where
-# the flat end is still settling, against the specification's 150 MHz.
+# The step and the count's timing are the tune deck's, which this bench repeats at each voltage.
 set vtunes {0.2 0.375 0.55 0.725 0.9 1.075 1.25 1.425 1.6}
-set count_start 3.2e-9
 set periods 50
-set long_periods 250   ;# longest count of an extended run
-set long_runs 4        ;# most extended runs at a corner
-set slowest 15.4e-12   ;# period at 65 GHz, which sizes every run
 
 proc fail {message} {
     bench::fail agreement $message
@@ -34,6 +28,19 @@ if {[catch {exec getconf CLK_TCK} clock_ticks] || ![string is integer -strict $c
     fail "no clock tick rate for the CPU time ($clock_ticks)"
 }
 set cpu_start [cpu_seconds]
+
+# TUNE DECK TIMING
+set tune_file [file join $root benches tune.sp]
+if {[catch {
+    set channel [open $tune_file r]
+    set timing [agreement::tune_timing [read $channel]]
+    close $channel
+} message]} {
+    fail "tune deck: $message"
+}
+set step [dict get $timing maxstep]
+set count_start [dict get $timing tcount]
+set stop [expr {$count_start + [dict get $timing count]}]
 
 # MODEL
 # The model is fitted again here, in this run folder, because benches share no results.
@@ -67,16 +74,13 @@ proc read_text {path} {
     return $text
 }
 
-# one run at a tuning voltage, counted over count periods and, when longer, over the base count
-# too; returns the point's counts keyed by their periods
-proc run_point {index count} {
-    global vtunes count_start periods slowest root
-    set vtune [lindex $vtunes $index]
-    set name point_[string map {. p} $vtune]_$count
-    set stop [format %.4g [expr {$count_start + ($count + 2) * $slowest}]]
+# one run at a tuning voltage, counted over the first periods from the count start
+proc run_point {vtune} {
+    global count_start periods root step stop
+    set name point_[string map {. p} $vtune]
     set settings [dict create header $::env(SIGNOFF_HEADER) netlist $::env(SIGNOFF_NETLIST) \
         vco [file join $root cells vco.sp] corner $::env(SIGNOFF_CORNER) vdd $::env(SIGNOFF_VDD) \
-        vtune $vtune start $count_start stop $stop]
+        vtune $vtune step [format %.6g $step] start [format %.6g $count_start] stop [format %.6g $stop]]
     file delete -force $name.txt
     set channel [open $name.sp w]
     puts $channel [agreement::deck $name $settings]
@@ -90,36 +94,23 @@ proc run_point {index count} {
     if {[catch {
         agreement::check_log [read_text $name.log]
         set times [agreement::crossings [agreement::read_wave $name.txt] $count_start]
-        set point [dict create]
-        foreach length [lsort -unique -integer [list $periods $count]] {
-            dict set point $length [agreement::count $times $length]
-        }
+        set point [dict create $periods [agreement::count $times $periods]]
     } message]} {
         fail "$name: $message"
     }
     puts stderr [format "agreement: %s, %d periods from %.2f ns, %.1f s of CPU" \
-        $name $count [expr {$count_start * 1e9}] [dict get $::run_cpu $name]]
+        $name $periods [expr {$count_start * 1e9}] [dict get $::run_cpu $name]]
     return $point
 }
 
 set run_cpu [dict create]
-set points [lmap vtune $vtunes {run_point [lsearch -exact $vtunes $vtune] $periods}]
+set points [lmap vtune $vtunes {run_point $vtune}]
 
-proc judge_intervals {} {
-    lmap low [lrange $::points 0 end-1] high [lrange $::points 1 end] {
-        agreement::interval $low $high
-    }
-}
-
-# FLAT INTERVALS
-# An interval whose count error is not under 5% of its change has both ends run again with the
-# long count. What the long count still leaves undecided stays so.
-set intervals [judge_intervals]
-set extended [agreement::extension [lmap interval $intervals {dict get $interval decided}] $long_runs]
-foreach index $extended {
-    lset points $index [run_point $index $long_periods]
-}
-set intervals [judge_intervals]
+# INTERVALS
+# An interval whose count error is not under 5% of its change stays undecided.
+set intervals [lmap low [lrange $points 0 end-1] high [lrange $points 1 end] {
+    agreement::interval $low $high
+}]
 
 # FIGURES
 set transistors [agreement::curve $points]
@@ -147,11 +138,6 @@ foreach low [lrange $vtunes 0 end-1] high [lrange $vtunes 1 end] interval $inter
     puts [format "  %5.3f to %5.3f V  change %10.4f MHz  count error %8.4f MHz (%s %%, %d periods)  model change %10.4f MHz  %s" \
         $low $high [expr {$change / 1e6}] [expr {$count_error / 1e6}] $share [dict get $interval periods] \
         [expr {($fm_high - $fm_low) / 1e6}] [expr {[dict get $interval decided] ? "decided" : "not decided"}]]
-}
-if {[llength $extended] == 0} {
-    puts "No run was extended, because every interval was decided with $periods periods."
-} else {
-    puts "Runs extended to $long_periods periods: [join [lmap index $extended {string cat [lindex $vtunes $index] " V"}] {, }]."
 }
 set undecided [lmap low [lrange $vtunes 0 end-1] high [lrange $vtunes 1 end] flag $decided {
     if {$flag} continue

@@ -1,16 +1,16 @@
 ANDOC supply pushing at 0.9 V tuning
 .include ../cells/vco.sp
 
-.param vdd=1.8 iref=2.25m inoise=19u
+.param vdd=1.8 iref=2.25m
 
-* RUN LENGTH
-* as in the tune bench: the count starts five gate time constants after the amplitude has settled
-.param tamp=2n gatetau=0.7n count=0.8n amptol=0.03
+* RUN LENGTH AND STEP
+* as in the tune bench: the count starts once the amplitude and the varactor gates' DC have settled
+.param maxstep=0.05p tcount=1.5n count=0.8n amptol=0.03
 
+.csparam maxstep={maxstep}
 .csparam amptol={amptol}
-.csparam tamp={tamp}
-.csparam tcount={tamp+5*gatetau}
-.csparam trun={tamp+5*gatetau+count}
+.csparam tcount={tcount}
+.csparam trun={tcount+count}
 
 * SUPPLY, REFERENCE AND TUNING SOURCES
 vsupply supply 0 {vdd}
@@ -36,14 +36,9 @@ xdut vtune iref outp outn vdd 0 vco
 rloadp outp 0 50
 rloadn outn 0 50
 
-* NOISE SEED
-* The seed fades out at 1 ns, so that the count sees the settled oscillator and not the seed.
-inoisep 0 seedp dc 0 trrandom(2 0.1p 0 {inoise} 0)
-vsensep seedp 0 0
-inoisen 0 seedn dc 0 trrandom(2 0.1p 0 {inoise} 0)
-vsensen seedn 0 0
-bseedp 0 xdut.basep i = i(vsensep)*0.5*(1-tanh((time-1n)/20p))
-bseedn 0 xdut.basen i = i(vsensen)*0.5*(1-tanh((time-1n)/20p))
+* KICK
+* as in the tune bench: a differential pulse that ends, so that no breakpoint follows start-up
+ikick xdut.basen xdut.basep dc 0 pulse(0 1m 10p 0.5p 0.5p 1.5p)
 
 .control
 save v(xdut.basep) v(xdut.basen)
@@ -60,15 +55,15 @@ let point = 0
 repeat 2
   let supply = supplies[point]
   alter vsupply dc = $&supply
-  tran 0.05p $&trun 0 0.05p
+  tran $&maxstep $&trun 0 $&maxstep
   meas tran tstart when v(xdut.basep)=v(xdut.basen) rise=1 td=$&tcount
   meas tran tmiddle when v(xdut.basep)=v(xdut.basen) rise=26 td=$&tcount
   meas tran tstop when v(xdut.basep)=v(xdut.basen) rise=51 td=$&tcount
   let freqs[point] = 50/(tstop-tstart)
   let settle[point] = abs(25/(tmiddle-tstart) - 25/(tstop-tmiddle))/1e6
   let vbdiff = v(xdut.basep)-v(xdut.basen)
-  let tearly = tamp - 0.2n
-  meas tran ampearly pp vbdiff from=$&tearly to=$&tamp
+  let tearly = tcount - 0.2n
+  meas tran ampearly pp vbdiff from=$&tearly to=$&tcount
   meas tran ampcount pp vbdiff from=tstart to=tstop
   let drift[point] = abs(ampcount/ampearly - 1)*100
   if settle[point] > 10 | drift[point] > amptol*100

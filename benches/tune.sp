@@ -1,17 +1,20 @@
 ANDOC tuning curve at nine tuning voltages
 .include ../cells/vco.sp
 
-.param vdd=1.8 iref=2.25m inoise=19u
+.param vdd=1.8 iref=2.25m
 
-* RUN LENGTH
-* The amplitude has settled by tamp, and the count starts five gate time constants later.
-* gatetau is the slowest varactor gate at slow_hot, so that one run length serves every corner.
-.param tamp=2n gatetau=0.7n count=0.8n amptol=0.03
+* RUN LENGTH AND STEP
+* The count starts once the amplitude and the varactor gates' DC have settled. From the kick the
+* two 25-period halves of a count from 1.5 ns agree within 5 MHz at tt and at slow_hot, whose
+* gates are the slowest. The amplitude over the 0.2 ns before the count must match the count's
+* within amptol.
+.param maxstep=0.05p tcount=1.5n count=0.8n amptol=0.03
 
+.csparam maxstep={maxstep}
+.csparam halfstep={maxstep/2}
 .csparam amptol={amptol}
-.csparam tamp={tamp}
-.csparam tcount={tamp+5*gatetau}
-.csparam trun={tamp+5*gatetau+count}
+.csparam tcount={tcount}
+.csparam trun={tcount+count}
 
 * SUPPLY, REFERENCE AND TUNING SOURCES
 * iref is a Norton source so that the reference sees a finite source resistance
@@ -39,16 +42,10 @@ xdut vtune iref outp outn vdd 0 vco
 rloadp outp 0 50
 rloadn outn 0 50
 
-* NOISE SEED
-* ngspice devices are silent in transient, so seeded base currents stand in for thermal noise
-* inoise is the thermal noise of the tank loss seen at one base (232 ohm at tt), sampled every 0.1 ps
-* The seed fades out at 1 ns, so that the count sees the settled oscillator and not the seed.
-inoisep 0 seedp dc 0 trrandom(2 0.1p 0 {inoise} 0)
-vsensep seedp 0 0
-inoisen 0 seedn dc 0 trrandom(2 0.1p 0 {inoise} 0)
-vsensen seedn 0 0
-bseedp 0 xdut.basep i = i(vsensep)*0.5*(1-tanh((time-1n)/20p))
-bseedn 0 xdut.basen i = i(vsensen)*0.5*(1-tanh((time-1n)/20p))
+* KICK
+* A differential pulse of about 2 fC starts the oscillator. A trrandom seed would keep a
+* breakpoint at every sample for the whole run, and each restart of the integrator moves the count.
+ikick xdut.basen xdut.basep dc 0 pulse(0 1m 10p 0.5p 0.5p 1.5p)
 
 .control
 save v(xdut.basep) v(xdut.basen) v(outp) v(outn) v(vdd) v(xdut.emitp) v(xdut.emitn) v(xdut.xcore.xtail_ep) v(xdut.xcore.xtail_en) i(vsupply) v(iref)
@@ -63,19 +60,25 @@ let cmratio = vector(9)*0
 let vcedc = vector(9)*0
 let vcepeak = vector(9)*0
 let tailvce = vector(9)*0
+let vbcpeak = vector(9)*0
 let powers = vector(9)*0
 let voxmax = vector(9)*0
 let unsettled = 0
 let growing = 0
 let point = 0
+let index = 0
+let top = 0
+let bottom = 0
+let bandpoints = vector(2)*0
+let stepshift = vector(2)*0
 
 
 repeat 9
   let vt = vtunes[point]
   alter vtarget dc = $&vt
-  tran 0.05p $&trun 0 0.05p
+  tran $&maxstep $&trun 0 $&maxstep
 
-  * FREQUENCY OVER 50 PERIODS AFTER THE GATE WAIT
+  * FREQUENCY OVER 50 PERIODS FROM TCOUNT
   meas tran tstart when v(xdut.basep)=v(xdut.basen) rise=1 td=$&tcount
   meas tran tmiddle when v(xdut.basep)=v(xdut.basen) rise=26 td=$&tcount
   meas tran tstop when v(xdut.basep)=v(xdut.basen) rise=51 td=$&tcount
@@ -87,11 +90,10 @@ repeat 9
     let unsettled = 1
   end
 
-  * AMPLITUDE AT TAMP AGAINST THE COUNT
-  * The count is five gate time constants after tamp only if the amplitude had settled by then.
+  * AMPLITUDE BEFORE AND DURING THE COUNT
   let vbdiff = v(xdut.basep)-v(xdut.basen)
-  let tearly = tamp - 0.2n
-  meas tran ampearly pp vbdiff from=$&tearly to=$&tamp
+  let tearly = tcount - 0.2n
+  meas tran ampearly pp vbdiff from=$&tearly to=$&tcount
   meas tran ampcount pp vbdiff from=tstart to=tstop
   let drift[point] = abs(ampcount/ampearly - 1)*100
   if drift[point] > amptol*100
@@ -145,6 +147,17 @@ repeat 9
     let tailvce[point] = tailnmin
   end
 
+  * BASE-COLLECTOR PEAK
+  * the collectors of the pair are on vdd
+  let vbcp = v(xdut.basep)-v(vdd)
+  let vbcn = v(xdut.basen)-v(vdd)
+  meas tran vbcpmax max vbcp from=tstart to=tstop
+  meas tran vbcnmax max vbcn from=tstart to=tstop
+  let vbcpeak[point] = vbcpmax
+  if vbcnmax > vbcpmax
+    let vbcpeak[point] = vbcnmax
+  end
+
   * VARACTOR OXIDE
   * The oxide sees the channel at vtune in inversion and the well at vdd in depletion.
   foreach gate gap gan gbp gbn
@@ -167,6 +180,35 @@ repeat 9
   let powers[point] = (-isupply*vsupplied + @ireference[dc]*vsupplied)*1e3
 
   let freqs[point] = freq/1e9
+  let point = point + 1
+end
+
+* STEP CONVERGENCE
+* The two band-setting points, the highest and the lowest frequency, run again at half the step.
+let point = 0
+repeat 9
+  if freqs[point] > freqs[top]
+    let top = point
+  end
+  if freqs[point] < freqs[bottom]
+    let bottom = point
+  end
+  let point = point + 1
+end
+let bandpoints[0] = top
+let bandpoints[1] = bottom
+
+let point = 0
+repeat 2
+  let index = bandpoints[point]
+  let vt = vtunes[index]
+  alter vtarget dc = $&vt
+  tran $&halfstep $&trun 0 $&halfstep
+  meas tran tstart when v(xdut.basep)=v(xdut.basen) rise=1 td=$&tcount
+  meas tran tstop when v(xdut.basep)=v(xdut.basen) rise=51 td=$&tcount
+  let fhalf = 50/(tstop-tstart)/1e9
+  let stepshift[point] = abs(fhalf - freqs[index])*1e3
+  echo "half step at vtune $&vt V: f $&fhalf GHz"
   let point = point + 1
 end
 
@@ -215,5 +257,8 @@ end
 print power_mw vce_dc_max_v vce_peak_v tail_vce_min_v cm_ratio_db settle_mhz amp_drift_pct
 let varactor_vox_max_v = vecmax(voxmax)
 print varactor_vox_max_v
+let vbc_peak_v = vecmax(vbcpeak)
+let step_convergence_mhz = vecmax(stepshift)
+print vbc_peak_v step_convergence_mhz
 .endc
 .end

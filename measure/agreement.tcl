@@ -9,12 +9,12 @@ namespace eval agreement {
 # DECK
 # The transistor run is the tune bench's point: operating point at vtune = 0, the tuning voltage
 # ramped in over 50 ps with vtune and the varactor gates held through 1 ohm paths until 150 ps,
-# the faded noise seed, a 0.05 ps trapezoidal step. settings holds header, netlist, vco, corner,
-# vdd, vtune, start (first time written) and stop.
+# the differential kick at 10 ps, the trapezoidal step of the tune deck. settings holds header,
+# netlist, vco, corner, vdd, vtune, step (maximum step), start (first time written) and stop.
 #
-# Keep the numerics exactly those of the tune bench, the seed's breakpoints every 0.1 ps included.
-# The counted frequency moves with the step pattern and the Newton tolerance by far more than the
-# change of a flat interval.
+# Keep the numerics exactly those of the tune bench, so the step and the count's timing are read
+# from the tune deck. The counted frequency moves with the step and the tolerance by far more
+# than the change of a flat interval.
 
 proc agreement::deck {name settings} {
     dict with settings {}
@@ -43,17 +43,12 @@ proc agreement::deck {name settings} {
         "rloadp outp 0 50" \
         "rloadn outn 0 50" \
         "" \
-        "* NOISE SEED" \
-        "inoisep 0 seedp dc 0 trrandom(2 0.1p 0 19u 0)" \
-        "vsensep seedp 0 0" \
-        "inoisen 0 seedn dc 0 trrandom(2 0.1p 0 19u 0)" \
-        "vsensen seedn 0 0" \
-        "bseedp 0 xdut.basep i = i(vsensep)*0.5*(1-tanh((time-1n)/20p))" \
-        "bseedn 0 xdut.basen i = i(vsensen)*0.5*(1-tanh((time-1n)/20p))" \
+        "* KICK" \
+        "ikick xdut.basen xdut.basep dc 0 pulse(0 1m 10p 0.5p 0.5p 1.5p)" \
         "" \
         ".control" \
         "save v(xdut.basep) v(xdut.basen)" \
-        "tran 0.05p $stop 0 0.05p" \
+        "tran $step $stop 0 $step" \
         "let vdiff = v(xdut.basep) - v(xdut.basen)"]
 
     # Only the counting window is written, at 15 digits. meas rounds its results to 7 digits,
@@ -74,6 +69,38 @@ proc agreement::deck {name settings} {
         ".endc" \
         ".end"
     join $lines \n
+}
+
+# TUNE DECK TIMING
+# maxstep, tcount and count from the .param lines of the tune deck, in seconds. Each must be a
+# plain number with at most a scale suffix, because an expression would need ngspice to evaluate.
+
+proc agreement::spice_number {word} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(t|g|meg|k|m|u|n|p|f)?$} \
+            $word -> mantissa suffix]} {
+        error "agreement: '$word' is not a SPICE number"
+    }
+    set scale [expr {$suffix eq "" ? 1.0 : [dict get $scales [string tolower $suffix]]}]
+    expr {$mantissa * $scale}
+}
+
+proc agreement::tune_timing {text} {
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^\s*\.param\s+(.*)$} $line -> assignments]} continue
+        foreach {-> name value} [regexp -all -inline {(\w+)\s*=\s*(\S+)} $assignments] {
+            dict set values [string tolower $name] $value
+        }
+    }
+    set timing [dict create]
+    foreach name {maxstep tcount count} {
+        if {![dict exists $values $name]} {
+            error "agreement: the tune deck sets no $name"
+        }
+        dict set timing $name [spice_number [dict get $values $name]]
+    }
+    return $timing
 }
 
 # NGSPICE LOG
@@ -250,25 +277,6 @@ proc agreement::curve {points} {
     lmap point $points {
         dict get $point [longest $point] frequency
     }
-}
-
-# EXTENSION
-# The points to count again for the intervals still undecided, lowest interval first. An interval
-# is extended only with both of its ends, and runs caps the number of points.
-
-proc agreement::extension {decided runs} {
-    set points {}
-    set index 0
-    foreach flag $decided {
-        if {!$flag} {
-            set needed [lsort -unique -integer [concat $points [list $index [expr {$index + 1}]]]]
-            if {[llength $needed] <= $runs} {
-                set points $needed
-            }
-        }
-        incr index
-    }
-    return $points
 }
 
 # WORST CASES

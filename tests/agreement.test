@@ -163,19 +163,6 @@ test interval-6 {no change is never decided} -body {
     dict get [agreement::interval [counted 50 78e9 78e9 78e9] [counted 50 78e9 78e9 78e9]] decided
 } -result 0
 
-# EXTENSION
-test extend-1 {both ends of every undecided interval, each once} -body {
-    agreement::extension {0 0 1 1 0 1 1 1} 5
-} -result {0 1 2 4 5}
-
-test extend-2 {an interval whose ends do not fit within the runs is left out} -body {
-    agreement::extension {0 0 1 1 0 1 1 1} 4
-} -result {0 1 2}
-
-test extend-3 {nothing to extend} -body {
-    agreement::extension {1 1 1 1 1 1 1 1} 4
-} -result {}
-
 test curve-1 {each point from its longest count} -body {
     set low [dict merge [counted 50 78.0e9 78.0e9 78.0e9] [counted 250 78.003e9 78.003e9 78.003e9]]
     set high [counted 50 77.5e9 77.5e9 77.5e9]
@@ -277,12 +264,47 @@ test log-4 {a singular matrix that gmin stepping cleared passes} -body {
 # DECK
 test deck-1 {the deck is the tune point with the window written} -body {
     set text [agreement::deck point [dict create header h.spice netlist n.spice vco vco.sp corner tt \
-        vdd 1.8 vtune 0.375 start 3.1e-9 stop 4.0e-9]]
+        vdd 1.8 vtune 0.375 step 5e-14 start 3.1e-9 stop 4.0e-9]]
     list [string match "\\* agreement, tt, vtune 0.375 V*" $text] \
-        [regexp {tran 0.05p 4.0e-9 0 0.05p} $text] \
+        [regexp {tran 5e-14 4.0e-9 0 5e-14} $text] \
         [regexp {btsource tsource 0 v = 0.375\*min} $text] \
+        [regexp {ikick xdut.basen xdut.basep dc 0 pulse\(} $text] \
+        [regexp {trrandom} $text] \
         [regexp {time ge 3.1e-9} $text] \
         [regexp {wrdata point.txt window_vdiff} $text]
-} -result {1 1 1 1 1}
+} -result {1 1 1 1 0 1 1}
+
+# TUNE DECK TIMING
+proc seconds {timing} {
+    lmap name {maxstep tcount count} {format %.4g [dict get $timing $name]}
+}
+
+test timing-1 {step and count from the tune deck's parameters} -body {
+    seconds [agreement::tune_timing "title\n.param vdd=1.8 iref=2.25m\n.PARAM maxstep=0.05p tcount=1.5n count = 0.8n amptol=0.03\n"]
+} -result {5e-14 1.5e-09 8e-10}
+
+test timing-2 {plain seconds and a later line} -body {
+    seconds [agreement::tune_timing ".param maxstep=5e-14 tcount=2e-9\n* count\n.param count=800p"]
+} -result {5e-14 2e-09 8e-10}
+
+test timing-3 {a missing parameter fails} -body {
+    agreement::tune_timing ".param maxstep=0.05p count=0.8n"
+} -returnCodes error -match glob -result {*sets no tcount*}
+
+test timing-4 {an expression fails} -body {
+    agreement::tune_timing ".param maxstep={step/2} tcount=1.5n count=0.8n"
+} -returnCodes error -match glob -result {*'{step/2}' is not a SPICE number*}
+
+test timing-5 {a garbled suffix fails} -body {
+    agreement::tune_timing ".param maxstep=0.05px tcount=1.5n count=0.8n"
+} -returnCodes error -match glob -result {*'0.05px' is not a SPICE number*}
+
+test timing-6 {a commented parameter line is not read} -body {
+    agreement::tune_timing "* .param tcount=1.5n\n.param maxstep=0.05p count=0.8n"
+} -returnCodes error -match glob -result {*sets no tcount*}
+
+test number-1 {scale suffixes} -body {
+    lmap word {1.5n 2MEG 3k 4 .5u 7e-3m} {format %.4g [agreement::spice_number $word]}
+} -result {1.5e-09 2e+06 3000 4 5e-07 7e-06}
 
 cleanupTests
