@@ -919,7 +919,8 @@ proc tank::tuning_deck {card osdi vdd vtunes tcount} {
     join $deck \n
 }
 
-proc tank::model_tuning {card osdi vdd vtunes {tcount 2.5e-9}} {
+# At tt a count from 1.5 ns reads within 0.5 MHz of one from 3.6 ns, with halves within 0.4 MHz.
+proc tank::model_tuning {card osdi vdd vtunes {tcount 1.5e-9}} {
     run_deck tuning [tuning_deck $card $osdi $vdd $vtunes $tcount]
     read_table tuning.txt {vtune frequency first second vbe}
 }
