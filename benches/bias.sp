@@ -36,8 +36,9 @@ if abs(gaten-0.2) > abs(gatep-0.2)
 end
 
 let vbias_v = v(xdut.vbias)
+let base_bias_ratio = v(xdut.vbias)/v(vdd)
 let emitter_v = v(xdut.emitp)
 let pair_vce_dc_v = v(vdd)-v(xdut.emitp)
-print vbias_v emitter_v pair_vce_dc_v tail_vce_dc_min_v late_gate_dc_v
+print vbias_v base_bias_ratio emitter_v pair_vce_dc_v tail_vce_dc_min_v late_gate_dc_v
 .endc
 .end

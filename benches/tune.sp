@@ -8,7 +8,7 @@ ANDOC tuning curve at nine tuning voltages
 * two 25-period halves of a count from 1.5 ns agree within 5 MHz at tt and at slow_hot, whose
 * gates are the slowest. The amplitude over the 0.2 ns before the count must match the count's
 * within amptol.
-.param maxstep=0.05p tcount=1.5n count=0.8n amptol=0.03
+.param maxstep=0.1p tcount=1.5n count=0.8n amptol=0.03
 
 .csparam maxstep={maxstep}
 .csparam halfstep={maxstep/2}

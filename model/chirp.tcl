@@ -70,7 +70,7 @@ proc chirp::sweep {from to step} {
 proc chirp::circuit {card vdd source} {
     variable source_resistance
     variable reltol
-    list $card ".option reltol=$reltol" "vsupply vdd 0 $vdd" "vtunesource tsource 0 $source" \
+    list $card ".option reltol=$reltol method=trap" "vsupply vdd 0 $vdd" "vtunesource tsource 0 $source" \
         "rtune tsource vtune $source_resistance" \
         "xvgate vgate vdd 0 varactor_bias" \
         "ntank basep basen emitp emitn vtune vgate vdd 0 tank_fit" \

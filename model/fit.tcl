@@ -485,7 +485,7 @@ proc tank::drive_control {output} {
     set deck [list "set wr_singlescale" "set wr_vecnames" "save v(basep) v(emitp) i(bbp)"]
     set index 0
     foreach vtune $drive_vtunes {
-        lappend deck "alter vtarget dc = $vtune" "tran 0.05p $stop 0 0.05p"
+        lappend deck "alter vtarget dc = $vtune" "tran 0.1p $stop 0 0.1p"
         lappend deck "wrdata ${output}_$index.txt v(basep) v(emitp) i(bbp)" "destroy"
         incr index
     }
@@ -581,7 +581,7 @@ proc tank::drive_deck {vdd operating segments} {
 
 proc tank::model_drive_deck {card osdi vdd} {
     set deck [deck_head "tank model driven by a stepped amplitude"]
-    lappend deck $card ".option reltol=1e-4" "vsupply vdd 0 $vdd" "vtarget vtune 0 0.9" \
+    lappend deck $card ".option reltol=1e-4 method=trap" "vsupply vdd 0 $vdd" "vtarget vtune 0 0.9" \
         "xvgate vgate vdd 0 varactor_bias" \
         "ntank basep basen emitp emitn vtune vgate vdd 0 tank_fit" {*}[drive_lines 0]
     lappend deck ".control" "pre_osdi $osdi" {*}[drive_control model_drive] ".endc" ".end"
@@ -897,7 +897,7 @@ proc tank::model_parameters {inductor core unit} {
 proc tank::tuning_deck {card osdi vdd vtunes tcount} {
     set stop [expr {$tcount + 0.9e-9}]
     set deck [deck_head "tank model"]
-    lappend deck $card ".option reltol=1e-5" "vsupply vdd 0 $vdd" "vtunesource vtune 0 [lindex $vtunes 0]" \
+    lappend deck $card ".option reltol=1e-5 method=trap" "vsupply vdd 0 $vdd" "vtunesource vtune 0 [lindex $vtunes 0]" \
         "xvgate vgate vdd 0 varactor_bias" \
         "ntank basep basen emitp emitn vtune vgate vdd 0 tank_fit" \
         "ikick basen basep dc 0 pulse(0 1m 20p 1p 1p 5p)"
