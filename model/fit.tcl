@@ -904,7 +904,7 @@ proc tank::tuning_deck {card osdi vdd vtunes tcount} {
     lappend deck ".control" "pre_osdi $osdi" "save v(basep) v(basen) v(emitp)"
     lappend deck "echo \"vtune frequency first second vbe\" > tuning.txt"
     foreach vtune $vtunes {
-        lappend deck "alter vtunesource dc = $vtune" "tran 0.05p $stop 0 0.05p"
+        lappend deck "alter vtunesource dc = $vtune" "tran 0.1p $stop 0 0.1p"
         lappend deck "let vd = v(basep) - v(basen)" "let vbe = v(basep) - v(emitp)"
         lappend deck "meas tran tstart when vd=0 rise=1 td=$tcount"
         lappend deck "meas tran tmiddle when vd=0 rise=26 td=$tcount"
