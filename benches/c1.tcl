@@ -7,7 +7,7 @@ set frequency 76.5e9
 set quality 15.0
 set sides {1.5 2.0 2.5 3.0 3.5 4.0 4.5 5.0 5.5 6.0 6.5 7.0 7.5 8.0 9.0 10.0}   ;# c1_side in um
 set tail_reference 2.25e-3
-set base_ratio 0.95   ;# vbias over vdd, as base_bias sets it
+set base_ratio 0.99   ;# vbias over vdd, as base_bias sets it
 set vtune 0.9
 
 proc fail {message} {

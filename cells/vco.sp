@@ -6,8 +6,8 @@ xcore basep basen emitp emitn vtune vgate iref vdd gnd vco_core
 
 * TANK INDUCTORS
 * LB sets the band; it lies outside the drawn core and recentres the band after extraction
-xlbp tap basep tank_inductor l=55.45p
-xlbn tap basen tank_inductor l=55.45p
+xlbp tap basep tank_inductor l=54.21p
+xlbn tap basen tank_inductor l=54.21p
 
 * COMMON-MODE RESISTOR
 * no capacitor on the tap: the common mode sees 2 Rcm in series with each LB and cannot oscillate
