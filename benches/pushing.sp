@@ -5,7 +5,7 @@ ANDOC supply pushing at 0.9 V tuning
 
 * RUN LENGTH AND STEP
 * as in the tune bench: the count starts once the amplitude and the varactor gates' DC have settled
-.param maxstep=0.1p tcount=1.5n count=0.8n amptol=0.03
+.param maxstep=0.1p tcount=2n count=0.8n amptol=0.03
 
 .csparam maxstep={maxstep}
 .csparam amptol={amptol}

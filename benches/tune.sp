@@ -5,10 +5,10 @@ ANDOC tuning curve at nine tuning voltages
 
 * RUN LENGTH AND STEP
 * The count starts once the amplitude and the varactor gates' DC have settled. From the kick the
-* two 25-period halves of a count from 1.5 ns agree within 5 MHz at tt and at slow_hot, whose
-* gates are the slowest. The amplitude over the 0.2 ns before the count must match the count's
-* within amptol.
-.param maxstep=0.1p tcount=1.5n count=0.8n amptol=0.03
+* two 25-period halves of a count from 1.5 ns agree within 5 MHz at tt and at slow_hot but differ
+* by 10.9 MHz at slow_cold, so the count starts at 2 ns. The amplitude over the 0.2 ns before the
+* count must match the count's within amptol.
+.param maxstep=0.1p tcount=2n count=0.8n amptol=0.03
 
 .csparam maxstep={maxstep}
 .csparam halfstep={maxstep/2}

@@ -1143,8 +1143,69 @@ Conclusion:
   above vdd, so a design whose pair and tail stay out of that region would
   give converged figures with the kit's card.
 
+Band on converged figures
+-------------------------
+
+LB is set on the converged reference (the kit's card with qco = 0 in a scratch
+copy, trapezoidal, 50 fs, reltol 1e-5, kick, 50 periods from 5.5 ns), at the
+two points that bound the band: slow_hot at 0.2 V, the top, and fast_cold at
+1.6 V, the bottom. These are hand-run copies of the tune deck with the
+extracted core, not kept in the repository.
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - LB (pH)
+     - slow_hot, 0.2 V (GHz)
+     - fast_cold, 1.6 V (GHz)
+     - margins, top and bottom (MHz)
+   * - base bias 0.95 vdd
+     - 55.45
+     - 76.647
+     - 75.809
+     - -353, +191
+   * - base bias 0.95 vdd
+     - 55.06
+     - 76.925
+     - 76.090
+     - -75, -90
+   * - base bias 0.99 vdd
+     - 55.06
+     - 76.340
+     - 75.437
+     - -660, +563
+   * - base bias 0.99 vdd
+     - 54.66
+     - 76.628
+     - 75.727
+     - -372, +273
+   * - base bias 0.99 vdd
+     - 54.21
+     - 76.957
+     - 76.056
+     - -43, -56
+
+LB moves both edges together by about 0.72 GHz per pH, so the spread between
+slow_hot's top and fast_cold's bottom decides the band. It is 0.90 GHz with
+the base at 0.99 vdd and 0.84 GHz at 0.95 vdd, short of the 1 GHz the band
+needs. LB is 54.21 pH, where the two edges miss by about the same amount
+(43 MHz at the top and 56 MHz at the bottom), and ``band`` stays open in
+``signoff/pending`` with these figures. A band step that widens the spread is
+the next design step.
+
 Design failures
 ---------------
+
+- The tail's lowest Vce at slow_cold and 0.2 V was 0.154 V at the benches'
+  new setting (gear, 0.1 ps, reltol 1e-4) and 0.148 V on the converged
+  reference, against 0.2 V. The old CI figure of 0.201 V came from the
+  unconverged setting. The pair's collector junction holds the top of the
+  swing, so a lower base only deepens the trough. The base bias moved from
+  0.95 to 0.99 vdd (hand-run, slow_cold, 0.2 V: 0.98 vdd gave 0.189 V,
+  0.99 vdd 0.215 V and 0.222 V at 0.725 V), and a bias bench row holds it
+  above 0.98 vdd. Halving Rcm gained the same 10 mV and was not kept, because
+  Rcm damps the common mode.
 
 - The first tank (60 pH, C1 14 fF, C2 37 fF, in a hand-run deck) did not oscillate. Its C_EFF was
   only about 43 fF, so 60 pH put it near 100 GHz, where R_NEG is positive. The
