@@ -256,3 +256,76 @@ design notes.
      - The kit holds 0.9 and 1.1 times nominal; nothing in the design
        depended on the note.
      - None needed.
+
+Review of the built design
+--------------------------
+
+The design as it stood with every block built, drawn, extracted and modelled
+was read again as a design review, with hand-run copies of the CI's own decks
+changed one setting at a time. The figures of the fixes are in the design
+notes (Simulator settings, Pair saturation, Band on converged figures).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - tt at 0.55 V and every frequency of every bench: the same point moved
+       by 0.1 to 0.6 GHz with the noise seed, the tolerance and the maximum
+       step, more than the band margin.
+     - high
+     - Traced to ngspice's VBIC, which loads the extrinsic epi charge
+       without its geq term, so that an extra base-collector current grows
+       as the step shrinks wherever that junction conducts. No ngspice
+       setting converges with the kit's card. The benches run gear at a
+       0.1 ps step and reltol 1e-4, the setting closest to a converged
+       reference (a scratch copy of the card with qco = 0), and start from
+       a kick. LB is set on the reference.
+     - ``step_convergence`` at every corner (pending with its figure);
+       the ``numerics`` row of the pending list with the reference's
+       figures.
+   * - 24
+     - CI on a two-core machine: 427 CPU minutes.
+     - high
+     - No breakpoints after start-up, counts from 2 ns, no 250-period
+       counts, the startup seed sampled every 1 ps, the varactor-bias slip
+       on the bias bench, gear at 0.1 ps.
+     - The CPU time of ``.ci/run`` in the README.
+   * - 25
+     - slow_hot and fast_cold together, band with kvco_ratio.
+     - high
+     - Not fixed here. On the converged reference the band's edges miss by
+       43 MHz at slow_hot's top and 56 MHz at fast_cold's bottom with LB at
+       54.21 pH. A band step is the next design step.
+     - ``band`` and ``kvco_ratio``, pending.
+   * - 26
+     - The varactor-bias slip reran the model bench at five corners and was
+       not caught.
+     - medium
+     - A bias bench row on the late gates' DC, 0.1 to 0.3 V, which the slip
+       moves to 1.5 V and more.
+     - ``late_gate_dc`` and the caught fault.
+   * - 27
+     - model_frequency and model_kvco were judged against unconverged
+       transistor points.
+     - high
+     - The model and agreement benches run on the new setting. The
+       transistor points still carry the setting's error of up to 0.4 GHz
+       at the flat end, which is of the size of the gap the fit cannot
+       close.
+     - ``model_frequency``, ``model_kvco`` and ``kvco_ratio``, pending.
+   * - 28
+     - The pair's collector junction conducts at every peak of the base
+       swing.
+     - high
+     - Three attempts (less tail current, a loaded tank, a limiter) met the
+       row nowhere with the other rows kept. The base bias then moved up to
+       0.99 vdd for the tail's headroom at slow_cold, which the converged
+       setting showed at 0.15 V, and that raises the peak further.
+     - ``vbc_peak`` at every corner, pending; ``tail_vce`` and
+       ``base_bias``.
