@@ -750,6 +750,293 @@ The bias bench is an operating point, so the fault costs seconds instead of
 the five model fits it cost on kvco_ratio, which keeps no fault until it is
 met.
 
+Pair saturation
+---------------
+
+At the peak of the base swing the pair's collector junction is forward
+biased. The bases sit near 0.95 vdd and the collectors at vdd, so a swing of
+1.49 V pp per side at tt lifts the base 0.57 V above the collector. The card
+linearises its collector depletion charge above 0.45 V and turns on its epi
+charge there, so the amplitude is limited by saturation. The row
+``vbc_peak`` holds the pair's peak base-to-collector voltage to at most 0.4 V
+at every corner.
+
+We measured with hand-run copies of the tune deck (extracted core, LB
+55.45 pH, base bias 0.95 vdd, before the benches moved to gear). The noise seed is replaced by a kick (a 2 ps, 1 mA differential
+current pulse at 10 ps on the bases), reltol is 1e-4 with a 50 fs maximum step,
+and one 50-period count starts at the first crossing after 2 ns. The design
+gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vtune (V)
+     - f (GHz)
+     - Vbc peak (V)
+     - lowest tail Vce (V)
+     - pout (dBm)
+     - lowest pair Vce (V)
+     - base swing (V pp)
+   * - tt
+     - 0.2
+     - 79.31
+     - 0.573
+     - 0.233
+     - 2.83
+     - 0.547
+     - 1.494
+   * - tt
+     - 1.6
+     - 73.41
+     - 0.417
+     - 0.440
+     - 2.13
+     - 0.698
+     - 1.107
+   * - fast_cold
+     - 0.2
+     - 80.96
+     - 0.684
+     - 0.288
+     - 4.75
+     - 0.467
+     - 1.685
+   * - fast_cold
+     - 1.6
+     - 75.87
+     - 0.503
+     - 0.532
+     - 4.15
+     - 0.634
+     - 1.262
+   * - slow_cold
+     - 0.2
+     - 79.13
+     - 0.523
+     - 0.161
+     - 1.18
+     - 0.634
+     - 1.313
+   * - slow_cold
+     - 1.6
+     - 72.17
+     - 0.380
+     - 0.302
+     - 0.39
+     - 0.794
+     - 0.994
+   * - slow_hot
+     - 0.2
+     - 77.05
+     - 0.333
+     - 0.294
+     - -0.68
+     - 0.691
+     - 1.027
+   * - slow_hot
+     - 1.6
+     - 70.61
+     - 0.187
+     - 0.437
+     - -2.19
+     - 0.829
+     - 0.691
+
+Note that in these settings the design misses ``tail_vce`` at slow_cold
+(0.161 V at 0.2 V), where the CI run at reltol 1e-3 gives 0.201 V.
+
+Two rows bound the swing from both sides. With the base at Vb and a swing of
+Ab per side, the vbc_peak row needs Vb + Ab <= vdd + 0.4 V. The tail needs
+Vb - Vbe - Vdeg - n Ab >= 0.2 V, where n is the emitter's share of the base
+swing (0.67 at slow_cold). At slow_cold, with Vbe at 0.94 V and 62 mV across
+the tail's degeneration, the two meet at Ab = 0.55 V, 1.1 V pp per side
+against the design's 1.31 V pp, with the base at 1.56 V (0.91 vdd). Any design
+that meets both rows therefore swings less at slow_cold, whatever sets the
+amplitude.
+
+The current-limited amplitude is about n I1 Rp. With I1 at 1.5 to 2 times the
+4.5 mA per side, n = 0.65 and the 232 ohm of tank loss at one base at tt, it
+comes to 1.0 to 1.4 V, well above the 0.74 V at which the collector junction
+holds the swing at tt. The junction, not the current, sets the amplitude, and
+the current-limited amplitude has to fall to about 0.55 V before the row can
+be met. A probe at fast_cold and 0.2 V with the base bias near 0.90 vdd
+agreed. The base fell by 79 mV, the swing grew by 0.10 V pp, Vbc fell only
+from 0.684 to 0.656 V and the lowest tail Vce fell from 0.288 to 0.206 V.
+
+Attempt 1 lowers the tail current by a third (iref 1.5 mA). The swing at
+fast_cold falls by 5% and Vbc stays at 0.655 V. At slow_hot the output at
+1.6 V falls to -6.06 dBm, and the core's net R_NEG falls to 3.29 ohm
+(rneg bench of the drawn core, ``signoff sim`` at slow_hot with iref 1.5 mA)
+against 4.37 ohm for the design and the row's 4.26 ohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vtune (V)
+     - f (GHz)
+     - Vbc peak (V)
+     - lowest tail Vce (V)
+     - pout (dBm)
+     - lowest pair Vce (V)
+     - base swing (V pp)
+   * - tt
+     - 0.2
+     - 80.92
+     - 0.553
+     - 0.328
+     - 2.61
+     - 0.505
+     - 1.412
+   * - fast_cold
+     - 0.2
+     - 83.13
+     - 0.655
+     - 0.393
+     - 4.55
+     - 0.431
+     - 1.594
+   * - slow_cold
+     - 0.2
+     - 80.22
+     - 0.534
+     - 0.203
+     - 1.17
+     - 0.583
+     - 1.316
+   * - slow_hot
+     - 0.2
+     - 78.11
+     - 0.329
+     - 0.378
+     - -0.87
+     - 0.646
+     - 0.972
+   * - slow_hot
+     - 1.6
+     - 71.55
+     - 0.073
+     - 0.591
+     - -6.06
+     - 0.851
+     - 0.402
+
+Attempt 2 loads the tank with an ideal resistor between the bases, outside
+the core, which lowers the current-limited amplitude without touching the
+core's R_NEG. At fast_cold and 0.2 V, 1 kohm, 500 ohm and 300 ohm give Vbc
+of 0.576, 0.472 and 0.325 V, base swings of 1.426, 1.181 and 0.855 V pp and
+pout of 4.35, 3.73 and 2.07 dBm, so the row needs about 400 ohm there. At
+slow_hot and 1.6 V the oscillation dies with 1 kohm. A resistor must
+therefore be at least 2.5 times larger at slow_hot than at fast_cold. rsil,
+with its +3100 ppm/K and its res corners, changes by only 2.2 times between
+the two, so the attempt was not carried to the other corners.
+
+Attempt 3 limits the swing outside the pair. A diode-connected npn13G2
+(Nx = 1) from each base to an rppd divider near 0.6 vdd held Vbc to
+0.380 V at fast_cold and 0.2 V. Its rectified current pulled the base down
+by 0.32 V through Rcm, while the swing stayed at 1.656 V pp, and the lowest
+tail Vce fell to 0.076 V. Two anti-parallel diode-connected npn13G2 (Nx = 1)
+between the bases carry no DC and leave the bias alone. With LB unchanged
+they give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vtune (V)
+     - f (GHz)
+     - Vbc peak (V)
+     - lowest tail Vce (V)
+     - pout (dBm)
+     - lowest pair Vce (V)
+     - base swing (V pp)
+   * - tt
+     - 0.2
+     - 76.55
+     - 0.385
+     - 0.377
+     - 1.69
+     - 0.688
+     - 1.025
+   * - tt
+     - 1.6
+     - 69.89
+     - 0.332
+     - 0.480
+     - 1.32
+     - 0.756
+     - 0.914
+   * - fast_cold
+     - 0.2
+     - 80.63
+     - 0.431
+     - 0.462
+     - 3.41
+     - 0.658
+     - 1.086
+   * - fast_cold
+     - 1.6
+     - 73.15
+     - 0.384
+     - 0.578
+     - 3.05
+     - 0.718
+     - 0.991
+   * - slow_cold
+     - 0.2
+     - 74.49
+     - 0.393
+     - 0.234
+     - 0.40
+     - 0.743
+     - 1.017
+   * - slow_cold
+     - 1.6
+     - 68.01
+     - 0.330
+     - 0.325
+     - 0.03
+     - 0.827
+     - 0.883
+   * - slow_hot
+     - 0.2
+     - 72.06
+     - 0.239
+     - 0.366
+     - -1.45
+     - 0.759
+     - 0.799
+   * - slow_hot
+     - 1.6
+     - 66.60
+     - 0.115
+     - 0.482
+     - -3.85
+     - 0.872
+     - 0.527
+
+vbc_peak is met except at fast_cold and 0.2 V (0.431 V), and tail_vce
+recovers at slow_cold. The band is lost, because the limiter moves the
+corners apart. slow_hot's top falls by 5.0 GHz and fast_cold's bottom by
+2.7 GHz, so 77 GHz at slow_hot needs the curve raised by 6.9% while 76 GHz at
+fast_cold allows 3.9%, and no LB covers both, by about 2.2 GHz. The
+phase-noise estimate would also be worse, because its carrier power follows
+the swing (3.3 dB less carrier at tt and 0.2 V, an estimate, since the noise
+bench was not run).
+
+The row stays open after these three attempts. The collector junction holds
+the swing, slow_hot has no gain to spare for less current or a loaded tank,
+and the pair's frequency follows its amplitude (fast_cold at 0.2 V rose from
+80.96 to 87.70 GHz as the swing fell from 1.69 to 0.85 V pp), so any
+amplitude control moves the band edges by GHz and LB must be set again on the
+new design.
+
+The base bias has since moved up to 0.99 vdd for the tail's headroom at
+slow_cold (Design failures), which raises the peak base-collector voltage by
+about 60 mV at slow_cold (0.520 to 0.582 V at 0.2 V, hand-run at the benches'
+setting), so the row moves further from its limit.
+
 Simulator settings
 ------------------
 
