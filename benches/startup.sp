@@ -1,12 +1,25 @@
 ANDOC start-up after a supply step
 .include ../cells/vco.sp
 
-.param vdd=1.8 iref=2.25m inoise=19u step=0 commonseed=0 edge=22.8p tuning=0.9
+.param vdd=1.8 iref=2.25m step=0 commonseed=0 edge=22.8p tuning=0.9 kick=0 inoise=0 seedstep=1
 
 * RUN LENGTHS
 * probe: short op-started runs that rank the candidates for the least gain margin
 * reference: op-started, settled if its last two windows agree within amptol
-.param proberun=0.5n refrun=2n refwindow=0.3n amptol=0.03 steprun=2.5n
+.param proberun=0.5n refrun=1.5n refwindow=0.3n amptol=0.03 steprun=2.5n
+
+* STARTS
+* The op-started runs take a 2 ps kick at 10 ps in place of the noise seed, because every seed
+* sample is a breakpoint that restarts the integrator. The probe's 0.1 fC starts the tank about
+* where the seed does, so a weak point is still growing at the end of the probe, and the
+* reference's 2 fC settles sooner.
+.param probekick=50u refkick=1m
+
+* The seeds hold the noise density of the 232 ohm tank loss at 77 GHz, allowing for the sinc^2 of
+* the sample and hold. The supply-step runs sample every 0.5 ps, because with 1 or 2 ps they stop
+* at slow_cold with timestep too small in a tail HBT, 0.34 to 0.43 ns into the run. The
+* common-mode run keeps 1 ps, because its peak-to-peak figure moves with the seed's bandwidth.
+.param stepnoise=8.5u stepsample=0.5p cmnoise=6u cmsample=1p
 
 .csparam proberun={proberun}
 .csparam probestart={proberun-0.1n}
@@ -16,6 +29,12 @@ ANDOC start-up after a supply step
 .csparam amptol={amptol}
 .csparam steprun={steprun}
 .csparam edge={edge}
+.csparam probekick={probekick}
+.csparam refkick={refkick}
+.csparam stepnoise={stepnoise}
+.csparam stepsample={stepsample}
+.csparam cmnoise={cmnoise}
+.csparam cmsample={cmsample}
 
 * SUPPLY, REFERENCE AND TUNING SOURCES
 * With step = 1 the supply and the reference rise together from zero at 100 ps, 10 to 90% in 50 ps.
@@ -44,13 +63,14 @@ xdut vtune iref outp outn vdd 0 vco
 rloadp outp 0 50
 rloadn outn 0 50
 
-* NOISE SEED
+* NOISE SEED AND KICK
 * With commonseed = 1 the n base takes a copy of the p base's current, a pure common-mode seed.
 * The copy is an F source because VCCS copies of a trrandom voltage stall ngspice at the stop time.
-inoisep 0 seedp dc 0 trrandom(2 0.1p 0 {inoise} 0)
+inoisep 0 seedp dc 0 trrandom(2 {seedstep} 0 {inoise} 0)
 vsensep seedp xdut.basep 0
-inoisen 0 xdut.basen dc 0 trrandom(2 0.1p 0 {inoise*(1-commonseed)} 0)
+inoisen 0 xdut.basen dc 0 trrandom(2 {seedstep} 0 {inoise*(1-commonseed)} 0)
 fcommon 0 xdut.basen vsensep {commonseed}
+ikick xdut.basen xdut.basep dc 0 pulse(0 {kick} 10p 0.5p 0.5p 1.5p)
 
 * COMMON-MODE TIE
 * In the common-mode case the bases are tied, so that the differential mode, which numerical
@@ -75,13 +95,13 @@ let unsettled = 0
 let missed = 0
 let point = 0
 let stepgrid = vector(2500)*1p
-let stepwaves = vector(5000)*0
 
 * LEAST GAIN MARGIN
 * The weakest tuning voltage moves with the corner, so the deck ranks the grid
 * points above 0.9 V by the base amplitude that a short op-started run reaches. A weak point is
 * still growing there and a strong one has settled lower, so both read low. Below 0.9 V the
 * varactor is depleted, where its Q is highest.
+alterparam kick=$&probekick
 repeat 4
   let vt = candidates[point]
   alterparam tuning=$&vt
@@ -100,6 +120,7 @@ let tunings[1] = weakest
 
 * SETTLED AMPLITUDE
 * from the operating point with the supply on, where the HBTs are already at their temperature
+alterparam kick=$&refkick
 let point = 0
 repeat 2
   let vt = tunings[point]
@@ -141,6 +162,9 @@ end
 * SUPPLY STEP
 * the supply edge passes 50% at 100 ps + edge ln 2
 alterparam step=1
+alterparam kick=0
+alterparam inoise=$&stepnoise
+alterparam seedstep=$&stepsample
 let point = 0
 repeat 2
   let vt = tunings[point]
@@ -158,28 +182,24 @@ repeat 2
   let s = startups[point]
   echo "start-up at $&vt V: $&s ns"
 
-  * BASE WAVEFORM ON A 1 PS GRID
+  * BASE WAVEFORM
   let vbdm = v(xdut.basep)-v(xdut.basen)
-  let sample = 0
-  let index = 0
-  repeat 2500
-    while time[index] < stepgrid[sample]
-      let index = index + 1
-    end
-    let stepwaves[sample + 2500*point] = vbdm[index]
-    let sample = sample + 1
+  if point = 0
+    set nominalplot = $curplot
+  else
+    set weakestplot = $curplot
   end
   let point = point + 1
 end
 
-* The waveforms go through a plot of their own, because wrdata writes every vector against the
-* scale of its plot. Their names must be new, or let writes into the constant plot's vectors.
+* The waveforms are interpolated onto a 1 ps grid in a plot of their own, because wrdata writes
+* every vector against the scale of its plot.
 set stepplot = $curplot
 setplot new
 let steptime = const.stepgrid
-let vbdm_nominal = const.stepwaves[0,2499]
-let vbdm_weakest = const.stepwaves[2500,4999]
 setscale steptime
+let vbdm_nominal = interpolate({$nominalplot}.vbdm)
+let vbdm_weakest = interpolate({$weakestplot}.vbdm)
 set wr_singlescale
 set wr_vecnames
 wrdata supply_step.txt vbdm_nominal vbdm_weakest
@@ -190,6 +210,8 @@ setplot $stepplot
 alterparam step=0
 alterparam tuning=0.9
 alterparam commonseed=1
+alterparam inoise=$&cmnoise
+alterparam seedstep=$&cmsample
 reset
 tran 0.05p 0.6n 0 0.05p
 let vbcm = (v(xdut.basep)+v(xdut.basen))/2
