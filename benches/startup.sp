@@ -3,6 +3,12 @@ ANDOC start-up after a supply step
 
 .param vdd=1.8 iref=2.25m step=0 commonseed=0 edge=22.8p tuning=0.9 kick=0 inoise=0 seedstep=1
 
+* SIMULATOR SETTINGS
+* Trapezoidal at 50 fs and the default reltol, in place of the frequency benches' gear at 0.1 ps:
+* this bench judges amplitudes, not frequency, and at gear and 0.1 ps the supply-step run stops at
+* slow_hot with timestep too small in a varactor.
+.option method=trap reltol=1e-3
+
 * RUN LENGTHS
 * probe: short op-started runs that rank the candidates for the least gain margin
 * reference: op-started, settled if its last two windows agree within amptol
