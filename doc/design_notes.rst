@@ -486,6 +486,20 @@ wander by 30 to 90 MHz, about ten times what the tank's phase noise allows.
 The seed is now the thermal noise of the tank loss alone, 232 ohm per side at
 tt (from the noise bench's tank .ac), which is sqrt(4kT / 232 ohm) = 8.5 pA/rtHz, or 19 uA sampled every 0.1 ps.
 
+trrandom keeps a breakpoint at every sample for the whole run, after the seed
+has faded out, and each breakpoint restarts the integrator. That doubled the
+CPU time of every transient and could hold the period on a multiple of
+0.1 ps. The tune, pushing and agreement benches and the fit's driven runs now
+start from a kick instead (1 mA for about 2 ps at 10 ps, differential on the
+bases, the same at every corner). The startup bench keeps a seed for the
+start-up it measures, at the same density at the carrier but sampled more
+coarsely: 8.5 uA every 0.5 ps in the supply-step runs and 6 uA every 1 ps in
+the common-mode run (sigma = sqrt(4kT/R / (2 ts)), with a sinc^2 loss of 2%
+at 77 GHz for 1 ps). Its op-started probe and reference runs start from kicks
+of 0.1 and 2 fC. A seed sampled every 1 or 2 ps stopped the supply-step run
+at slow_cold with timestep too small in a tail HBT, 0.34 to 0.43 ns into the
+run, so those runs keep 0.5 ps.
+
 Varactor gate bias
 ------------------
 
@@ -579,7 +593,7 @@ signoff/vco.toml startup`` at tt and slow_hot, on the schematic with the band st
      - 1.425 V
      - 0.99 and 1.57
 
-Each reference amplitude comes from a 2 ns op-started run and counts only if
+Each reference amplitude comes from a 1.5 ns op-started run and counts only if
 the output peak over its last 0.3 ns is within 3% of the peak over the 0.3 ns
 before. Otherwise, or if a 2.5 ns supply-step run never reaches 90% of it,
 t90_ns prints no value. In the runs above the two windows agreed within
@@ -590,6 +604,18 @@ the fundamental ratio to the cm_ratio bound of -20 dB under the eight
 mismatch samples of startup_mismatch, because mismatch converts the
 differential mode into common mode at the fundamental, where the peak-to-peak
 ratio would hide it under the second harmonic.
+
+The probes and references now start from a kick, and the references run
+1.5 ns instead of 2 ns; the worst change over a reference's last window was
+0.40% (slow_cold). With the seeds of the Noise seed section a run costs 240
+to 259 CPU seconds at each corner instead of about 780, of which about 100 s
+went to a control loop that wrote the waveform file and now goes to
+``interpolate``. On a start-up from noise t90 is one random draw: at slow_hot
+and 1.25 V it reads 1.19 ns with the seed sampled every 0.1 ps, 1.17 ns at
+2 ps and 1.36 ns at 0.5 ps (``signoff sim``, trapezoidal, 50 fs). The bench
+keeps trapezoidal integration at 50 fs and the default tolerance, because it
+judges amplitudes and at gear and 0.1 ps the supply-step run stopped at
+slow_hot with timestep too small in a varactor at its first step.
 
 Tank model
 ----------
