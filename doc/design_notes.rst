@@ -1456,6 +1456,25 @@ Conclusion:
   above vdd, so a design whose pair and tail stay out of that region would
   give converged figures with the kit's card.
 
+Settings of the benches
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The tune, pushing and agreement benches and the fit's driven runs use gear,
+a 0.1 ps maximum step and reltol 1e-4 (``[spice]`` options and the decks'
+maxstep), start from the kick and count 50 periods from 2 ns. The counts
+from 1.5 ns that the halves allowed at tt and slow_hot left slow_cold's two
+halves 10.9 MHz apart, and from 2 ns they agree within 3.1 MHz (tune bench,
+``signoff sim``). A count from 2 ns still reads about 16 MHz low at slow_hot
+and 0.2 V against one from 4.2 ns, because the top points creep upwards for
+several nanoseconds. A tune point then costs 35 to 45 CPU seconds, and the
+tune bench with its two half-step reruns about 7.5 CPU minutes a corner
+(449 s at slow_cold).
+
+The tank model's own decks set trapezoidal integration again, at a 0.1 ps
+step. The model has no VBIC, and at that step the tank's trapezoidal error
+is about 15 MHz low, the same at every tuning voltage. The startup bench
+keeps trapezoidal integration at 50 fs (Start-up bench).
+
 Band on converged figures
 -------------------------
 
