@@ -139,6 +139,16 @@ foreach low [lrange $vtunes 0 end-1] high [lrange $vtunes 1 end] interval $inter
         $low $high [expr {$change / 1e6}] [expr {$count_error / 1e6}] $share [dict get $interval periods] \
         [expr {($fm_high - $fm_low) / 1e6}] [expr {[dict get $interval decided] ? "decided" : "not decided"}]]
 }
+puts "Free-running transistors against the frequency where their driven run balances the inductor:"
+foreach vtune $tank::drive_vtunes balance [dict get $fit balance_ghz] {
+    set index [lsearch -real $vtunes $vtune]
+    if {$index < 0} {
+        fail "the fit drives at $vtune V, which is not a tuning point of this bench"
+    }
+    set free [expr {[lindex $transistors $index] / 1e9}]
+    puts [format "  vtune %5.3f V  free-running %8.3f GHz  driven balance %8.3f GHz  free-running above it by %7.1f MHz" \
+        $vtune $free $balance [expr {($free - $balance) * 1e3}]]
+}
 set undecided [lmap low [lrange $vtunes 0 end-1] high [lrange $vtunes 1 end] flag $decided {
     if {$flag} continue
     string cat $low " to " $high " V"
