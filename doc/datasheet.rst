@@ -13,7 +13,7 @@ oxide pMOS varactors load the emitters through coupling capacitors, and an
 npn13G2 mirror sets the tail current from the reference input. The tank
 inductors, the base bias, the varactor bias and two emitter followers per side
 complete the VCO. The kit has no inductor model, so each tank inductor is a
-lumped 55.45 pH with Q = 15 at 77 GHz. The pair, C1, the varactors with
+lumped 54.21 pH with Q = 15 at 77 GHz. The pair, C1, the varactors with
 their gate resistors and the tail mirror form the drawn core.
 
 .. figure:: vco_core.png

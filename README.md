@@ -25,9 +25,9 @@ The core (pair, C1, varactors with their gate resistors, tail mirror) is drawn i
 | tail_mirror | cells/tail_mirror.sp | iref tailp tailn gnd | npn13G2 reference Nx = 1 and two Nx = 1 halves per output, rppd degeneration |
 | vco_core | cells/vco_core.sp, layout/vco_core.tcl | basep basen emitp emitn vtune vgate iref vdd gnd | colpitts_core, varactor and tail_mirror: the drawn block |
 | varactor_bias | cells/varactor_bias.sp | vgate vdd gnd | rppd divider at 0.2 V for the late varactor segments, cap_cmim decoupling |
-| base_bias | cells/base_bias.sp | vbias vdd gnd | rppd divider at 0.95 vdd, cap_cmim decoupling |
+| base_bias | cells/base_bias.sp | vbias vdd gnd | rppd divider at 0.99 vdd, cap_cmim decoupling |
 | buffer | cells/buffer.sp | inp inn outp outn vdd gnd | two AC-coupled emitter followers per side |
-| vco | cells/vco.sp | vtune iref outp outn vdd gnd | vco_core, two 55.45 pH tank inductors, Rcm, base_bias, varactor_bias, buffer |
+| vco | cells/vco.sp | vtune iref outp outn vdd gnd | vco_core, two 54.21 pH tank inductors, Rcm, base_bias, varactor_bias, buffer |
 | tank_inductor | cells/tank_inductor.sp | a b | lumped L with Q = 15 at 77 GHz; no kit device, given through spice.include |
 
 The drawn core measures 6013 um2 and carries 213 fF of extracted wiring capacitance (`signoff run signoff/core.toml`). Its picture is doc/vco_core.png (`make picture`).
