@@ -115,118 +115,131 @@ figures follow in their own table.
      - fast_cold
      - fast_hot
    * - f at vtune 0.2 V (GHz)
-     -
-     - 79.24
-     - 78.56
-     - 77.14
-     - 80.65
-     - 80.32
+     - 
+     - 79.16
+     - 78.80
+     - 77.01
+     - 80.95
+     - 79.51
    * - f at vtune 1.6 V (GHz)
-     -
-     - 73.21
-     - 72.12
-     - 70.61
-     - 75.43
-     - 74.27
+     - 
+     - 73.64
+     - 72.69
+     - 71.08
+     - 76.00
+     - 74.24
    * - band margin, 76.0 to 77.0 GHz (MHz)
      - at least 0
-     - 2239
-     - 1560
-     - 140
-     - 566
-     - 1731
+     - 2161
+     - 1804
+     - 7
+     - -0.5
+     - 1755
    * - span (GHz)
      - at least 4 at tt
-     - 6.03
-     - 6.44
-     - 6.53
-     - 5.21
-     - 6.05
+     - 5.52
+     - 6.12
+     - 5.93
+     - 4.95
+     - 5.26
    * - lowest output power over tuning, into 100 ohm differential (dBm)
      - at least -6
-     - 2.07
-     - 0.33
-     - -2.58
-     - 4.04
-     - 2.98
+     - 1.93
+     - 0.48
+     - -2.60
+     - 3.85
+     - 2.66
    * - start-up to 90% after a supply step (ns)
      - at most 2
-     - 0.60
-     - 0.99
-     - 1.19
-     - 0.41
-     - 0.42
-   * - tuning voltage of the least gain margin (V)
-     -
-     - 1.425
-     - 1.425
-     - 1.25
-     - 1.425
-     - 1.425
+     - 0.93
+     - 1.42
+     - 1.17
+     - 0.92
+     - 0.46
    * - supply power, highest over tuning (mW)
      - at most 70 at tt
-     - 63.4
-     - 50.6
-     - 52.2
-     - 76.9
-     - 78.8
+     - 64.7
+     - 52.1
+     - 53.8
+     - 77.4
+     - 80.4
    * - DC collector-emitter voltage of the pair (V)
      - at most 1.5
+     - 0.93
      - 1.00
-     - 1.06
-     - 1.01
-     - 0.95
-     - 0.98
+     - 0.94
+     - 0.90
+     - 0.86
    * - peak collector-emitter voltage of the pair (V)
      - at most 1.6
-     - 1.50
-     - 1.47
+     - 1.42
+     - 1.45
+     - 1.29
+     - 1.43
      - 1.35
-     - 1.51
-     - 1.53
+   * - peak base-collector voltage of the pair (V)
+     - at most 0.4 (project row, open)
+     - 0.615
+     - 0.582
+     - 0.405
+     - 0.702
+     - 0.590
    * - lowest tail Vce in oscillation (V)
      - at least 0.2
-     - 0.251
-     - 0.201
-     - 0.312
-     - 0.321
-     - 0.309
+     - 0.326
+     - 0.216
+     - 0.369
+     - 0.401
+     - 0.483
    * - base common mode against differential mode, fundamental (dB)
      - at most -20
-     - -62.8
-     - -64.0
-     - -62.8
-     - -63.1
-     - -62.3
+     - -62.5
+     - -63.4
+     - -62.0
+     - -63.0
+     - -62.4
+   * - move of the band-setting points at half the step (MHz)
+     - at most 20 (project row, open)
+     - 211
+     - 147
+     - 165
+     - 102
+     - 448
    * - phase noise at 1 MHz, Leeson estimate (dBc/Hz)
      - at most -85 (stretch)
-     - -85.8
-     - -85.9
-     - -82.5
-     - -87.1
-     - -85.0
+     - -85.2
+     - -85.6
+     - -81.9
+     - -86.4
+     - -84.2
 
 Note the following about these figures:
 
-- The band is covered at every corner, with 140 MHz to spare at worst
-  (slow_hot, whose top is 77.14 GHz). LB is 55.45 pH so that the band stays
-  covered if the simulator's tolerance is tightened (design notes, Simulator
-  settings).
+- The transistor benches run gear at a 0.1 ps step and reltol 1e-4. ngspice's
+  VBIC model makes the frequency rise as the step shrinks wherever a
+  base-collector junction conducts, so no setting converges, and these
+  frequencies read up to about 0.4 GHz high at the flat end of the curve
+  against a converged reference (design notes, Simulator settings). The
+  move at half the step is the row in the table.
+- The band misses by 0.5 MHz at fast_cold's bottom on these figures, and by
+  43 MHz at slow_hot's top and 56 MHz at fast_cold's bottom on the converged
+  reference, with LB at 54.21 pH (design notes, Band on converged figures).
 - The supply power at the fast corners is above 70 mW. The specification
   limits it at typical only.
-- With eight fixed-seed mismatch samples at tt, start-up takes 0.57 to
-  0.69 ns, and the base common mode stays at -44.7 dB or below.
-- Supply pushing at tt is 823 MHz/V at 0.9 V, against the stretch row's
+- With eight fixed-seed mismatch samples at tt, start-up takes 0.90 to
+  0.96 ns, and the base common mode stays at -43.8 dB or below.
+- Supply pushing at tt is 489 MHz/V at 0.9 V, against the stretch row's
   300 MHz/V. The well on vdd moves the varactor's onset with the supply.
 - The phase noise misses the stretch row of -85 dBc/Hz at slow_hot and
-  meets it with nothing to spare at fast_hot (-85.00 dBc/Hz).
-- The peak collector-emitter voltage, the tail Vce and the base common mode
-  are rows of the project, not of the specification.
+  fast_hot.
+- The peak collector-emitter and base-collector voltages, the tail Vce, the
+  base common mode and the move at half the step are rows of the project, not
+  of the specification.
 
-The schematic core without wire loads runs far above the band (81.44 to
-98.04 GHz at tt, hand-run copies of the tune deck at 0.2, 0.9 and 1.6 V),
-because LB is set for the extracted core. No schematic figure is given per
-corner for that reason.
+The schematic core without wire loads ran far above the band (81.44 to
+98.04 GHz at tt, hand-run copies of the tune deck at 0.2, 0.9 and 1.6 V with
+an earlier LB and setting), because LB is set for the extracted core. No
+schematic figure is given per corner for that reason.
 
 Phase noise
 ~~~~~~~~~~~
@@ -245,8 +258,7 @@ Tank model and chirp
 These rows are judged on the Verilog-A tank model, which the model and
 agreement benches fit at each corner from block simulations of the extracted
 core. The transistor side of the agreement is the whole VCO with the extracted
-core, counted over 50 periods from 3.2 ns, and over 250 periods where a flat
-interval needs it. All figures come from the CI run.
+core, counted over 50 periods from 2 ns at the tune bench's setting. All figures come from the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -462,11 +474,11 @@ the Miller capacitors, for these reasons:
   tank that already has little span to spare at slow_hot.
 - The output is taken from the bases through the emitter followers, so a
   cascode has no output to isolate.
-- The base bias is 0.95 vdd and each base swings by 0.5 to 0.7 V at tt (tune
-  bench of the CI run), so the base already rises above the collector
-  at its peaks. A cascode that lowered the collectors by the 0.5 V or more
+- The base bias is 0.99 vdd and each base rises up to 0.62 V above vdd at tt
+  (peak base-collector voltage, tune bench of the CI run), so the base
+  already rises above the collector at its peaks. A cascode that lowered the collectors by the 0.5 V or more
   that it needs would drive the pair into saturation.
-- The tail cannot give up that voltage either. Its Vce is down to 0.201 V at
+- The tail cannot give up that voltage either. Its Vce is down to 0.216 V at
   the emitter's trough at slow_cold, against the tail_vce row's 0.2 V.
 - The paper replaced its cascode to lower the phase noise and to simplify the
   layout, and both count at 77 GHz as well. A cascode device adds its own

@@ -1529,6 +1529,20 @@ the next design step.
 Design failures
 ---------------
 
+- Hand-run copies of a bench deck made from the first lines of signoff's
+  run.sp ran slow_hot at 1.8 V, because signoff sets the corner's vdd with a
+  .param at the end of run.sp, and a deck spliced from a corner header kept
+  its own vdd = 1.8 in the same way. Hand-run decks now keep run.sp whole.
+- The counts from 1.5 ns that held at tt and slow_hot left slow_cold's two
+  25-period halves 10.9 MHz apart at gear and 0.1 ps, so the band figures had
+  no value there. The counts start at 2 ns.
+- At gear and 0.1 ps the startup bench's supply-step run stopped at slow_hot
+  with timestep too small in a varactor at its first step. The startup bench
+  keeps trapezoidal integration at 50 fs.
+- With the base at 0.99 vdd start-up became slower: t90 went from 0.60 to
+  0.93 ns at tt and to 1.42 ns at slow_cold (startup bench, CI run), against
+  the 2 ns limit.
+
 - The tail's lowest Vce at slow_cold and 0.2 V was 0.154 V at the benches'
   new setting (gear, 0.1 ps, reltol 1e-4) and 0.148 V on the converged
   reference, against 0.2 V. The old CI figure of 0.201 V came from the

@@ -34,61 +34,68 @@ The drawn core measures 6013 um2 and carries 213 fF of extracted wiring capacita
 
 ## Results
 
-The extracted figures come from the `.ci/run` of this tree on a clean clone (`signoff run signoff/vco.toml`: benches tune, startup, pushing, bias, c1, noise, model and agreement at the five corners of the specification, startup also with 8 fixed-seed mismatch samples at tt). In them vco_core is the extracted netlist (Magic's extraction with each MOS's fingers joined into the schematic's units), and the base bias, varactor bias, Rcm, LB and buffer are schematic cells; signoff's own table calls every row of this configuration "schematic", because it is of kind models. The model figures come from the tank model that the model and agreement benches fit at each corner from block simulations of that extracted core. The schematic figures come from hand-run copies of the tune deck at tt (0.2, 0.9 and 1.6 V) with the schematic core and no wire loads, before LB moved from 55.2 to 55.45 pH.
+The figures come from the `.ci/run` of this tree on a clean clone (`signoff run signoff/vco.toml`: benches tune, startup, pushing, bias, c1, noise, model and agreement at the five corners of the specification, startup also with 8 fixed-seed mismatch samples at tt). In them vco_core is the extracted netlist (Magic's extraction with each MOS's fingers joined into the schematic's units), and the base bias, varactor bias, Rcm, LB and buffer are schematic cells; signoff's own table calls every row of this configuration "schematic", because it is of kind models. The model figures come from the tank model that the model and agreement benches fit at each corner from block simulations of that extracted core.
+
+The transistors' frequency is not converged in ngspice 45. Its VBIC model loads the extrinsic epi charge without its geq term, so an extra base-collector current that grows as the time step shrinks flows wherever that junction conducts, and the pair's does at every peak of the swing (design notes, Simulator settings). No ngspice setting converges with the kit's card. The transistor benches run second-order gear at a 0.1 ps maximum step and reltol 1e-4, the setting closest to a converged reference (a scratch copy of the card with qco = 0, trapezoidal, 50 fs, reltol 1e-5). Against that reference the setting read 22 to 60 MHz low at 1.6 V and between 47 MHz low and 389 MHz high at 0.2 V (hand-run band-setting points of the design before the base bias and LB moved). Every transistor frequency below carries that error. The startup bench, which judges amplitudes, runs trapezoidal at 50 fs and the default tolerance.
 
 Rows of the specification:
 
-| row | limit | schematic, tt (hand-run points) | extracted or model (CI run) | status |
+| row | limit | extracted or model (CI run) | status |
+|---|---|---|---|
+| band_tt: band margin at tt | at least 0 MHz | 2161 MHz (73.64 to 79.16 GHz) | met |
+| band: band margin at every corner | at least 0 MHz | -0.5 MHz at fast_cold (bottom 76.0005 GHz), 7.4 MHz at slow_hot (top 77.007 GHz); on the converged reference -56 and -43 MHz | unmet, pending |
+| span_tt | at least 4 GHz | 5.52 GHz | met |
+| pout: lowest over tuning | at least -6 dBm | -2.60 dBm (slow_hot, 1.425 V); 1.93 dBm at tt | met |
+| startup: t90 after a supply step | at most 2 ns | 1.42 ns (slow_cold); 0.93 ns at tt | met |
+| startup_mismatch | at most 2 ns | 0.90 to 0.96 ns over 8 samples | met |
+| power_tt | at most 70 mW | 64.7 mW | met |
+| vce_dc | at most 1.5 V | 1.00 V (slow_cold) | met |
+| kvco_ratio (model) | at most 3 | KVCO_RATIO | unmet, pending |
+| model_frequency (model against transistors) | at most 150 MHz | MODEL_FREQUENCY | unmet, pending |
+| model_kvco (model against transistors) | at most 20% | MODEL_KVCO | unmet, pending |
+| pushing_tt (stretch) | at most 300 MHz/V | 489 MHz/V | unmet, printed |
+| phase_noise (stretch, an estimate) | at most -85 dBc/Hz | -85.2 at tt, -81.9 at slow_hot, -84.2 at fast_hot | unmet, printed |
+
+Both band edges at every corner, from the tune bench (top margin fmax - 77 GHz, bottom margin 76 GHz - fmin):
+
+| corner | fmin (GHz) | fmax (GHz) | top margin (MHz) | bottom margin (MHz) |
 |---|---|---|---|---|
-| band_tt: band margin at tt | at least 0 MHz | -5444 MHz (81.44 to 98.04 GHz; LB is set for the extracted core) | 2239 MHz (73.21 to 79.24 GHz) | met |
-| band: band margin at every corner | at least 0 MHz | not run | 140 MHz at slow_hot (top 77.14 GHz), 566 MHz at fast_cold (bottom 75.43 GHz), 1560 MHz or more elsewhere | met |
-| span_tt | at least 4 GHz | 16.6 GHz | 6.03 GHz | met |
-| pout: lowest over tuning | at least -6 dBm | -0.24 dBm (lowest of the three points) | -2.58 dBm (slow_hot, 1.425 V); 2.07 dBm at tt | met |
-| startup: t90 after a supply step | at most 2 ns | not run | 1.19 ns (slow_hot, weakest tuning voltage 1.25 V); 0.60 ns at tt | met |
-| startup_mismatch | at most 2 ns | not run | 0.57 to 0.69 ns over 8 samples | met |
-| power_tt | at most 70 mW | 59.2 mW (highest of the three points) | 63.4 mW | met |
-| vce_dc | at most 1.5 V | not run | 1.06 V (slow_cold) | met |
-| kvco_ratio (model) | at most 3 | | 1.22 at tt, 1.38 at slow_cold, 1.58 at fast_cold, 1.13 at fast_hot; no value at slow_hot, where the model's curve stops at 76.56 GHz | unmet at slow_hot, pending |
-| model_frequency (model against transistors) | at most 150 MHz | | 475 MHz at tt (0.375 V), 138 at slow_cold, 593 at slow_hot, 756 at fast_cold, 1116 at fast_hot; met at slow_cold alone | unmet, pending |
-| model_kvco (model against transistors) | at most 20% | | 909% at tt (0.2 to 0.375 V, where the transistors move by +1.8 MHz and the model by -14.7 MHz) and 45% at fast_hot; no value at slow_cold, slow_hot and fast_cold, where flat intervals stay undecided after 250 periods | unmet, pending |
-| pushing_tt (stretch) | at most 300 MHz/V | not run | 823 MHz/V | unmet, printed |
-| phase_noise (stretch, an estimate) | at most -85 dBc/Hz | not run | -85.8 at tt, -82.5 at slow_hot, -85.0 at fast_hot | unmet, printed |
+| tt | 73.641 | 79.161 | 2161 | 2359 |
+| slow_cold | 72.689 | 78.804 | 1804 | 3311 |
+| slow_hot | 71.080 | 77.007 | 7 | 4920 |
+| fast_cold | 76.001 | 80.955 | 3955 | -0.5 |
+| fast_hot | 74.245 | 79.506 | 2506 | 1755 |
+
+LB is set on the converged reference instead, at the two points that bound the band. With LB at 54.21 pH slow_hot's top is 76.957 GHz there and fast_cold's bottom 76.056 GHz, 43 and 56 MHz short (hand-run, design notes, Band on converged figures). LB moves both edges together, so no LB covers both, and the band stays open in `signoff/pending` until a band step widens the spread between the corners.
 
 The project's own rows, from the same run, and the drawn core's rows from `signoff run signoff/core.toml`:
 
 | row | limit | extracted | status |
 |---|---|---|---|
-| cm_ratio: base common mode against differential mode | at most -20 dB | -62.3 dB | met |
-| tail_vce: lowest tail Vce in oscillation | at least 0.2 V | 0.201 V (slow_cold) | met |
-| tail_vce_dc: lowest tail DC Vce (bias bench) | at least 0.2 V | 0.54 V (slow_cold) | met |
-| settle: difference of the two 25-period halves | at most 10 MHz | 7.8 MHz (fast_cold) | met |
-| vce_peak: peak Vce of the pair | at most 1.6 V | 1.53 V (fast_hot) | met |
-| startup_cm_ratio: peak-to-peak common mode, op-started | at most -20 dB | -29.1 dB | met |
-| startup_cm_seed: growth under a common-mode seed alone | at most 6 dB | 4.5 dB | met |
-| mismatch_cm: fundamental common mode under 8 mismatch samples | at most -20 dB | -44.7 dB | met |
+| cm_ratio: base common mode against differential mode | at most -20 dB | -62.0 dB | met |
+| tail_vce: lowest tail Vce in oscillation | at least 0.2 V | 0.216 V (slow_cold) | met |
+| tail_vce_dc: lowest tail DC Vce (bias bench) | at least 0.2 V | 0.62 V (slow_cold) | met |
+| base_bias: base bias over vdd (bias bench) | at least 0.98 | 0.9927 (slow_hot) | met |
+| late_gate_dc: late varactor gates' DC (bias bench) | 0.1 to 0.3 V | 0.182 to 0.219 V | met |
+| settle: difference of the two 25-period halves | at most 10 MHz | 4.2 MHz (fast_cold) | met |
+| vce_peak: peak Vce of the pair | at most 1.6 V | 1.45 V (slow_cold) | met |
+| vbc_peak: peak base-collector voltage of the pair | at most 0.4 V | 0.702 V (fast_cold), 0.405 V at slow_hot | out of reach, pending |
+| step_convergence: move of the band-setting points at half the step | at most 20 MHz | 448 MHz (fast_hot), 102 MHz at best (fast_cold) | out of reach, pending |
+| startup_cm_ratio: peak-to-peak common mode, op-started | at most -20 dB | -28.4 dB | met |
+| startup_cm_seed: growth under a common-mode seed alone | at most 6 dB | 0.63 dB | met |
+| mismatch_cm: fundamental common mode under 8 mismatch samples | at most -20 dB | -43.8 dB | met |
 | c1_rneg: R_NEG, equations against .ac | at most 0.5 ohm | 0.20 ohm | met |
 | c1_ceff: C_EFF, equations against .ac | at most 1 fF | 0.041 fF | met |
 | c1_optimum: the C1 of the R_NEG peak | at most 1 fF apart | 0 fF | met |
 | c1_sizing: the core's C1 over the peak's | 0.8 to 1.25 | 8.0 to 11.1 | out of reach, pending |
-| core rneg: net R_NEG of the drawn core at 76.5 GHz with both inductors' loss | at least 4.26 ohm | 4.37 ohm (slow_hot), 26.2 ohm (fast_cold) | met |
+| core rneg: net R_NEG of the drawn core at 76.5 GHz with both inductors' loss | at least 4.26 ohm | CORE_RNEG | met |
 | core drc, lvs | zero errors, a match | zero errors, match | met |
 
 Tuning curves of the CI run (extracted core) and of the model that the model bench fitted in it, f in GHz at 0.2, 0.375 ... 1.6 V:
 
-| corner | source | 0.2 | 0.375 | 0.55 | 0.725 | 0.9 | 1.075 | 1.25 | 1.425 | 1.6 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | transistors | 79.24 | 79.24 | 79.18 | 78.90 | 77.96 | 76.61 | 75.16 | 74.01 | 73.21 |
-| | model | 78.78 | 78.77 | 78.73 | 78.52 | 77.88 | 76.65 | 75.09 | 73.92 | 73.15 |
-| slow_cold | transistors | 78.56 | 78.56 | 78.56 | 78.53 | 77.86 | 76.50 | 74.64 | 73.07 | 72.12 |
-| | model | 78.69 | 78.68 | 78.66 | 78.56 | 77.98 | 76.63 | 74.56 | 73.02 | 72.11 |
-| slow_hot | transistors | 77.14 | 77.14 | 77.11 | 76.77 | 75.63 | 73.90 | 72.39 | 71.30 | 70.61 |
-| | model | 76.56 | 76.55 | 76.52 | 76.28 | 75.35 | 73.70 | 72.30 | 71.28 | 70.61 |
-| fast_cold | transistors | 80.65 | 80.65 | 80.58 | 80.26 | 79.74 | 78.87 | 77.46 | 76.27 | 75.43 |
-| | model | 81.34 | 81.31 | 81.27 | 81.03 | 80.41 | 79.27 | 77.69 | 76.44 | 75.66 |
-| fast_hot | transistors | 80.32 | 80.29 | 80.09 | 79.37 | 78.32 | 76.97 | 75.79 | 74.91 | 74.27 |
-| | model | 79.20 | 79.18 | 79.07 | 78.65 | 77.82 | 76.57 | 75.42 | 74.52 | 73.86 |
+CURVES
 
-The schematic without wire loads runs 18 GHz above the extracted core at 0.2 V, which is why LB is set on the extracted core. The band is met at every corner with 0.14 GHz to spare at worst, not with the 2 GHz window that the design aimed for. LB is 55.45 pH rather than 55.2 pH because ngspice's default tolerance reads the oscillator 0.2 to 0.6 GHz low (design notes, Simulator settings); at reltol 1e-4 the band's edges would sit near 77.32 GHz at slow_hot and 75.87 GHz at fast_cold, still covered (an estimate from hand-run tune points of the extracted core at both settings, not a run at 55.45 pH and 1e-4). The planted faults (a dropped digit in the base-bias divider, C1's plate on the collector in the layout, a swapped gm sign and a doubled Cpi in the C1 measurement's tests) are each caught. The varactor-bias slip on the model bench is not caught, because the kvco_ratio row already fails at slow_hot without it; it stays listed in `signoff/pending`.
+The base bias moved from 0.95 to 0.99 vdd because the converged setting put the tail's lowest Vce at slow_cold at 0.15 V, under the tail_vce row; the old 0.201 V came from the unconverged setting. The pair's collector junction holds the top of the swing, so a higher base lifts the emitter's trough. It also raises the peak base-collector voltage, whose row stays open after three attempts to cut the swing (design notes, Pair saturation). The planted faults (a dropped digit in the base-bias divider, now caught by base_bias; exchanged taps in the varactor-bias divider, caught by late_gate_dc; C1's plate on the collector in the layout; a swapped gm sign and a doubled Cpi in the C1 measurement's tests) are each caught. The schematic without wire loads ran 18 GHz above the extracted core at 0.2 V in hand-run points with an earlier LB, which is why LB is set on the extracted core.
 
 C1 is 123 fF, not the 11 to 15 fF where the small-signal negative resistance of the extracted core peaks. At the peak the pair's large-signal charge sets the frequency and the span falls to about 1 GHz; the design notes give the three attempts, and `signoff/pending` keeps the row open.
 
@@ -118,10 +125,8 @@ The IP has no logic and no band code: it needs no digital control to run. The si
 
 ## CPU time
 
-The last `.ci/run` on a clean clone, with an empty HOME, took 84.7 minutes of wall time and 427 minutes of CPU time (411 user, 16 system) on this 8-core machine, against CI's 30-minute aim. For part of it `make -j3 chirp` ran beside it on three cores, so the wall time is somewhat long. Nearly all of it is `signoff run signoff/vco.toml`; the Tcl tests, the layout and `signoff run signoff/core.toml` take about a minute together. The aim is missed because of the tank model's benches:
+The `.ci/run` of this tree on a clean clone, with an empty HOME and a copy of shared/ beside it, took CI_WALL minutes of wall time and CI_CPU minutes of CPU time (CI_USER user, CI_SYS system) on this 8-core machine, measured with /usr/bin/time. Nearly all of it is `signoff run signoff/vco.toml`; the Tcl tests, the layout and `signoff run signoff/core.toml` take about a minute together. The CPU minutes of one run of each bench, from the same run:
 
-- the agreement bench fits the model again and runs nine tune points and up to four 250-period points at each corner, one after another, 20.6 to 32.3 minutes of CPU a corner, and a corner's bench sets the critical path;
-- the model bench takes 7.7 to 9.1 minutes of CPU a corner, and the planted varactor-bias slip runs it again at every corner;
-- the tune bench at one corner still takes about 20 minutes.
+BENCH_CPU
 
-Benches share no results, so the agreement bench cannot reuse the tune bench's transient points. On a 2-core machine CI would take about 3.5 hours, which is an estimate from the CPU time, not a run. `make` at tt, with the layout already built and LB still at 55.2 pH, took 18.1 minutes of wall time and 17.1 minutes of CPU time on this machine while other simulations ran beside it.
+The transistor transients start from a kick instead of the noise seed, whose breakpoints every 0.1 ps restarted the integrator for the whole run, and count 50 periods from 2 ns instead of 5.5 ns. Gear at 0.1 ps costs about half as much as trapezoidal at 50 fs. The agreement bench no longer extends flat intervals to 250 periods, the startup bench's seed samples every 0.5 ps and its op-started runs start from kicks, and the varactor-bias slip runs the bias bench instead of the model bench. Benches share no results, so the model and agreement benches each fit the tank model, which is now the largest part. On a 2-core machine CI would take about CI_TWO minutes if the benches kept both cores busy, an estimate from the CPU time, not a run.
