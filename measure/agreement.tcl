@@ -9,7 +9,7 @@ namespace eval agreement {
 # DECK
 # The transistor run is the tune bench's point: operating point at vtune = 0, the tuning voltage
 # ramped in over 50 ps with vtune and the varactor gates held through 1 ohm paths until 150 ps,
-# the differential kick at 10 ps, the trapezoidal step of the tune deck. settings holds header,
+# the differential kick at 10 ps, the maximum step of the tune deck. settings holds header,
 # netlist, vco, corner, vdd, vtune, step (maximum step), start (first time written) and stop.
 #
 # Keep the numerics exactly those of the tune bench, so the step and the count's timing are read
