@@ -9,6 +9,11 @@ chirp across 76.0 to 77.0 GHz and record that error and the Kvco along the
 way. Every figure in this record comes from the tank model, none from the
 transistors.
 
+The record below was made with the earlier design and fit (LB 55.45 pH, base
+bias 0.95 vdd, trapezoidal transistor runs at 50 fs with the noise seed). It
+has not been run again since the base bias, LB and the simulator settings
+changed.
+
 Testbench
 ---------
 

@@ -303,8 +303,10 @@ the Kvco error there is either undecided (the count's own error stays above
 model).
 
 ``make chirp`` drives the tank model with a 1 us triangular chirp across 76 to
-77 GHz and records the tuning linearity in doc/chirp.rst. It has results at
-every corner but slow_hot, where the model does not reach 77 GHz.
+77 GHz and records the tuning linearity in doc/chirp.rst. That record comes
+from the earlier design and fit (LB 55.45 pH, base bias 0.95 vdd) and has not
+been run again since. It had results at every corner but slow_hot, where the
+model did not reach 77 GHz.
 
 Plots
 -----
