@@ -475,10 +475,8 @@ proc tank::drive_lines {vbase} {
 }
 
 # ngspice's meas integ gave fundamentals that jumped from step to step, so each run writes its
-# waveform and the fundamentals are integrated here. The transistors run at the benches' 0.1 ps
-# step. The model, which the large-signal fit drives fourteen times, runs at 0.2 ps, where the
-# trapezoidal rule's error, about (omega h)^2 / 12, is 0.08% at 77 GHz.
-proc tank::drive_control {output step} {
+# waveform and the fundamentals are integrated here.
+proc tank::drive_control {output} {
     variable drive_vtunes
     variable drive_amplitudes
     variable drive_step
@@ -487,7 +485,7 @@ proc tank::drive_control {output step} {
     set deck [list "set wr_singlescale" "set wr_vecnames" "save v(basep) v(emitp) i(bbp)"]
     set index 0
     foreach vtune $drive_vtunes {
-        lappend deck "alter vtarget dc = $vtune" "tran $step $stop 0 $step"
+        lappend deck "alter vtarget dc = $vtune" "tran 0.1p $stop 0 0.1p"
         lappend deck "wrdata ${output}_$index.txt v(basep) v(emitp) i(bbp)" "destroy"
         incr index
     }
@@ -577,7 +575,7 @@ proc tank::drive_deck {vdd operating segments} {
         }
     }
     lappend deck {*}[drive_lines $vbase]
-    lappend deck ".control" {*}[drive_control drive 0.1p] ".endc" ".end"
+    lappend deck ".control" {*}[drive_control drive] ".endc" ".end"
     join $deck \n
 }
 
@@ -586,7 +584,7 @@ proc tank::model_drive_deck {card osdi vdd} {
     lappend deck $card ".option reltol=1e-4 method=trap" "vsupply vdd 0 $vdd" "vtarget vtune 0 0.9" \
         "xvgate vgate vdd 0 varactor_bias" \
         "ntank basep basen emitp emitn vtune vgate vdd 0 tank_fit" {*}[drive_lines 0]
-    lappend deck ".control" "pre_osdi $osdi" {*}[drive_control model_drive 0.2p] ".endc" ".end"
+    lappend deck ".control" "pre_osdi $osdi" {*}[drive_control model_drive] ".endc" ".end"
     join $deck \n
 }
 
