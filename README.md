@@ -50,9 +50,9 @@ Rows of the specification:
 | startup_mismatch | at most 2 ns | 0.90 to 0.96 ns over 8 samples | met |
 | power_tt | at most 70 mW | 64.7 mW | met |
 | vce_dc | at most 1.5 V | 1.00 V (slow_cold) | met |
-| kvco_ratio (model) | at most 3 | KVCO_RATIO | unmet, pending |
-| model_frequency (model against transistors) | at most 150 MHz | MODEL_FREQUENCY | unmet, pending |
-| model_kvco (model against transistors) | at most 20% | MODEL_KVCO | unmet, pending |
+| kvco_ratio (model) | at most 3 | 1.12 at tt, 1.28 at slow_cold, 1.14 at fast_hot; no value at slow_hot, where the model's curve tops at 76.63 GHz, and at fast_cold, where it stays above 76.0 GHz | unmet, pending |
+| model_frequency (model against transistors) | at most 150 MHz | 152 MHz at tt (0.9 V), 157 at slow_cold, 395 at slow_hot, 525 at fast_cold, 214 at fast_hot | unmet, pending |
+| model_kvco (model against transistors) | at most 20% | 127% at fast_hot; no value at the other corners, where the first flat interval (0.2 to 0.375 V, and to 0.55 V at slow_cold) changes by less than twenty times the count's own error | unmet, pending |
 | pushing_tt (stretch) | at most 300 MHz/V | 489 MHz/V | unmet, printed |
 | phase_noise (stretch, an estimate) | at most -85 dBc/Hz | -85.2 at tt, -81.9 at slow_hot, -84.2 at fast_hot | unmet, printed |
 
@@ -88,12 +88,15 @@ The project's own rows, from the same run, and the drawn core's rows from `signo
 | c1_ceff: C_EFF, equations against .ac | at most 1 fF | 0.041 fF | met |
 | c1_optimum: the C1 of the R_NEG peak | at most 1 fF apart | 0 fF | met |
 | c1_sizing: the core's C1 over the peak's | 0.8 to 1.25 | 8.0 to 11.1 | out of reach, pending |
-| core rneg: net R_NEG of the drawn core at 76.5 GHz with both inductors' loss | at least 4.26 ohm | CORE_RNEG | met |
+| core rneg: net R_NEG of the drawn core at 76.5 GHz with both inductors' loss | at least 4.26 ohm | 4.37 ohm (slow_hot), CORE_FC ohm (fast_cold) | met |
 | core drc, lvs | zero errors, a match | zero errors, match | met |
 
 Tuning curves of the CI run (extracted core) and of the model that the model bench fitted in it, f in GHz at 0.2, 0.375 ... 1.6 V:
 
-CURVES
+| corner | source | 0.2 | 0.375 | 0.55 | 0.725 | 0.9 | 1.075 | 1.25 | 1.425 | 1.6 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | transistors | 79.16 | 79.16 | 79.12 | 78.81 | 78.12 | 77.00 | 75.62 | 74.45 | 73.64 |
+| | model | 79.16 | 79.14 | 79.11 | 78.91 | 78.27 | 77.04 | 75.53 | 74.35 | 73.56 |
 
 The base bias moved from 0.95 to 0.99 vdd because the converged setting put the tail's lowest Vce at slow_cold at 0.15 V, under the tail_vce row; the old 0.201 V came from the unconverged setting. The pair's collector junction holds the top of the swing, so a higher base lifts the emitter's trough. It also raises the peak base-collector voltage, whose row stays open after three attempts to cut the swing (design notes, Pair saturation). The planted faults (a dropped digit in the base-bias divider, now caught by base_bias; exchanged taps in the varactor-bias divider, caught by late_gate_dc; C1's plate on the collector in the layout; a swapped gm sign and a doubled Cpi in the C1 measurement's tests) are each caught. The schematic without wire loads ran 18 GHz above the extracted core at 0.2 V in hand-run points with an earlier LB, which is why LB is set on the extracted core.
 
