@@ -475,6 +475,15 @@ threshold, the second takes the pair's gain with the varactor's loss. Neither
 is mended, because the band has no margin left at fast_cold and C1 none at
 slow_hot, and both stand in the pending list with their figures.
 
+With LB at 54.21 pH, the base at 0.99 vdd and the benches at gear and 0.1 ps,
+the two missing crossings were run again (``signoff sim`` of the tune bench
+of ``crossings/vco.toml`` and the core bench of ``crossings/core.toml``).
+mos_ss_hbt_bcs now runs 81.07 to 76.92 GHz and misses the band's bottom by
+0.92 GHz. mos_ff_hbt_wcs runs 76.90 to 70.25 GHz, 102 MHz short of the top,
+with -2.97 dBm at worst and 2.41 ohm of net R_NEG. The core bench at the other
+four crossings gave 10.9 to 14.8 ohm. The other crossings' tune points were
+not run again.
+
 Noise seed
 ----------
 
