@@ -272,35 +272,32 @@ core, counted over 50 periods from 2 ns at the tune bench's setting. All figures
      - fast_hot
    * - kvco_ratio (Kvco maximum over minimum across 76.0 to 77.0 GHz, model)
      - at most 3
-     - 1.22
-     - 1.38
+     - 1.12
+     - 1.28
      - no value
-     - 1.58
-     - 1.13
+     - no value
+     - 1.14
    * - model_frequency (largest frequency error of the model against the
        transistors, MHz)
      - at most 150
-     - 475
-     - 138
-     - 593
-     - 756
-     - 1116
+     - 152
+     - 157
+     - 395
+     - 525
+     - 214
    * - model_kvco (largest Kvco error of the model against the transistors, %)
      - at most 20
-     - 909
      - no value
      - no value
      - no value
-     - 45
+     - no value
+     - 127
 
-At slow_hot the model's curve stops at 76.56 GHz, under the band's top, so its
-Kvco ratio has no value there. The model's frequency error is largest at the
-flat end of the curve, where the transistors oscillate 0.4 to 0.6 GHz above
-the balance of their driven fundamental, which a fit of the fundamental cannot
-follow. On the first flat intervals the transistors' own change is under 3 MHz, so
-the Kvco error there is either undecided (the count's own error stays above
-5% of the change) or very large. All three rows stay open (design notes, Tank
-model).
+At slow_hot the model's curve stops at 76.63 GHz, under the band's top, and at
+fast_cold it stays above 76.0 GHz, so its Kvco ratio has no value at those two
+corners. On the first flat intervals the transistors' own change is 0.1 to
+1 MHz, so the Kvco error there is undecided (the count's own error is 17% of
+the change or more). All three rows stay open (design notes, Tank model).
 
 ``make chirp`` drives the tank model with a 1 us triangular chirp across 76 to
 77 GHz and records the tuning linearity in doc/chirp.rst. That record comes
@@ -373,10 +370,10 @@ Collector-emitter voltage
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The collectors sit on vdd, so each transistor's Vce is vdd less its emitter
-voltage, and it peaks at the emitter's trough. The DC Vce is 1.06 V at worst
-(slow_cold), against the specification's 1.5 V. The peak Vce is 1.53 V at
-fast_hot and vtune 0.2 V, where the varactor is depleted and the emitter swing
-is largest (tune bench of the CI run, extracted core).
+voltage, and it peaks at the emitter's trough. The DC Vce is 1.00 V at worst
+(slow_cold), against the specification's 1.5 V. The peak Vce is 1.45 V at
+slow_cold, at low tuning voltage, where the varactor is depleted and the
+emitter swing is largest (tune bench of the CI run, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -394,12 +391,12 @@ is largest (tune bench of the CI run, extracted core).
      - 3.8 V
      - SG13G2 Process Specification, section 3.1
    * - peak Vce of the pair, worst corner
-     - 1.53 V
-     - tune bench at fast_hot, CI run, extracted
+     - 1.45 V
+     - tune bench at slow_cold, CI run, extracted
 
-The peak stays 0.07 V under the model card's vce_max, which the project row
-holds it to. It lies 0.13 V above the minimum BVceo, and it exceeds 1.4 V
-below about 1 V of tuning at every corner except slow_hot. We accept that for
+The peak stays 0.15 V under the model card's vce_max, which the project row
+holds it to. It lies 0.05 V above the minimum BVceo, and it exceeds 1.4 V at
+tt, slow_cold and fast_cold. We accept that for
 these reasons:
 
 - BVceo is defined with the base open, where the avalanche current of the
@@ -407,7 +404,7 @@ these reasons:
   by LB and Rcm (about 380 ohm) from a decoupled bias, so much of that current
   leaves through the base and the usable Vce lies between BVceo and BVcbo.
 - The peak lasts a small part of each period, at the emitter's trough, while
-  the DC Vce stays at 1.06 V or below.
+  the DC Vce stays at 1.00 V or below.
 - The model card carries the weak avalanche of the collector junction (VBIC
   avc1 and avc2), so the sign-off waveforms include its base current.
 
