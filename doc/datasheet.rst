@@ -363,7 +363,7 @@ slightly below the peak for these reasons:
   power at 1.6 V.
 - At 2.5 mA per half the extra Cpi cost more than the extra gm, and slow_hot's
   output power at 1.6 V fell from -5.3 to -5.5 dBm (schematic, design notes).
-- A higher current also costs supply power, which is 63.4 mW at tt (CI run,
+- A higher current also costs supply power, which is 64.7 mW at tt (CI run,
   extracted core) against the limit of 70 mW.
 
 Collector-emitter voltage
@@ -430,15 +430,15 @@ row.
    * - corner
      - varactor_vox_max_v (V), tune bench of the CI run, extracted core
    * - tt
-     - 2.23
+     - 2.21
    * - slow_cold
      - 2.10
    * - slow_hot
-     - 2.01
+     - 2.00
    * - fast_cold
-     - 2.36
+     - 2.33
    * - fast_hot
-     - 2.35
+     - 2.30
 
 The largest figure belongs to the early gates, whose DC is 0 V, against the
 well at the top of the supply, at 0.2 V of tuning. It falls as vtune rises and
@@ -447,7 +447,7 @@ at 1.6 V of tuning (hand-run tune points at both fast corners, LB 55.2 pH).
 
 The rating of the hv pMOS is VGS of 3.3 V at most, at 27 C, for gate lengths
 of 0.5 um and more (SG13G2 Process Specification, section 2.5). The largest
-oxide voltage, 2.36 V at fast_cold and 0.2 V, is 0.94 V under it. Note that
+oxide voltage, 2.33 V at fast_cold, is 0.97 V under it. Note that
 the varactor's gate length is 0.4 um, the shortest allowed for a 3.3 V pMOS
 (rule Gat.a4, SG13G2 Layout Rules, section 5.8). That is below the 0.5 um for
 which the rating is stated, and the rating is given at 27 C only. The gate
