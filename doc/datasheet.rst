@@ -2,8 +2,10 @@ ANDOC datasheet
 ===============
 
 ANDOC is a 77 GHz differential Colpitts VCO in IHP SG13G2, the local
-oscillator of an FMCW automotive radar. A tuning input of 0.2 to 1.6 V covers
-76.0 to 77.0 GHz at every corner of the specification. The VCO runs from
+oscillator of an FMCW automotive radar. A tuning input of 0.2 to 1.6 V is to
+cover 76.0 to 77.0 GHz at every corner of the specification, which it misses
+by 43 MHz at slow_hot's top and 56 MHz at fast_cold's bottom on converged
+figures (Results). The VCO runs from
 1.8 V and drives 50 ohm on each output. It has no logic and no band code, so
 it needs no digital control to run.
 
