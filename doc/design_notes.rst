@@ -721,6 +721,33 @@ inductor's series loss. No fit of the fundamental can carry that, so
 model_frequency stays out of reach. The agreement bench's sign-off figures are
 in the README.
 
+Those offsets were measured at the old setting (trapezoidal, 50 fs, reltol
+1e-3, noise seed). At the benches' new setting (gear, 0.1 ps, reltol 1e-4,
+kick, count from 2 ns) the agreement bench prints the free-running
+transistors against the balance of their own driven run at the fit's three
+drive voltages (CI run, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - free-running minus driven balance at 0.2 / 0.9 / 1.6 V (MHz)
+   * - tt
+     - -7 / -136 / +77
+   * - slow_cold
+     - +9 / -184 / +21
+   * - slow_hot
+     - +268 / +318 / -71
+   * - fast_cold
+     - -497 / -484 / -7
+   * - fast_hot
+     - -53 / -159 / +233
+
+The systematic 0.4 to 0.6 GHz at the flat end is gone. What is left changes
+sign from corner to corner and is of the size of the setting's own error
+against the converged reference (up to 0.4 GHz at 0.2 V), so it cannot be
+told apart from the VBIC fault until the transistor points converge.
+
 On the flat intervals below about 0.7 V the transistors' frequency changes by
 0 to 50 MHz. The agreement bench counts those ends over 250 periods, but the
 count's own error (the change counted in the first halves against the

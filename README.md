@@ -88,7 +88,7 @@ The project's own rows, from the same run, and the drawn core's rows from `signo
 | c1_ceff: C_EFF, equations against .ac | at most 1 fF | 0.041 fF | met |
 | c1_optimum: the C1 of the R_NEG peak | at most 1 fF apart | 0 fF | met |
 | c1_sizing: the core's C1 over the peak's | 0.8 to 1.25 | 8.0 to 11.1 | out of reach, pending |
-| core rneg: net R_NEG of the drawn core at 76.5 GHz with both inductors' loss | at least 4.26 ohm | 4.37 ohm (slow_hot), CORE_FC ohm (fast_cold) | met |
+| core rneg: net R_NEG of the drawn core at 76.5 GHz with both inductors' loss | at least 4.26 ohm | 4.37 ohm (slow_hot), 26.3 ohm (fast_cold) | met |
 | core drc, lvs | zero errors, a match | zero errors, match | met |
 
 Tuning curves of the CI run (extracted core) and of the model that the model bench fitted in it, f in GHz at 0.2, 0.375 ... 1.6 V:
@@ -128,8 +128,17 @@ The IP has no logic and no band code: it needs no digital control to run. The si
 
 ## CPU time
 
-The `.ci/run` of this tree on a clean clone, with an empty HOME and a copy of shared/ beside it, took CI_WALL minutes of wall time and CI_CPU minutes of CPU time (CI_USER user, CI_SYS system) on this 8-core machine, measured with /usr/bin/time. Nearly all of it is `signoff run signoff/vco.toml`; the Tcl tests, the layout and `signoff run signoff/core.toml` take about a minute together. The CPU minutes of one run of each bench, from the same run:
+The `.ci/run` of this tree on a clean clone, with an empty HOME and a copy of shared/ beside it, took 35.9 minutes of wall time and 218.3 minutes of CPU time (210.9 user, 7.4 system) on this 8-core machine, measured with /usr/bin/time. Nearly all of it is `signoff run signoff/vco.toml`; the Tcl tests, the layout and `signoff run signoff/core.toml` take about a minute together. The CPU minutes of one run of each bench, from the same run:
 
-BENCH_CPU
+| bench | runs | CPU minutes a run | from |
+|---|---|---|---|
+| agreement | 5 | 12.9 to 14.2 | the bench's own count in the CI run |
+| model | 5 | 7.9 to 8.7 | the bench's own count in the CI run, at the three corners where its curve reaches the band |
+| startup | 13 | 4.0 to 4.3 | `signoff sim` at each corner, before the base bias moved |
+| tune | 5 | 7.5 | `signoff sim` at slow_cold |
+| noise | 5 | 1.2 | `signoff sim` at tt, before the benches moved to gear |
+| pushing | 1 | 1.7 | `signoff sim` at tt, counting from 1.5 ns |
 
-The transistor transients start from a kick instead of the noise seed, whose breakpoints every 0.1 ps restarted the integrator for the whole run, and count 50 periods from 2 ns instead of 5.5 ns. Gear at 0.1 ps costs about half as much as trapezoidal at 50 fs. The agreement bench no longer extends flat intervals to 250 periods, the startup bench's seed samples every 0.5 ps and its op-started runs start from kicks, and the varactor-bias slip runs the bias bench instead of the model bench. Benches share no results, so the model and agreement benches each fit the tank model, which is now the largest part. On a 2-core machine CI would take about CI_TWO minutes if the benches kept both cores busy, an estimate from the CPU time, not a run.
+The specification's aim of 30 minutes and the project's own bound of 180 CPU minutes are both missed. The two fits of the tank model at every corner (one in the model bench, one in the agreement bench, about 7 CPU minutes each) and the startup bench's 13 runs make up most of it. A tank-model drive at 0.2 ps instead of 0.1 ps would have saved about 35 minutes, but at slow_hot the driven model's input conductance then no longer crossed the inductor's, so the fit failed there, and the step stays at 0.1 ps.
+
+The transistor transients start from a kick instead of the noise seed, whose breakpoints every 0.1 ps restarted the integrator for the whole run, and count 50 periods from 2 ns instead of 5.5 ns. Gear at 0.1 ps costs about half as much as trapezoidal at 50 fs. The agreement bench no longer extends flat intervals to 250 periods, the startup bench's seed samples every 0.5 ps and its op-started runs start from kicks, and the varactor-bias slip runs the bias bench instead of the model bench. Benches share no results, so the model and agreement benches each fit the tank model, which is now the largest part. On a 2-core machine CI would take about 110 minutes if the benches kept both cores busy, an estimate from the CPU time, not a run, against CI's 120 minutes.
