@@ -295,7 +295,9 @@ notes (Simulator settings, Pair saturation, Band on converged figures).
      - No breakpoints after start-up, counts from 2 ns, no 250-period
        counts, the startup seed sampled every 1 ps, the varactor-bias slip
        on the bias bench, gear at 0.1 ps.
-     - The CPU time of ``.ci/run`` in the README.
+     - The CPU time of ``.ci/run`` in the README: 218 CPU minutes on a
+       clean clone, still over the 180 aimed for, mostly in the two tank
+       model fits per corner and the startup bench's 13 runs.
    * - 25
      - slow_hot and fast_cold together, band with kvco_ratio.
      - high
