@@ -10,9 +10,10 @@ way. Every figure in this record comes from the tank model, none from the
 transistors.
 
 The record below was made with the earlier design and fit (LB 55.45 pH, base
-bias 0.95 vdd, trapezoidal transistor runs at 50 fs with the noise seed). It
-has not been run again since the base bias, LB and the simulator settings
-changed.
+bias 0.95 vdd, trapezoidal transistor runs at 50 fs with the noise seed), on
+transistor figures that were not converged (design notes, Simulator
+settings). It has not been run again since the base bias, LB and the
+simulator settings changed.
 
 Testbench
 ---------

@@ -7,6 +7,13 @@ figure names the run that made it and says whether it came from the schematic
 the first cut say so. Some figures come from hand-run decks of one block or of
 single tuning points, which are not kept in the repository, and say so.
 
+No transistor frequency in these notes is converged in the sense of half the
+step and a tenth of the tolerance within 20 MHz, because ngspice's VBIC model
+makes the frequency rise as the step shrinks (Simulator settings). The only
+converged figures are those of the reference with qco = 0, which say so.
+Figures before the Simulator settings section come from the old setting
+(trapezoidal, 50 fs, reltol 1e-3, noise seed).
+
 Bias of the pair
 ----------------
 
