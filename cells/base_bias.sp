@@ -7,7 +7,7 @@ xrtop vdd vbias gnd rppd w=8u l=0.4u
 xrbot vbias gnd gnd rppd w=4u l=50.7u
 
 * DECOUPLING
-* 0.8 pF on the divider, a few ps
+* 0.8 pF on the divider's 28 ohm, about 20 ps
 xcbias vbias gnd cap_cmim w=23u l=23u
 xcvdd vdd gnd cap_cmim w=50u l=50u
 .ends base_bias
