@@ -1,8 +1,8 @@
 .include vco_core.sp
 
-.subckt vco vtune iref outp outn vdd gnd
+.subckt vco vtune band iref outp outn vdd gnd
 * CORE
-xcore basep basen emitp emitn vtune vgate iref vdd gnd vco_core
+xcore basep basen emitp emitn vtune vgate band iref vdd gnd vco_core
 
 * TANK INDUCTORS
 * LB sets the band; it lies outside the drawn core and recentres the band after extraction
