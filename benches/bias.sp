@@ -10,9 +10,11 @@ ireference 0 iref {iref}
 rreference iref 0 50k
 vtsource tsource 0 0.9
 rtune tsource vtune 1k
+* the band pin moves no bias node
+rband band 0 1k
 
 * DUT AND LOADS
-xdut vtune iref outp outn vdd 0 vco
+xdut vtune band iref outp outn vdd 0 vco
 rloadp outp 0 50
 rloadn outn 0 50
 

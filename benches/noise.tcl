@@ -63,7 +63,8 @@ proc bench_lines {netlist vtune {ramp 0}} {
         "rreference iref 0 50k" \
         {*}[tuning_lines $vtune $ramp] \
         "rtune tsource vtune 1k" \
-        "xdut vtune iref outp outn vdd 0 vco" \
+        "xdut vtune band iref outp outn vdd 0 vco" \
+        "rband band 0 1k" \
         "rloadp outp 0 50" \
         "rloadn outn 0 50" \
         "iport xdut.basen xdut.basep dc 0 ac 1"

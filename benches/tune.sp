@@ -4,17 +4,30 @@ ANDOC tuning curve at nine tuning voltages
 .param vdd=1.8 iref=2.25m
 
 * RUN LENGTH AND STEP
-* The count starts once the amplitude and the varactor gates' DC have settled. From the kick the
-* two 25-period halves of a count from 1.5 ns agree within 5 MHz at tt and at slow_hot but differ
-* by 10.9 MHz at slow_cold, so the count starts at 2 ns. The amplitude over the 0.2 ns before the
-* count must match the count's within amptol.
-.param maxstep=0.1p tcount=2n count=0.8n amptol=0.03
+* The count starts once the amplitude and the varactor gates' DC have settled: from the kick the
+* two 25-period halves of a count from 2 ns agree within 5 MHz. The amplitude over the 0.2 ns
+* before the count must match the count's within amptol.
+* The two band-setting points (0.2 and 1.6 V) are counted later, from tlate, and checked against
+* a count from tcheck: the HBTs warm up for nanoseconds after the kick, and from 2 ns their counts
+* still crept by 8 to 11 MHz against a count from 5.5 ns.
+.param maxstep=0.1p tcount=2n count=0.8n amptol=0.03 tlate=4.7n tcheck=5.5n
+
+* BAND CHOICE
+* As a PLL's calibration would: counts at 0.2 and 1.6 V in band 0, and band 1 when their mean
+* lies above bandsplit (GHz). Band 1 is about 1.7 GHz lower, so the split is 76.5 GHz plus
+* half the step, the mean at which both bands leave the same margin on their nearer edge.
+.param bandsplit=77.35
 
 .csparam maxstep={maxstep}
 .csparam halfstep={maxstep/2}
 .csparam amptol={amptol}
 .csparam tcount={tcount}
 .csparam trun={tcount+count}
+.csparam tlate={tlate}
+.csparam tcheck={tcheck}
+.csparam tlong={tcheck+count}
+.csparam bandsplit={bandsplit}
+.csparam bandhigh={vdd}
 
 * SUPPLY, REFERENCE AND TUNING SOURCES
 * iref is a Norton source so that the reference sees a finite source resistance
@@ -23,6 +36,8 @@ rsupply supply vdd 0.2
 ireference 0 iref {iref}
 rreference iref 0 50k
 rtune tsource vtune 1k
+vband bandsource 0 0
+rband bandsource band 1k
 
 * TUNING SOURCE
 * The operating point is solved at vtune = 0 and the tuning voltage ramps in over 50 ps, while
@@ -38,7 +53,7 @@ bholdbp xdut.xcore.xvaractor_gbp xdut.vgate i = v(xdut.xcore.xvaractor_gbp,xdut.
 bholdbn xdut.xcore.xvaractor_gbn xdut.vgate i = v(xdut.xcore.xvaractor_gbn,xdut.vgate)*0.5*(1-tanh((time-150p)/10p))
 
 * DUT AND LOADS
-xdut vtune iref outp outn vdd 0 vco
+xdut vtune band iref outp outn vdd 0 vco
 rloadp outp 0 50
 rloadn outn 0 50
 
@@ -49,6 +64,7 @@ ikick xdut.basen xdut.basep dc 0 pulse(0 1m 10p 0.5p 0.5p 1.5p)
 
 .control
 save v(xdut.basep) v(xdut.basen) v(outp) v(outn) v(vdd) v(xdut.emitp) v(xdut.emitn) v(xdut.xcore.xtail_ep) v(xdut.xcore.xtail_en) i(vsupply) v(iref)
+save v(xdut.xbuffer.b2p) v(xdut.xbuffer.b2n)
 save v(vtune) v(xdut.xcore.xvaractor_gap) v(xdut.xcore.xvaractor_gan) v(xdut.xcore.xvaractor_gbp) v(xdut.xcore.xvaractor_gbn)
 
 let vtunes = vector(9)*0.175 + 0.2
@@ -61,6 +77,8 @@ let vcedc = vector(9)*0
 let vcepeak = vector(9)*0
 let tailvce = vector(9)*0
 let vbcpeak = vector(9)*0
+let tailvbc = vector(9)*0
+let followervbc = vector(9)*0
 let powers = vector(9)*0
 let voxmax = vector(9)*0
 let unsettled = 0
@@ -71,17 +89,44 @@ let top = 0
 let bottom = 0
 let bandpoints = vector(2)*0
 let stepshift = vector(2)*0
+let early = vector(9)*0
+let creep = vector(2)*0
+let band_code = 0
+let passes = 9
+let pass = 0
 
+let band0_top_ghz = 0
+let band0_bottom_ghz = 0
+let edge = 0
+let from = 0
+let tend = 0
 
-repeat 9
+* RUN ORDER
+* The calibration points run first, and again at the end in band 1. Every vector that the loop
+* sets is made here, because one first made after an analysis belongs to that analysis's plot.
+let order = vector(11) - 1
+let order[0] = 0
+let order[1] = 8
+let order[9] = 0
+let order[10] = 8
+
+while pass < passes
+  let point = order[pass]
   let vt = vtunes[point]
   alter vtarget dc = $&vt
-  tran $&maxstep $&trun 0 $&maxstep
+  let edge = (point = 0) | (point = 8)
+  let from = tcount
+  let tend = trun
+  if edge
+    let from = tlate
+    let tend = tlong
+  end
+  tran $&maxstep $&tend 0 $&maxstep
 
-  * FREQUENCY OVER 50 PERIODS FROM TCOUNT
-  meas tran tstart when v(xdut.basep)=v(xdut.basen) rise=1 td=$&tcount
-  meas tran tmiddle when v(xdut.basep)=v(xdut.basen) rise=26 td=$&tcount
-  meas tran tstop when v(xdut.basep)=v(xdut.basen) rise=51 td=$&tcount
+  * FREQUENCY OVER 50 PERIODS
+  meas tran tstart when v(xdut.basep)=v(xdut.basen) rise=1 td=$&from
+  meas tran tmiddle when v(xdut.basep)=v(xdut.basen) rise=26 td=$&from
+  meas tran tstop when v(xdut.basep)=v(xdut.basen) rise=51 td=$&from
   let firsthalf = 25/(tmiddle-tstart)
   let secondhalf = 25/(tstop-tmiddle)
   let freq = 50/(tstop-tstart)
@@ -92,8 +137,8 @@ repeat 9
 
   * AMPLITUDE BEFORE AND DURING THE COUNT
   let vbdiff = v(xdut.basep)-v(xdut.basen)
-  let tearly = tcount - 0.2n
-  meas tran ampearly pp vbdiff from=$&tearly to=$&tcount
+  let tearly = from - 0.2n
+  meas tran ampearly pp vbdiff from=$&tearly to=$&from
   meas tran ampcount pp vbdiff from=tstart to=tstop
   let drift[point] = abs(ampcount/ampearly - 1)*100
   if drift[point] > amptol*100
@@ -158,6 +203,26 @@ repeat 9
     let vbcpeak[point] = vbcnmax
   end
 
+  * SATURATION AT BOTH ENDS OF THE SWING
+  * the tail outputs' bases are on iref and their collectors on the emitters; the output
+  * followers' collectors are on vdd
+  let tailbcp = v(iref)-v(xdut.emitp)
+  let tailbcn = v(iref)-v(xdut.emitn)
+  let followerbcp = v(xdut.xbuffer.b2p)-v(vdd)
+  let followerbcn = v(xdut.xbuffer.b2n)-v(vdd)
+  meas tran tailbcpmax max tailbcp from=tstart to=tstop
+  meas tran tailbcnmax max tailbcn from=tstart to=tstop
+  meas tran followerbcpmax max followerbcp from=tstart to=tstop
+  meas tran followerbcnmax max followerbcn from=tstart to=tstop
+  let tailvbc[point] = tailbcpmax
+  if tailbcnmax > tailbcpmax
+    let tailvbc[point] = tailbcnmax
+  end
+  let followervbc[point] = followerbcpmax
+  if followerbcnmax > followerbcpmax
+    let followervbc[point] = followerbcnmax
+  end
+
   * VARACTOR OXIDE
   * The oxide sees the channel at vtune in inversion and the well at vdd in depletion.
   foreach gate gap gan gbp gbn
@@ -180,11 +245,39 @@ repeat 9
   let powers[point] = (-isupply*vsupplied + @ireference[dc]*vsupplied)*1e3
 
   let freqs[point] = freq/1e9
-  let point = point + 1
+  let early[point] = freq/1e9
+
+  * COUNTS FROM TCOUNT AND TCHECK AT THE BAND-SETTING POINTS
+  if edge
+    meas tran tearlystart when v(xdut.basep)=v(xdut.basen) rise=1 td=$&tcount
+    meas tran tearlystop when v(xdut.basep)=v(xdut.basen) rise=51 td=$&tcount
+    meas tran tcheckstart when v(xdut.basep)=v(xdut.basen) rise=1 td=$&tcheck
+    meas tran tcheckstop when v(xdut.basep)=v(xdut.basen) rise=51 td=$&tcheck
+    let early[point] = 50/(tearlystop-tearlystart)/1e9
+    let checked = 50/(tcheckstop-tcheckstart)/1e9
+    let creep[point/8] = abs(checked - freqs[point])*1e3
+    let fearly = early[point]
+    let flate = freqs[point]
+    echo "vtune $&vt V: f $&fearly GHz from tcount, $&flate GHz from tlate, $&checked GHz from tcheck"
+  end
+
+  * BAND FROM THE TWO COUNTS
+  if pass = 1
+    let band0_top_ghz = freqs[0]
+    let band0_bottom_ghz = freqs[8]
+    let centre = (freqs[0] + freqs[8])/2
+    if centre > bandsplit
+      let band_code = 1
+      let passes = 11
+      alter vband dc = $&bandhigh
+    end
+  end
+  let pass = pass + 1
 end
 
 * STEP CONVERGENCE
-* The two band-setting points, the highest and the lowest frequency, run again at half the step.
+* The two band-setting points, the highest and the lowest frequency, run again at half the step
+* and are compared on their counts from tcount.
 let point = 0
 repeat 9
   if freqs[point] > freqs[top]
@@ -207,7 +300,7 @@ repeat 2
   meas tran tstart when v(xdut.basep)=v(xdut.basen) rise=1 td=$&tcount
   meas tran tstop when v(xdut.basep)=v(xdut.basen) rise=51 td=$&tcount
   let fhalf = 50/(tstop-tstart)/1e9
-  let stepshift[point] = abs(fhalf - freqs[index])*1e3
+  let stepshift[point] = abs(fhalf - early[index])*1e3
   echo "half step at vtune $&vt V: f $&fhalf GHz"
   let point = point + 1
 end
@@ -226,9 +319,11 @@ end
 let fmin_ghz = vecmin(freqs)
 let fmax_ghz = vecmax(freqs)
 let span_ghz = fmax_ghz - fmin_ghz
-let band_margin_mhz = 76000 - fmin_ghz*1000
-if fmax_ghz*1000 - 77000 < band_margin_mhz
-  let band_margin_mhz = fmax_ghz*1000 - 77000
+let top_margin_mhz = fmax_ghz*1000 - 77000
+let bottom_margin_mhz = 76000 - fmin_ghz*1000
+let band_margin_mhz = bottom_margin_mhz
+if top_margin_mhz < band_margin_mhz
+  let band_margin_mhz = top_margin_mhz
 end
 let pout_dbm = vecmin(pouts)
 let power_mw = vecmax(powers)
@@ -246,9 +341,12 @@ if unsettled | growing
   echo "fmax_ghz = nan"
   echo "span_ghz = nan"
   echo "band_margin_mhz = nan"
+  echo "top_margin_mhz = nan"
+  echo "bottom_margin_mhz = nan"
 else
-  print fmin_ghz fmax_ghz span_ghz band_margin_mhz
+  print fmin_ghz fmax_ghz span_ghz band_margin_mhz top_margin_mhz bottom_margin_mhz
 end
+print band_code band0_top_ghz band0_bottom_ghz
 if growing
   echo "pout_dbm = nan"
 else
@@ -260,5 +358,10 @@ print varactor_vox_max_v
 let vbc_peak_v = vecmax(vbcpeak)
 let step_convergence_mhz = vecmax(stepshift)
 print vbc_peak_v step_convergence_mhz
+let tail_vbc_peak_v = vecmax(tailvbc)
+let follower_vbc_peak_v = vecmax(followervbc)
+print tail_vbc_peak_v follower_vbc_peak_v
+let creep_mhz = vecmax(creep)
+print creep_mhz
 .endc
 .end

@@ -11,10 +11,17 @@ xre1n e1n gnd gnd rppd w=5u l=4.06u
 * 0.6 pF against about 25 fF at the output follower's base
 xcc1p e1p b2p cap_cmim w=20u l=20u
 xcc1n e1n b2n cap_cmim w=20u l=20u
-* 1.5 kohm to vdd. At 700 ohm the bias shunted the interstage and cost 0.7 dB of pout at
-* slow_hot; more would slow the supply step, since the pair charges through it (0.9 ns).
-xrb2p vdd b2p gnd rppd w=1u l=5.5u
-xrb2n vdd b2n gnd rppd w=1u l=5.5u
+* 1.5 kohm to the follower bias. At 700 ohm the bias shunted the interstage and cost 0.7 dB of
+* pout at slow_hot; more would slow the supply step, since the pair charges through it (0.9 ns).
+xrb2p vfollow b2p gnd rppd w=1u l=5.5u
+xrb2n vfollow b2n gnd rppd w=1u l=5.5u
+
+* FOLLOWER BIAS
+* 0.89 vdd, so that the output followers' collector junctions stay off at the swing's peaks.
+* With their bases on vdd they were 0.37 V forward there at slow_cold.
+xrft vdd vfollow gnd rppd w=1u l=2.5u   ; 0.8 kohm with its contacts
+xrfb vfollow gnd gnd rppd w=1u l=23.6u  ; 6.4 kohm, 0.28 mA
+xcfollow vfollow gnd cap_cmim w=10u l=10u
 
 * OUTPUT FOLLOWERS
 * about 7.5 mA at typical, 1.25 mA per Nx so that the current peaks stay below 3 mA per Nx
