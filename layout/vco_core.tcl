@@ -301,7 +301,6 @@ set step_span [expr {[dict get $step fingers] * $finger_pitch / 2.0}]
 set step_ring [expr {[dict get $step rows] * $row_pitch / 2.0 + 0.2}]
 set step_ym [expr {-1.9 - $step_ring}]
 set step_rx [expr {$step_x + $step_span + 2.5}]
-set step_r1 [expr {$step_ym + [dict get $step_r l] / 2.0 + 0.24}]
 set step_r2 [expr {$step_ym - [dict get $step_r l] / 2.0 - 0.24}]
 foreach sx {-1 1} {
     set xc [expr {$sx * $step_x}]
