@@ -10,8 +10,10 @@ ireference 0 iref {iref}
 rreference iref 0 50k
 vtsource tsource 0 0.9
 rtune tsource vtune 1k
-* the band pin moves no bias node
-rband band 0 1k
+* band 0; the late gates in band 1 are checked after the first operating point
+vband bandsource 0 0
+rband bandsource band 1k
+.csparam bandhigh={vdd}
 
 * DUT AND LOADS
 xdut vtune band iref outp outn vdd 0 vco
@@ -42,5 +44,15 @@ let base_bias_ratio = v(xdut.vbias)/v(vdd)
 let emitter_v = v(xdut.emitp)
 let pair_vce_dc_v = v(vdd)-v(xdut.emitp)
 print vbias_v base_bias_ratio emitter_v pair_vce_dc_v tail_vce_dc_min_v late_gate_dc_v
+
+* LATE GATES IN BAND 1
+* band high opens the divider, so the late gates must sit at gnd
+alter vband dc = $&bandhigh
+op
+let late_gate_band1_v = v(xdut.xcore.xvaractor_gbp)
+if v(xdut.xcore.xvaractor_gbn) > late_gate_band1_v
+  let late_gate_band1_v = v(xdut.xcore.xvaractor_gbn)
+end
+print late_gate_band1_v
 .endc
 .end

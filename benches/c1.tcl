@@ -5,7 +5,7 @@ source [file join $root measure core.tcl]
 # SETTINGS
 set frequency 76.5e9
 set quality 15.0
-set sides {1.5 2.0 2.5 3.0 3.5 4.0 4.5 5.0 5.5 6.0 6.5 7.0 7.5 8.0 8.4 10.0}   ;# c1_side in um
+set sides {1.5 2.0 2.5 3.0 3.5 4.0 4.5 5.0 5.5 6.0 6.5 7.0 7.5 8.0 9.0 10.0}   ;# c1_side in um
 set tail_reference 2.25e-3
 set base_ratio 0.99   ;# vbias over vdd, as base_bias sets it
 set vtune 0.9
@@ -26,7 +26,6 @@ set temperature $::env(SIGNOFF_TEMP)
 # CORE
 # The core is taken flat, extracted or schematic alike, and split into the pair, C1, the base
 # network and the emitter network. Wiring from a base to its own emitter is counted with C1.
-# band is tied to gnd throughout (band 0), so the band step counts with the base network.
 
 set channel [open $::env(SIGNOFF_NETLIST) r]
 set netlist [read $channel]
@@ -34,7 +33,7 @@ close $channel
 if {[catch {
     set cells [core::read_cells $netlist]
     set core [core::flatten $cells vco_core]
-    set groups [core::partition $core [dict get $cells vco_core ports] {band}]
+    set groups [core::partition $core]
     set design_side [core::c1_side $groups]
     foreach group {bridge cross} {
         set $group [dict create p 0.0 n 0.0]
@@ -50,10 +49,9 @@ set ports [dict get $cells vco_core ports]
 set c1p [lindex [dict get $groups c1] 0]
 set bridge_c1 [expr {([dict get $bridge p] + [dict get $bridge n]) / 2.0}]
 
-# Capacitance from the base network to the emitter network, other than beside C1, stays in the
-# core's .ac but is left out of the equations. It is printed so that any disagreement can be
-# weighed against it.
-puts stderr [format "c1: pair %s, C1 %s, base-emitter wiring %.2f fF beside C1, %.3f fF across the networks" \
+# Capacitance from a base to the other side's emitter stays in the core's .ac but is left out
+# of the equations. It is printed so that any disagreement can be weighed against it.
+puts stderr [format "c1: pair %s, C1 %s, base-emitter wiring %.2f fF beside C1, %.3f fF across the sides" \
     [join [lmap words [dict get $groups pair] {lindex $words 0}] ,] \
     [join [lmap words [dict get $groups c1] {lindex $words 0}] ,] \
     [expr {$bridge_c1 * 1e15}] [expr {([dict get $cross p] + [dict get $cross n]) * 1e15}]]
@@ -113,7 +111,7 @@ if {$has_base} {
 lappend deck "vdd vdd 0 $vdd"
 lappend deck "vbias vbias 0 $vbias"
 lappend deck "vtune vtune 0 $vtune"
-lappend deck "xvgate vgate vdd 0 varactor_bias"
+lappend deck "xvgate vgate 0 vdd 0 varactor_bias"
 lappend deck "vemitter vemitter 0 [expr {$vbias - 0.9}]"
 
 # a 1 uH choke biases each node and is open at 76.5 GHz
@@ -121,7 +119,7 @@ set index 0
 foreach side $sides {
     lappend deck [subckt c1_core$index [sized_core $side]]
     lappend deck [call xcore$index c1_core$index [dict create basep bp$index basen bn$index \
-        emitp ep$index emitn en$index vtune vtune vgate vgate band 0 iref ref$index vdd vdd gnd 0]]
+        emitp ep$index emitn en$index vtune vtune vgate vgate iref ref$index vdd vdd gnd 0]]
     lappend deck "iref$index vdd ref$index $tail_reference"
     lappend deck "lbp$index vbias bp$index 1u"
     lappend deck "lbn$index vbias bn$index 1u"
@@ -132,7 +130,7 @@ foreach side $sides {
 
 # emitter network alone, biased at the core's emitter voltage once the operating point is known
 lappend deck [call xemitters c1_emitters [dict create basep 0 basen 0 emitp epe emitn ene \
-    vtune vtune vgate vgate band 0 iref refe vdd vdd gnd 0]]
+    vtune vtune vgate vgate iref refe vdd vdd gnd 0]]
 lappend deck "irefe vdd refe $tail_reference"
 lappend deck "lbpe vemitter epe 1u"
 lappend deck "lbne vemitter ene 1u"
@@ -150,7 +148,7 @@ lappend deck "iloneb 0 leb dc 0 ac 1"
 
 if {$has_base} {
     lappend deck [call xbases c1_bases [dict create basep bpb basen bnb emitp 0 emitn 0 \
-        vtune 0 vgate 0 band 0 iref 0 vdd vdd gnd 0]]
+        vtune 0 vgate 0 iref 0 vdd vdd gnd 0]]
     lappend deck "lbpb 0 bpb 1u"
     lappend deck "lbnb 0 bnb 1u"
     lappend deck "idriveb bnb bpb dc 0 ac 1"

@@ -15,7 +15,7 @@ ANDOC supply pushing at 0.9 V tuning
 * BAND CHOICE
 * as in the tune bench: counts at 0.2 and 1.6 V in band 0 at the nominal supply, and band 1 when
 * their mean lies above bandsplit (GHz); the supply then moves with the band held
-.param bandsplit=77.35
+.param bandsplit=77.7
 .csparam bandsplit={bandsplit}
 .csparam bandhigh={vdd}
 

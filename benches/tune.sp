@@ -14,9 +14,10 @@ ANDOC tuning curve at nine tuning voltages
 
 * BAND CHOICE
 * As a PLL's calibration would: counts at 0.2 and 1.6 V in band 0, and band 1 when their mean
-* lies above bandsplit (GHz). Band 1 is about 1.7 GHz lower, so the split is 76.5 GHz plus
-* half the step, the mean at which both bands leave the same margin on their nearer edge.
-.param bandsplit=77.35
+* lies above bandsplit (GHz). Band 1 lowers the bottom of the band by about 0.2 GHz and leaves
+* its top. Only fast_cold, whose mean lies near 78.6 GHz, needs it, so the split lies about
+* halfway between fast_cold and fast_hot (76.8 GHz).
+.param bandsplit=77.7
 
 .csparam maxstep={maxstep}
 .csparam halfstep={maxstep/2}

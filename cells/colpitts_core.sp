@@ -1,4 +1,4 @@
-.subckt colpitts_core basep basen emitp emitn vdd gnd c1_side=8.4u
+.subckt colpitts_core basep basen emitp emitn vdd gnd c1_side=9u
 * PAIR
 * 4.5 mA per side in two Nx = 1 halves at 2.25 mA each, near the peak fT of 345 GHz at 2.47 mA.
 * The halves are drawn common-centroid, so the schematic holds them as separate devices.

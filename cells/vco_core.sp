@@ -1,9 +1,6 @@
-.subckt vco_core basep basen emitp emitn vtune vgate band iref vdd gnd
+.subckt vco_core basep basen emitp emitn vtune vgate iref vdd gnd
 * PAIR AND C1
 xpair basep basen emitp emitn vdd gnd colpitts_core
-
-* BAND STEP
-xband basep basen band vdd gnd band_step
 
 * VARACTORS
 xvaractor emitp emitn vtune vgate vdd gnd varactor

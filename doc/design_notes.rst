@@ -333,48 +333,9 @@ mirrored, and the mirror's reference sits on the axis between its outputs.
 The base and emitter tracks cross on the axis, so each net has one near and
 one far route and p and n differ by 0.15 fF at the base. The benches simulate
 Magic's extraction with each MOS's fingers joined back into the schematic's
-units (layout/merge_fingers.tcl, ng = 10 in the varactors and 6 in the band
-step), because the raw finger-by-finger netlist runs 16 times slower and adds
-the RF model's own one-finger fringe on top of the extracted one.
-
-The band step on the bases is drawn just outside each C1. Its 4 um cap_cmim
-has its top plate joined to C1's on TopMetal1, so the base gains no track of
-its own. The pMOS (six 1 um fingers in two rows of three) sits under the vdd
-bar, which taps its guard ring, with the rhigh beside it, and its source and
-drain drop to the band bus between the varactor columns. The step's gate node
-carries 6.2 fF of wiring to AC ground (2.4 fF to vdd, 2.0 fF to band, 1.8 fF
-to gnd) and 0.4 fF to its emitter. Of this, 3.7 fF sits inside the kit's pMOS
-cell, mostly between the gate bars and the well. The step then loads each base
-as follows (hand-run .ac of the lone step at 76.5 GHz with band as an AC ground,
-schematic devices against the same devices with the extracted wiring):
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - band 0, schematic
-     - band 0, extracted
-     - band 1, schematic
-     - band 1, extracted
-   * - tt
-     - 3.1 fF
-     - 6.6 fF
-     - 8.3 fF
-     - 9.9 fF
-   * - slow_hot
-     - 3.0 fF
-     - 6.7 fF
-     - 7.6 fF
-     - 9.8 fF
-
-Extraction thus adds about 3.6 fF to band 0 and shrinks the step's swing from
-4.6 to 3.1 fF at slow_hot. The core's net R_NEG at slow_hot in band 0 is
-3.92 ohm on the extracted core and 4.05 ohm on the schematic, both short of
-the core row's 4.26 ohm (``signoff sim signoff/core.toml rneg``). The same
-extracted core without the gate node's wiring gives 4.78 ohm, and each fF
-there costs about 0.11 ohm. Gate contacts on the top bar alone would take
-1.2 fF off the node and give 4.07 ohm, but Magic's generator then leaves the
-gate ends short of their pSD enclosure (pSD.i).
+ng = 10 units (layout/merge_fingers.tcl), because the raw finger-by-finger
+netlist runs 16 times slower and adds the RF model's own one-finger fringe
+on top of the extracted one.
 
 Extraction moved the tank more than any corner. The first drawing, with the
 schematic of the time (one-bit band step of three units, C2, LB 59 pH),
@@ -430,8 +391,8 @@ and 75.69 GHz at fast_cold and 1.6 V. After the base bias moved to 0.95 vdd
 (see Design failures), LB at 55.2 pH gives 77.29 and 75.65 GHz there
 (hand-run points, 3 ns). The core's net R_NEG at slow_hot is
 4.39 ohm against the row's 4.26 in the final design (core bench, bases at
-0.95 vdd, LB 55.2 pH), so C1 cannot grow further without more current. With the band step and its bus, the drawn core measures 6188 um2 and holds
-247 fF of wiring in all (``signoff run signoff/core.toml``).
+0.95 vdd, LB 55.2 pH), so C1 cannot grow further without more current. The drawn core measures 6013 um2 and holds 213 fF of wiring in all
+(``signoff run signoff/core.toml``).
 
 C1 at the R_NEG peak
 --------------------

@@ -16,29 +16,13 @@ set channel [open $extracted r]
 set text [string map [list "\n+" " "] [read $channel]]
 close $channel
 
-# the schematic's fingers per unit for each MOS, by its nets and model as the flat extraction names them
-source [file join [file dirname [file dirname [file normalize [info script]]]] measure core.tcl]
+# the schematic's fingers per unit, which must be the same for every MOS
 set channel [open $schematic r]
-set cells [core::read_cells [read $channel]]
+set units [regexp -all -inline -nocase {sg13_(?:lv|hv)_[np]mos[^\n]*?\mng=(\d+)} [read $channel]]
 close $channel
-if {![regexp -line {^\.subckt\s+(\S+)} $text -> top]} {
-    fail "$extracted holds no .subckt"
-}
-if {[catch {core::flatten $cells [string tolower $top]} flat]} {
-    fail $flat
-}
-set ng [dict create]
-foreach words $flat {
-    if {![regexp {^sg13_(lv|hv)_[np]mos$} [core::model $words]]} continue
-    set key [list {*}[core::nodes $words] [core::model $words]]
-    set value [core::parameter $words ng]
-    if {$value eq ""} {
-        fail "[lindex $words 0] of the schematic has no ng"
-    }
-    if {[dict exists $ng $key] && [dict get $ng $key] != $value} {
-        fail "the schematic's MOS on [lrange $key 0 3] have ng of [dict get $ng $key] and $value"
-    }
-    dict set ng $key $value
+set ng [lsort -unique [lmap {match value} $units {set value}]]
+if {[llength $ng] != 1} {
+    fail "the schematic's MOS have ng of [join $ng {, }], not one value"
 }
 
 # FINGERS
@@ -82,10 +66,6 @@ foreach entry $lines {
     }
     set group [dict get $fingers $content]
     set first [lindex $group 0]
-    if {![dict exists $ng [string tolower $content]]} {
-        fail "no MOS of the schematic on [lrange $content 0 3]"
-    }
-    set unit [dict get $ng [string tolower $content]]
     set width 0.0
     foreach parameters $group {
         foreach name {l rfmode} {
@@ -95,12 +75,12 @@ foreach entry $lines {
         }
         set width [expr {$width + [microns [dict get $parameters w]]}]
     }
-    if {[llength $group] % $unit != 0} {
-        fail "[llength $group] fingers on [lrange $content 0 3] are no whole number of $unit-finger units"
+    if {[llength $group] % $ng != 0} {
+        fail "[llength $group] fingers on [lrange $content 0 3] are no whole number of $ng-finger units"
     }
     incr count
     # as, ad, ps and pd are left to the model, which takes them from w and ng
     puts [format "Xfingers%d %s w=%.4gu l=%s ng=%d m=%d rfmode=%s pre_layout=0" $count [join $content] \
-        [expr {$width * $unit / [llength $group]}] [dict get $first l] $unit [expr {[llength $group] / $unit}] \
+        [expr {$width * $ng / [llength $group]}] [dict get $first l] $ng [expr {[llength $group] / $ng}] \
         [dict get $first rfmode]]
 }

@@ -1,7 +1,7 @@
 # SIZES
 # lengths in um; each varactor segment is one column per side
 set pair_pitch 7.2
-set c1_side 8.4
+set c1_side 9.0
 set mos_finger_w 1.0
 set mos_l 0.4
 set mos_fingers 10
@@ -11,7 +11,6 @@ set columns {
     early {cap 11.0 units 4 rgate 5.9 to gnd source vtune}
     late  {cap 8.5  units 2 rgate 8.2 to vgate source vtune}
 }
-set step {cap 4.0 fingers 3 rows 2 rgate {w 0.5 l 8.0}}
 set tail_pitch 7.2
 set rcref {w 2.0 l 0.94}
 set rref {w 8.0 l 0.5}
@@ -75,33 +74,6 @@ proc gencell {device args} {
     magic::gencell_makecell sg13g2::$device {*}$args
 }
 
-# hv pMOS of 1 um fingers in rows, centred on x y; sources and drains rise on metal3 to a bar above
-# the guard ring that reaches out to the drop at x = tap, and each row's top gate bar runs on
-# metal2 to x = gate; returns the bar's lower edge
-proc pmos {x y fingers rows tap gate} {
-    set span [expr {$fingers * $::finger_pitch / 2.0}]
-    set ring [expr {$rows * $::row_pitch / 2.0 + 0.2}]
-    set toward [expr {$tap < $x ? -1 : 1}]
-    place [gencell sg13_hv_pmos w $::mos_finger_w l $::mos_l nf $fingers m $rows guard 1 conn_gates 1] $x $y
-    set bottom_row [expr {$y - ($rows - 1) * $::row_pitch / 2.0}]
-    set sd_bar [expr {$y + $ring + 0.3}]
-    for {set i 0} {$i <= $fingers} {incr i} {
-        set xf [expr {$x - $span + $i * $::finger_pitch}]
-        rect metal3 [expr {$xf - 0.1}] [expr {$bottom_row - 0.2}] [expr {$xf + 0.1}] $sd_bar
-        for {set row 0} {$row < $rows} {incr row} {
-            set c [expr {$bottom_row + $row * $::row_pitch}]
-            rect via2 [expr {$xf - 0.1}] [expr {$c - 0.1}] [expr {$xf + 0.1}] [expr {$c + 0.1}]
-        }
-    }
-    rect metal3 [expr {$tap + $toward * 0.15}] $sd_bar [expr {$x - $toward * ($span + 0.1)}] [expr {$sd_bar + 0.4}]
-    set side [expr {$gate < $x ? -1 : 1}]
-    for {set row 0} {$row < $rows} {incr row} {
-        set yg [expr {$bottom_row + $row * $::row_pitch + $::gate_bar}]
-        rect metal2 [expr {$x + $side * $span}] [expr {$yg - 0.1}] $gate [expr {$yg + 0.1}]
-    }
-    return $sd_bar
-}
-
 # p runs near on the left and far on the right, n the mirror image; they cross on the axis,
 # p bridging on metal4 over n's metal3 jog
 proc buses {kind outer inner} {
@@ -126,9 +98,6 @@ set c1_cell [gencell cap_cmim w $c1_side l $c1_side]
 set rcref_cell [gencell rppd w [dict get $rcref w] l [dict get $rcref l] bar 0 guard 0]
 set rref_cell [gencell rppd w [dict get $rref w] l [dict get $rref l] bar 0 guard 0]
 set rout_cell [gencell rppd w [dict get $rout w] l [dict get $rout l] bar 0 guard 0]
-set step_cap_cell [gencell cap_cmim w [dict get $step cap] l [dict get $step cap]]
-set step_r [dict get $step rgate]
-set step_r_cell [gencell rhigh w [dict get $step_r w] l [dict get $step_r l] bar 0 guard 0]
 
 cellname create vco_core
 load vco_core
@@ -263,10 +232,26 @@ foreach sx {-1 1} side {p n} {
 
         # hv pMOS, the schematic's units split into rows
         # Only the top gate bar of each row leaves for the strap, since the fingers join both bars.
+        # Sources and drains rise on metal3 to a bar above the guard ring.
         set ring [expr {$rows * $row_pitch / 2.0 + 0.2}]
         set hm [expr {$ring + 0.69}]
         set ym [expr {$plate - 1.3 - $hm}]
-        set sd_bar [pmos $xc $ym $mos_row_fingers $rows $xs $xg]
+        place [gencell sg13_hv_pmos w $mos_finger_w l $mos_l nf $mos_row_fingers m $rows guard 1 conn_gates 1] $xc $ym
+        set bottom_row [expr {$ym - ($rows - 1) * $row_pitch / 2.0}]
+        set sd_bar [expr {$ym + $ring + 0.3}]
+        for {set i 0} {$i <= $mos_row_fingers} {incr i} {
+            set x [expr {$xc - $span + $i * $finger_pitch}]
+            rect metal3 [expr {$x - 0.1}] [expr {$bottom_row - 0.2}] [expr {$x + 0.1}] $sd_bar
+            for {set row 0} {$row < $rows} {incr row} {
+                set c [expr {$bottom_row + $row * $row_pitch}]
+                rect via2 [expr {$x - 0.1}] [expr {$c - 0.1}] [expr {$x + 0.1}] [expr {$c + 0.1}]
+            }
+        }
+        rect metal3 [expr {$xs - $sx * 0.15}] $sd_bar [expr {$xc + $sx * ($span + 0.1)}] [expr {$sd_bar + 0.4}]
+        for {set row 0} {$row < $rows} {incr row} {
+            set y [expr {$bottom_row + $row * $row_pitch + $gate_bar}]
+            rect metal2 [expr {$xc + $sx * $span}] [expr {$y - 0.1}] $xg [expr {$y + 0.1}]
+        }
 
         # well tap to vdd below the guard ring
         set ring_bottom [expr {$ym - $ring}]
@@ -289,44 +274,6 @@ foreach sx {-1 1} side {p n} {
     set column_end $start
 }
 
-# BAND STEP
-# Each side's coupling capacitor sits just outside its C1, the two top plates joined on TopMetal1,
-# so the base gains no track. The pMOS hangs under the vdd bar, which taps its guard ring, with
-# the gate resistor beside it. Sources and drains drop to band on the outer side, where the
-# corridor between the varactor columns is clear.
-set step_half [expr {[dict get $step cap] / 2.0 + 0.6}]
-set step_x [expr {$c1_x + $c1_half + 1.4 + $step_half}]
-set step_y 1.0
-set step_span [expr {[dict get $step fingers] * $finger_pitch / 2.0}]
-set step_ring [expr {[dict get $step rows] * $row_pitch / 2.0 + 0.2}]
-set step_ym [expr {-1.9 - $step_ring}]
-set step_rx [expr {$step_x + $step_span + 2.5}]
-set step_r2 [expr {$step_ym - [dict get $step_r l] / 2.0 - 0.24}]
-foreach sx {-1 1} {
-    set xc [expr {$sx * $step_x}]
-    set xs [expr {$sx * ($step_x + $step_span + 1.2)}]
-    set xr [expr {$sx * $step_rx}]
-
-    # coupling capacitor, top plate on C1's
-    place $step_cap_cell $xc $step_y
-    rect metal6 [expr {$sx * ($c1_x + $c1_half - 1.0)}] [expr {$step_y - 1.0}] $xc [expr {$step_y + 1.0}]
-    rect metal5 $xc [expr {$step_y - 0.5}] [expr {$xr + $sx * 0.5}] [expr {$step_y + 0.5}]
-    stack $xr $step_y 2 5
-
-    # pMOS, its ring tapped by the vdd bar
-    set sd_bar [pmos $xc $step_ym [dict get $step fingers] [dict get $step rows] $xs $xr]
-    rect metal1 [expr {$xc - 0.5}] [expr {$step_ym + $step_ring - 0.16}] [expr {$xc + 0.5}] -1.3
-
-    # gate resistor to gnd
-    place $step_r_cell $xr $step_ym
-    rect metal2 [expr {$xr - 0.2}] [expr {$step_ym - $step_ring}] [expr {$xr + 0.2}] $step_y
-    rect metal2 [expr {$xr - 0.2}] [expr {$step_r2 - 0.2}] [expr {$xr + 0.2}] [expr {$step_r2 + 0.2}]
-    stack $xr $step_r2 2 3 0.3
-
-    lappend drops $xs [expr {$sd_bar + 0.4}] band
-    lappend drops $xr $step_r2 gnd
-}
-
 # EMITTER BUSES
 set emitter_end [expr {$emitter_tap + 0.35}]
 buses emitter $emitter_end $tail_edge
@@ -335,9 +282,9 @@ pin emitn metal3 7.0 $emitter_near
 
 # SUPPLY AND CONTROL BUSES
 # metal4 along the bottom; every drop is metal3 and lands with one via3
-# vtune, vgate and band carry DC only, so their buses and drops are drawn narrow
+# vtune and vgate carry DC only, so their buses and drops are drawn narrow
 set bus_top [expr {min($column_bottom, $rout_y - $rout_step - 1.0) - 1.5}]
-set bus_names {vdd vtune vgate band gnd}
+set bus_names {vdd vtune vgate gnd}
 set bus_end [expr {$column_end + 0.5}]
 foreach name $bus_names {
     set y [expr {$bus_top - 2.0 * [lsearch $bus_names $name]}]

@@ -203,13 +203,11 @@ proc core::plain_capacitance {words} {
 #   pair     the pair's halves
 #   c1       the C1 capacitors
 #   bridge   anything else from a base to its own emitter alone (extracted wiring beside C1)
-#   base     elements on the bases, the base network's inner nodes and ground alone
-#   cross    elements that touch a base or such a node and any other node
+#   base     elements on the bases and ground alone
+#   cross    elements that touch a base and any other node
 #   emitter  the rest, none of which touches a base (varactors, tail, wiring)
-# Given the core's ports, the base network also takes the devices that hang from a base through
-# inner nodes (the band step), and the ports in controls, which the bench holds at AC ground.
 
-proc core::partition {elements {ports {}} {controls {}}} {
+proc core::partition {elements} {
     variable sides
     variable grounds
     set groups [dict create pair {} c1 {} bridge {} base {} cross {} emitter {}]
@@ -227,39 +225,16 @@ proc core::partition {elements {ports {}} {controls {}}} {
     }
     set taken [concat [dict get $groups pair] [dict get $groups c1]]
     set bases [lmap side $sides {string cat base $side}]
-    set quiet [concat $grounds $controls]
-
-    # inner nodes reached from a base through devices
-    set reached $bases
-    if {[llength $ports] > 0} {
-        set grown 1
-        while {$grown} {
-            set grown 0
-            foreach words $elements {
-                if {$words in $taken || [string index [lindex $words 0] 0] ne "x"} continue
-                set touched [nodes $words]
-                if {[llength [lmap node $touched {if {$node ni $reached} continue; set node}]] == 0} continue
-                foreach node $touched {
-                    if {$node ni $reached && $node ni $ports && $node ni $quiet} {
-                        lappend reached $node
-                        set grown 1
-                    }
-                }
-            }
-        }
-    }
-
     foreach words $elements {
         if {$words in $taken} continue
         set touched [lsort -unique [nodes $words]]
         set on_base [llength [lmap node $touched {if {$node ni $bases} continue; set node}]]
-        set on_network [llength [lmap node $touched {if {$node ni $reached} continue; set node}]]
-        set others [lmap node $touched {if {$node in $reached || $node in $quiet} continue; set node}]
-        if {$on_network == 0} {
+        set others [lmap node $touched {if {$node in $bases || $node in $grounds} continue; set node}]
+        if {$on_base == 0} {
             dict lappend groups emitter $words
         } elseif {[llength $others] == 0} {
             dict lappend groups base $words
-        } elseif {$on_base == 1 && $on_network == 1 && [llength $touched] == 2
+        } elseif {$on_base == 1 && [llength $touched] == 2
                   && [regsub {^base} [lindex $touched 0] emit] eq [lindex $touched 1]} {
             dict lappend groups bridge $words
         } else {

@@ -49,32 +49,6 @@ test flat-5 {C1 resized in place} -body {
     core::set_parameter [core::set_parameter $words w 3.5u] l 3.5u
 } -result {x7 emitp basep cap_cmim l=3.5u w=3.5u}
 
-# BAND STEP
-set step [string map [list ".ends vco_core" [join {
-    "X12 basep xband_gp cap_cmim l=4u w=4u"
-    "X13 band xband_gp band vdd sg13_hv_pmos w=6u l=0.4u ng=6 m=1"
-    "X14 xband_gp gnd gnd rhigh l=8u w=0.5u"
-    "Cw8 emitp xband_gp 3e-16"
-    "Cw9 band xband_gp 2e-15"
-    ".ends vco_core"} \n]] $flat]
-set step_ports {basep basen emitp emitn vtune vgate band iref vdd gnd}
-
-test step-1 {the band step joins the base network when band is held at AC ground} -body {
-    set groups [core::partition [core::flatten [core::read_cells $step] vco_core] $step_ports {band}]
-    lmap group {base cross} {names $groups $group}
-} -result {{cw2 cw3 cw4 cw9 x12 x13 x14} {cw5 cw8}}
-
-test step-2 {without the ports the step stays out of the base network} -body {
-    set groups [groups_of $step]
-    list [names $groups base] [lsearch -inline [names $groups cross] x12]
-} -result {{cw2 cw3 cw4} x12}
-
-test step-3 {a port is no inner node, so the network stops at vtune} -body {
-    set text [string map {{X13 band xband_gp band} {X13 vtune xband_gp vtune}} $step]
-    set groups [core::partition [core::flatten [core::read_cells $text] vco_core] $step_ports {band}]
-    lmap group {base cross} {names $groups $group}
-} -result {{cw2 cw3 cw4 cw9 x12 x14} {cw5 cw8 x13}}
-
 # SCHEMATIC CORE
 test schematic-1 {names and parameters through the hierarchy} -body {
     set groups [groups_of $schematic]
