@@ -147,3 +147,73 @@ chirp-plot: plots/chirp.gp plots/style.gp
 	@test -n "$(CHIRP_PRESENT)" || { echo "no chirp has run: make chirp" >&2; exit 1; }
 	gnuplot -e "folder = 'build/chirp'; output = 'doc/chirp.png'; present = '$(CHIRP_PRESENT)'; \
 	    missing = '$(filter-out $(CHIRP_PRESENT),$(CHIRP_CORNERS))'" plots/chirp.gp
+
+# REFERENCE
+# The band-setting points on a copy of the kit's HBT card with qco = 0, trapezoidal at 50 fs and
+# reltol 1e-5, with 25 fs reruns and the CI setting at the same points. The copy is written from
+# the kit on every run and never committed. One job per corner, so `make -j5 reference` runs all.
+REFERENCE_CORNERS := tt $(CORNERS)
+REFERENCE_ROWS := $(foreach corner,$(REFERENCE_CORNERS),build/reference/$(corner).row)
+HBT_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+
+.PHONY: reference reference-library
+reference-library:
+	@rm -rf build/reference/models
+	tclsh reference/hbt_library.tcl $(HBT_MODELS) build/reference/models
+
+# signoff empties each --out folder, so every corner has its own
+build/reference/%.row: reference-library
+	@rm -f $@
+	@mkdir -p build/reference/run
+	@status=0; $(SIGNOFF) sim reference/vco.toml reference --corner $* --out build/reference/run/$* \
+	    > build/reference/$*.log 2>&1 || status=$$?; cat build/reference/$*.log; \
+	    test $$status -eq 0 || { echo "reference at $*: signoff sim exited with $$status"; exit 1; }
+	cp build/reference/run/$*/spec/reference/$*/reference.row $@
+
+# The table is printed even when a corner fails, and make still fails then.
+reference: layout model
+	@status=0; $(MAKE) --no-print-directory -k $(REFERENCE_ROWS) || status=$$?; \
+	    { echo "| corner | band | top margin | bottom margin | top move at 25 fs | bottom move at 25 fs |" \
+	        "top margin from 5.5 ns | bottom margin from 5.5 ns | CI top error | CI bottom error | CPU min |"; \
+	      echo "|---|---|---|---|---|---|---|---|---|---|---|"; \
+	      for corner in $(REFERENCE_CORNERS); do \
+	          cat build/reference/$$corner.row 2>/dev/null || echo "| $$corner | no result |"; \
+	      done; } > build/reference/table.md; \
+	    echo; echo "Reference, MHz (build/reference/table.md):"; cat build/reference/table.md; \
+	    exit $$status
+
+# GRID
+# The tune bench at -40, 27 and 125 C and 1.71, 1.8 and 1.89 V for the slow and the fast process.
+# The slow_cold and fast_cold corners give the process and the passives, and --at sets temp and vdd.
+GRID_TEMPS := -40 27 125
+GRID_VDDS := 1.71 1.8 1.89
+GRID_POINTS := $(foreach process,slow fast,$(foreach temp,$(GRID_TEMPS),$(foreach vdd,$(GRID_VDDS),$(process)_$(temp)_$(vdd))))
+GRID_RESULTS := $(foreach point,$(GRID_POINTS),build/grid/$(point).result)
+
+grid_process = $(word 1,$(subst _, ,$(1)))
+grid_temp = $(word 2,$(subst _, ,$(1)))
+grid_vdd = $(word 3,$(subst _, ,$(1)))
+
+# A point that fails still writes its result line, so that the table names the failure.
+build/grid/%.result: FORCE
+	@mkdir -p build/grid/run
+	@status=0; $(SIGNOFF) sim signoff/vco.toml tune --corner $(call grid_process,$*)_cold \
+	    --at temp=$(call grid_temp,$*) --at vdd=$(call grid_vdd,$*) --out build/grid/run/$* \
+	    > build/grid/$*.log 2>&1 || status=$$?; \
+	    margin=$$(sed -n 's/.*band_margin_mhz=\([^,]*\).*/\1/p' build/grid/$*.log | head -n 1); \
+	    if [ $$status -eq 0 ]; then ran=yes; else ran="no (exit $$status)"; fi; \
+	    echo "| $(call grid_process,$*) | $(call grid_temp,$*) | $(call grid_vdd,$*) | $$ran | $${margin:-none} |" > $@; \
+	    cat $@; test $$status -eq 0
+
+.PHONY: grid FORCE
+FORCE:
+
+grid: layout model
+	@status=0; $(MAKE) --no-print-directory -k $(GRID_RESULTS) || status=$$?; \
+	    { echo "| process | temp (C) | vdd (V) | ran | band margin (MHz) |"; \
+	      echo "|---|---|---|---|---|"; \
+	      for point in $(GRID_POINTS); do \
+	          cat build/grid/$$point.result 2>/dev/null || echo "| $$point | | | no result | |"; \
+	      done; } > build/grid/table.md; \
+	    echo; echo "Tune bench across the ranges (build/grid/table.md):"; cat build/grid/table.md; \
+	    exit $$status

@@ -203,7 +203,10 @@ repeat 2
   let index = bandpoints[point]
   let vt = vtunes[index]
   alter vtarget dc = $&vt
-  tran $&halfstep $&trun 0 $&halfstep
+  * The rerun keeps the first runs' tstep, which sets the first time step to 1 fs. A first step
+  * of 0.5 fs stopped the slow process at 125 C in band 1 with timestep too small, because the
+  * epi charge's missing geq term grows as 1/h wherever a base-collector junction conducts.
+  tran $&maxstep $&trun 0 $&halfstep
   meas tran tstart when v(xdut.basep)=v(xdut.basen) rise=1 td=$&tcount
   meas tran tstop when v(xdut.basep)=v(xdut.basen) rise=51 td=$&tcount
   let fhalf = 50/(tstop-tstart)/1e9

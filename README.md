@@ -119,6 +119,8 @@ C1 is 123 fF, not the 11 to 15 fF where the small-signal negative resistance of 
 | `make c1` | the C1 sweep at tt |
 | `make chirp` | fits the tank model at each corner, drives it with the 1 us triangular chirp across 76 to 77 GHz and prints each corner's deviation and Kvco (doc/chirp.rst); `make -j2 chirp` runs two corners at once |
 | `make chirp-plot` | draws doc/chirp.png from the chirp runs under build/chirp |
+| `make reference` | writes a copy of the kit's HBT corner library with qco = 0 under build/reference/models, then at each corner chooses the band on that copy and runs the two band-setting points at 50 and 25 fs, 5.5 ns counts and the CI setting, and prints the margins and the CI setting's error (build/reference/table.md); `make -j5 reference` runs the corners at once |
+| `make grid` | the tune bench at -40, 27 and 125 C and 1.71, 1.8 and 1.89 V at the slow and the fast process, one job per point, printing whether each ran and its band margin (build/grid/table.md) |
 
 CI runs `.ci/run`, which installs the Debian packages it uses (tcl8.6, tcllib, make, patch), checks that ngspice, OpenVAF, signoff, Magic, KLayout, Netgen and the IHP kit are present, and calls `make test`. `make plots` also needs gnuplot, from Debian's gnuplot-nox package (`apt-get install -y gnuplot-nox`). CI makes no plots and does not install it.
 
