@@ -171,7 +171,7 @@ build/reference/%.row: reference-library
 	cp build/reference/run/$*/spec/reference/$*/reference.row $@
 
 # The table is printed even when a corner fails, and make still fails then.
-reference: layout model
+reference: layout
 	@status=0; $(MAKE) --no-print-directory -k $(REFERENCE_ROWS) || status=$$?; \
 	    { echo "| corner | band | top margin | bottom margin | top move at 25 fs | bottom move at 25 fs |" \
 	        "top margin from 5.5 ns | bottom margin from 5.5 ns | CI top error | CI bottom error | CPU min |"; \
@@ -189,31 +189,38 @@ GRID_TEMPS := -40 27 125
 GRID_VDDS := 1.71 1.8 1.89
 GRID_POINTS := $(foreach process,slow fast,$(foreach temp,$(GRID_TEMPS),$(foreach vdd,$(GRID_VDDS),$(process)_$(temp)_$(vdd))))
 GRID_RESULTS := $(foreach point,$(GRID_POINTS),build/grid/$(point).result)
+GRID_INPUTS := benches/tune.sp signoff/vco.toml signoff/vco.limits.toml build/layout/vco_core.spice $(wildcard cells/*.sp)
 
 grid_process = $(word 1,$(subst _, ,$(1)))
 grid_temp = $(word 2,$(subst _, ,$(1)))
 grid_vdd = $(word 3,$(subst _, ,$(1)))
 
-# A point that fails still writes its result line, so that the table names the failure.
-build/grid/%.result: FORCE
+# signoff sim exits non-zero when a row is missed, so a point counts as run when the bench printed
+# its band margin and ngspice reported no error. A failed point leaves its line in a .failed file
+# instead of the result, so the next make runs it again and the table still names the failure.
+build/grid/%.result: $(GRID_INPUTS)
 	@mkdir -p build/grid/run
-	@status=0; $(SIGNOFF) sim signoff/vco.toml tune --corner $(call grid_process,$*)_cold \
+	@rm -f $@ build/grid/$*.failed
+	@$(SIGNOFF) sim signoff/vco.toml tune --corner $(call grid_process,$*)_cold \
 	    --at temp=$(call grid_temp,$*) --at vdd=$(call grid_vdd,$*) --out build/grid/run/$* \
-	    > build/grid/$*.log 2>&1 || status=$$?; \
+	    > build/grid/$*.log 2>&1 || true; \
 	    margin=$$(sed -n 's/.*band_margin_mhz=\([^,]*\).*/\1/p' build/grid/$*.log | head -n 1); \
-	    if [ $$status -eq 0 ]; then ran=yes; else ran="no (exit $$status)"; fi; \
-	    echo "| $(call grid_process,$*) | $(call grid_temp,$*) | $(call grid_vdd,$*) | $$ran | $${margin:-none} |" > $@; \
-	    cat $@; test $$status -eq 0
+	    line="| $(call grid_process,$*) | $(call grid_temp,$*) | $(call grid_vdd,$*)"; \
+	    if [ -n "$$margin" ] && ! grep -q ': ngspice:' build/grid/$*.log; then \
+	        echo "$$line | yes | $$margin |" | tee $@; \
+	    else \
+	        echo "$$line | no, see build/grid/$*.log | none |" | tee build/grid/$*.failed; \
+	        exit 1; \
+	    fi
 
-.PHONY: grid FORCE
-FORCE:
-
-grid: layout model
+.PHONY: grid
+grid: layout
 	@status=0; $(MAKE) --no-print-directory -k $(GRID_RESULTS) || status=$$?; \
 	    { echo "| process | temp (C) | vdd (V) | ran | band margin (MHz) |"; \
 	      echo "|---|---|---|---|---|"; \
 	      for point in $(GRID_POINTS); do \
-	          cat build/grid/$$point.result 2>/dev/null || echo "| $$point | | | no result | |"; \
+	          cat build/grid/$$point.result 2>/dev/null || cat build/grid/$$point.failed 2>/dev/null || \
+	              echo "| $$point | | | no result | |"; \
 	      done; } > build/grid/table.md; \
 	    echo; echo "Tune bench across the ranges (build/grid/table.md):"; cat build/grid/table.md; \
 	    exit $$status

@@ -36,7 +36,7 @@ The drawn core measures 6013 um2 and carries 213 fF of extracted wiring capacita
 
 The figures come from the `.ci/run` of this tree on a clean clone (`signoff run signoff/vco.toml`: benches tune, startup, pushing, bias, c1, noise, model and agreement at the five corners of the specification, startup also with 8 fixed-seed mismatch samples at tt). In them vco_core is the extracted netlist (Magic's extraction with each MOS's fingers joined into the schematic's units), and the base bias, varactor bias, Rcm, LB and buffer are schematic cells; signoff's own table calls every row of this configuration "schematic", because it is of kind models. The model figures come from the tank model that the model and agreement benches fit at each corner from block simulations of that extracted core.
 
-The transistors' frequency is not converged in ngspice 45. Its VBIC model loads the extrinsic epi charge without its geq term, so an extra base-collector current that grows as the time step shrinks flows wherever that junction conducts, and the pair's does at every peak of the swing (design notes, Simulator settings). No ngspice setting converges with the kit's card. The transistor benches run second-order gear at a 0.1 ps maximum step and reltol 1e-4, the setting closest to a converged reference (a scratch copy of the card with qco = 0, trapezoidal, 50 fs, reltol 1e-5). Against that reference the setting read 22 to 60 MHz low at 1.6 V and between 47 MHz low and 389 MHz high at 0.2 V (hand-run band-setting points of the design before the base bias and LB moved). Every transistor frequency below carries that error. The startup bench, which judges amplitudes, runs trapezoidal at 50 fs and the default tolerance.
+The transistors' frequency is not converged in ngspice 45. Its VBIC model loads the extrinsic epi charge without its geq term, so an extra base-collector current that grows as the time step shrinks flows wherever that junction conducts, and the pair's does at every peak of the swing (design notes, Simulator settings). No ngspice setting converges with the kit's card. The transistor benches run second-order gear at a 0.1 ps maximum step and reltol 1e-4, the setting closest to a converged reference (a copy of the card with qco = 0, trapezoidal, 50 fs, reltol 1e-5, which `make reference` writes and runs). Against that reference the setting read 22 to 60 MHz low at 1.6 V and between 47 MHz low and 389 MHz high at 0.2 V (hand-run band-setting points of the design before the base bias and LB moved). Every transistor frequency below carries that error. The startup bench, which judges amplitudes, runs trapezoidal at 50 fs and the default tolerance.
 
 Rows of the specification:
 
