@@ -173,8 +173,8 @@ build/reference/%.row: reference-library
 # The table is printed even when a corner fails, and make still fails then.
 reference: layout
 	@status=0; $(MAKE) --no-print-directory -k $(REFERENCE_ROWS) || status=$$?; \
-	    { echo "| corner | band | top margin | bottom margin | top move at 25 fs | bottom move at 25 fs |" \
-	        "top margin from 5.5 ns | bottom margin from 5.5 ns | CI top error | CI bottom error | CPU min |"; \
+	    { echo "| corner | band | top margin | at 25 fs | from 5.5 ns | bottom margin | at 25 fs | from 5.5 ns |" \
+	        "CI error at the top | CI error at the bottom | CPU min |"; \
 	      echo "|---|---|---|---|---|---|---|---|---|---|---|"; \
 	      for corner in $(REFERENCE_CORNERS); do \
 	          cat build/reference/$$corner.row 2>/dev/null || echo "| $$corner | no result |"; \

@@ -95,7 +95,7 @@ proc run_point {setting band vtune step stop} {
         agreement::check_log [read_text $name.log]
         set rows [agreement::read_wave $name.txt]
         set result [dict create cpu $cpu early [dict get [agreement::count [agreement::crossings $rows $count_start] $periods] frequency]]
-        if {$stop >= $late_start + 1e-9} {
+        if {$stop > $late_start} {
             dict set result late [dict get [agreement::count [agreement::crossings $rows $late_start] $periods] frequency]
         }
     } message]} {
@@ -164,8 +164,8 @@ puts [format "The bench took %.1f minutes of CPU time." $cpu_minutes]
 
 # One row of the table that `make reference` prints.
 write_text reference.row [format "| %s | %d | %.1f | %.1f | %.1f | %.1f | %.1f | %.1f | %.1f | %.1f | %.1f |" \
-    $corner $band $top_margin $bottom_margin [expr {$check_top - $top_margin}] [expr {$check_bottom - $bottom_margin}] \
-    [mhz [expr {$late_top - $band_high}]] [mhz [expr {$band_low - $late_bottom}]] $ci_top_error $ci_bottom_error $cpu_minutes]
+    $corner $band $top_margin $check_top [mhz [expr {$late_top - $band_high}]] \
+    $bottom_margin $check_bottom [mhz [expr {$band_low - $late_bottom}]] $ci_top_error $ci_bottom_error $cpu_minutes]
 
 puts "band = $band"
 puts [format "top_margin_mhz = %.3f" $top_margin]
