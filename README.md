@@ -36,7 +36,7 @@ The drawn core measures 6013 um2 and carries 213 fF of extracted wiring capacita
 
 The figures come from the `.ci/run` of this tree on a clean clone (`signoff run signoff/vco.toml`: benches tune, startup, pushing, bias, c1, noise, model and agreement at the five corners of the specification, startup also with 8 fixed-seed mismatch samples at tt). In them vco_core is the extracted netlist (Magic's extraction with each MOS's fingers joined into the schematic's units), and the base bias, varactor bias, Rcm, LB and buffer are schematic cells; signoff's own table calls every row of this configuration "schematic", because it is of kind models. The model figures come from the tank model that the model and agreement benches fit at each corner from block simulations of that extracted core.
 
-The transistors' frequency is not converged in ngspice 45. Its VBIC model loads the extrinsic epi charge without its geq term, so an extra base-collector current that grows as the time step shrinks flows wherever that junction conducts, and the pair's does at every peak of the swing (design notes, Simulator settings). No ngspice setting converges with the kit's card. The transistor benches run second-order gear at a 0.1 ps maximum step and reltol 1e-4, the setting closest to a converged reference (a scratch copy of the card with qco = 0, trapezoidal, 50 fs, reltol 1e-5). Against that reference the setting read 22 to 60 MHz low at 1.6 V and between 47 MHz low and 389 MHz high at 0.2 V (hand-run band-setting points of the design before the base bias and LB moved). Every transistor frequency below carries that error. The startup bench, which judges amplitudes, runs trapezoidal at 50 fs and the default tolerance.
+The transistors' frequency is not converged in ngspice 45. Its VBIC model loads the extrinsic epi charge without its geq term, so an extra base-collector current that grows as the time step shrinks flows wherever that junction conducts, and the pair's does at every peak of the swing (design notes, Simulator settings). No ngspice setting converges with the kit's card. The transistor benches run second-order gear at a 0.1 ps maximum step and reltol 1e-4, the setting closest to a converged reference (a copy of the card with qco = 0, trapezoidal, 50 fs, reltol 1e-5, which `make reference` writes and runs). Against that reference the setting read 22 to 60 MHz low at 1.6 V and between 47 MHz low and 389 MHz high at 0.2 V (hand-run band-setting points of the design before the base bias and LB moved). Every transistor frequency below carries that error. The startup bench, which judges amplitudes, runs trapezoidal at 50 fs and the default tolerance.
 
 Rows of the specification:
 
@@ -119,6 +119,8 @@ C1 is 123 fF, not the 11 to 15 fF where the small-signal negative resistance of 
 | `make c1` | the C1 sweep at tt |
 | `make chirp` | fits the tank model at each corner, drives it with the 1 us triangular chirp across 76 to 77 GHz and prints each corner's deviation and Kvco (doc/chirp.rst); `make -j2 chirp` runs two corners at once |
 | `make chirp-plot` | draws doc/chirp.png from the chirp runs under build/chirp |
+| `make reference` | writes a copy of the kit's HBT corner library with qco = 0 under build/reference/models, then at each corner chooses the band on that copy and runs the two band-setting points at 50 and 25 fs, 5.5 ns counts and the CI setting, and prints the margins and the CI setting's error (build/reference/table.md); `make -j5 reference` runs the corners at once |
+| `make grid` | the tune bench at -40, 27 and 125 C and 1.71, 1.8 and 1.89 V at the slow and the fast process, one job per point, printing whether each ran and its band margin (build/grid/table.md) |
 
 CI runs `.ci/run`, which installs the Debian packages it uses (tcl8.6, tcllib, make, patch), checks that ngspice, OpenVAF, signoff, Magic, KLayout, Netgen and the IHP kit are present, and calls `make test`. `make plots` also needs gnuplot, from Debian's gnuplot-nox package (`apt-get install -y gnuplot-nox`). CI makes no plots and does not install it.
 
