@@ -1,6 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root measure leeson.tcl]
 source [file join $root measure core.tcl]
+source [file join $root measure agreement.tcl]
 
 # SETTINGS
 set vtunes {0.2 0.9 1.6}
@@ -52,7 +53,7 @@ proc tuning_lines {vtune ramp} {
 }
 
 proc bench_lines {netlist vtune {ramp 0}} {
-    global root vdd
+    global root vdd band
     list \
         ".include $::env(SIGNOFF_HEADER)" \
         ".include $netlist" \
@@ -64,7 +65,8 @@ proc bench_lines {netlist vtune {ramp 0}} {
         {*}[tuning_lines $vtune $ramp] \
         "rtune tsource vtune 1k" \
         "xdut vtune band iref outp outn vdd 0 vco" \
-        "rband band 0 1k" \
+        "vband bandsource 0 [expr {$band ? $vdd : 0}]" \
+        "rband bandsource band 1k" \
         "rloadp outp 0 50" \
         "rloadn outn 0 50" \
         "iport xdut.basen xdut.basep dc 0 ac 1"
@@ -176,11 +178,36 @@ set channel [open folded.spice w]
 puts $channel $text
 close $channel
 
+# BAND CHOICE
+# the carriers at the ends of tuning in band 0 choose the band, as the tune bench's counts do
+if {[catch {agreement::tune_bandsplit [read_text [file join $root benches tune.sp]]} bandsplit]} {
+    fail "tune deck: $bandsplit"
+}
+set band 0
+set ends [list [lindex $vtunes 0] [lindex $vtunes end]]
+set counts {}
+foreach vtune $ends {
+    file delete -force carrier_[tag $vtune].txt
+    run_deck {*}[carrier_deck $::env(SIGNOFF_NETLIST) $vtune]
+    if {[catch {leeson::read_carrier carrier_[tag $vtune].txt} carrier]} {
+        fail $carrier
+    }
+    lappend counts [dict get $carrier frequency]
+}
+if {[catch {agreement::choose_band {*}$counts $bandsplit} band]} {
+    fail $band
+}
+puts stderr [format "noise: band %d from band-0 carriers of %.3f and %.3f GHz" $band \
+    {*}[lmap count $counts {expr {$count / 1e9}}]]
+
 foreach vtune $vtunes {
-    file delete -force tank_[tag $vtune].txt noise_[tag $vtune].txt carrier_[tag $vtune].txt
+    file delete -force tank_[tag $vtune].txt noise_[tag $vtune].txt
     run_deck {*}[tank_deck [file join [pwd] folded.spice] $vtune]
     run_deck {*}[noise_deck $::env(SIGNOFF_NETLIST) $vtune]
-    run_deck {*}[carrier_deck $::env(SIGNOFF_NETLIST) $vtune]
+    if {$band == 1 || $vtune ni $ends} {
+        file delete -force carrier_[tag $vtune].txt
+        run_deck {*}[carrier_deck $::env(SIGNOFF_NETLIST) $vtune]
+    }
 }
 
 # FIGURES
@@ -232,6 +259,7 @@ puts "Flicker noise upconversion is not included."
 if {[llength $growing] > 0} {
     puts "At vtune [join $growing {, }] V the amplitude was still growing after $tran_stop, so the estimate there is pessimistic."
 }
+puts "noise_band = $band"
 puts [format "pn_1mhz_dbc = %.2f" $worst]
 foreach name {vtune q_loaded noise_factor carrier_dbm carrier_ghz} {
     puts [format "pn_%s = %.4g" $name [dict get $point $name]]

@@ -1564,10 +1564,208 @@ extracted core, not kept in the repository.
 LB moves both edges together by about 0.72 GHz per pH, so the spread between
 slow_hot's top and fast_cold's bottom decides the band. It is 0.90 GHz with
 the base at 0.99 vdd and 0.84 GHz at 0.95 vdd, short of the 1 GHz the band
-needs. LB is 54.21 pH, where the two edges miss by about the same amount
-(43 MHz at the top and 56 MHz at the bottom), and ``band`` stays open in
-``signoff/pending`` with these figures. A band step that widens the spread is
-the next design step.
+needs. LB was 54.21 pH, where the two edges missed by about the same amount
+(43 MHz at the top and 56 MHz at the bottom). The band switch widened the
+spread (Band switch).
+
+
+Band switch
+-----------
+
+On the converged reference the spread between slow_hot's top and fast_cold's
+bottom was 0.88 GHz, so no LB covered the band (Band on converged figures). A
+band step that gives the fast corners more capacitance than the slow ones
+widens it. We tried three places for the step and kept the fourth. All
+figures below are hand-run copies of the tune deck that signoff wrote at the
+corner, on the reference (the kit's card with qco = 0, trapezoidal, 50 fs,
+reltol 1e-5), one point each, the kick and 50 periods from 2 ns, with LB at
+54.21 pH unless marked. "Spread" is slow_hot's count at 0.2 V in band 0 less
+fast_cold's at 1.6 V in band 1. The band needs 1.0 GHz of it, and a window of
+0.3 GHz on each edge needs 1.6 GHz. R_NEG is the core rneg bench at slow_hot
+in band 0 (row at least 4.26 ohm).
+
+Switched capacitor on the bases, schematic devices added to the extracted core
+(an hv pMOS with source and drain on the band pin, coupled to each base by a
+cap_cmim, its gate to gnd through a resistor):
+
+.. list-table::
+   :header-rows: 1
+
+   * - C1 (um)
+     - step: pMOS width (um), coupling side (um), gate resistor
+     - slow_hot, 0.2 V (GHz)
+     - fast_cold, 1.6 V (GHz)
+     - spread (GHz)
+     - R_NEG (ohm)
+   * - 9
+     - none (the design)
+     - 76.946
+     - 76.063
+     - 0.88
+     - 4.37
+   * - 8
+     - none
+     - 78.687
+     - 79.021
+     - -0.33
+     - 7.07
+   * - 8.75
+     - 3, 3.2, 1.6 kohm rppd
+     - 76.625
+     - 74.985
+     - 1.64
+     - 3.26
+   * - 8.5
+     - 5, 4, 50 kohm ideal
+     - 76.724
+     - 74.644
+     - 2.08
+     - 4.46
+   * - 8.4
+     - 6, 4, 50 kohm ideal
+     - 76.731
+     - 74.572
+     - 2.16
+     - 4.60
+
+- With 1.6 kohm of rppd on the gate, as on the varactor gates, the branch is
+  nearly resistive at 77 GHz (25 fF of coupling against 1 fF of depleted
+  channel) and costs 1.6 ohm of R_NEG. A 20 kohm rhigh (0.5 by 8 um) costs
+  0.1 ohm more than an ideal 50 kohm, and a long rppd of the same value 0.3
+  ohm more, through its body's capacitance.
+- A differential hv nMOS switch between two coupling capacitors was worse in
+  both states: 3.64 ohm off with 4 um, and 1.09 ohm on.
+- Smaller C1 raises R_NEG by about 2.7 ohm per um of side but costs the spread
+  2.4 GHz per um, because the varactor reaches the base through C1.
+
+The step was then drawn beside C1 in layout/vco_core.tcl and judged on the
+extracted core. Every size below matched in LVS and was DRC clean, except the
+0.8 um channel, which had metal2 spacing errors beside its gate straps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - C1 (um)
+     - pMOS fingers x rows, L (um), coupling side (um)
+     - gate-node wiring per side (fF)
+     - R_NEG (ohm)
+     - slow_hot, 0.2 V (GHz)
+     - fast_cold, 1.6 V (GHz)
+     - spread (GHz)
+   * - 8.4
+     - 3 x 2, 0.4, 4
+     - 6.9
+     - 3.92
+     - 74.875
+     - 73.639
+     - 1.24
+   * - 8.8
+     - 3 x 2, 0.4, 4
+     -
+     - 3.08
+     - 74.256
+     - 72.606
+     - 1.65
+   * - 7.8
+     - 6 x 2, 0.4, 5
+     - 11.1
+     - 4.36
+     - 74.375
+     - 72.968
+     - 1.41
+   * - 7.8
+     - 3 x 2, 0.8, 5
+     - 9.4
+     - 4.71
+     - 75.088
+     - 74.709
+     - 0.38
+   * - 7.4
+     - 6 x 3, 0.4, 6
+     -
+     - 4.41
+     - 73.750
+     - 71.954
+     - 1.80
+
+- The drawn cell's gate node carries 7 to 11 fF of wiring to band, vdd and
+  gnd, so the smallest cell loads each base with 6.6 fF in band 0 against
+  3.0 fF in the schematic (.ac of the step alone at 76.5 GHz). Capacitance on a
+  base lowers the core's series R_NEG by about 0.23 ohm per fF even when it is
+  lossless, because the tank's impedance falls with it.
+- A longer channel (0.8 um) halves the wiring per unit of gate but its channel
+  no longer follows at 77 GHz, and the step shrinks to 1.1 GHz.
+- The last row has the spread and the R_NEG, but tt's span in band 0 falls to
+  3.3 GHz against the 4 GHz of span_tt. Its step of 2.2 to 3 GHz is also larger
+  than the span less 1.6 GHz, so a corner whose band-0 bottom lies just above
+  75.7 GHz has no band with a window in it.
+- More pair current does not help: R_NEG at C1 7.8 um is 4.36, 4.41 and 4.31
+  ohm with iref at 2.25, 2.5 and 2.75 mA, since the pair already runs at its
+  peak fT.
+
+A third varactor segment on the emitters, switched in by its gate DC (schematic
+devices, C1 9 um), lowers the fast corners' bottom well but loads the emitter
+in band 0, where R_NEG falls with the emitter capacitance:
+
+.. list-table::
+   :header-rows: 1
+
+   * - segment
+     - slow_hot, 0.2 V, gate at vdd (GHz)
+     - fast_cold, 1.6 V, gate at gnd (GHz)
+     - spread (GHz)
+     - R_NEG (ohm)
+   * - 2 units, 91 fF coupling
+     - 75.079
+     - 73.636
+     - 1.44
+     - 3.30
+   * - 3 units, 140 fF coupling
+     - 74.370
+     - 72.628
+     - 1.74
+     - 2.85
+
+So every switched capacitance that the slow corners carry in band 0 costs them
+more R_NEG than the spread it buys, and the 0.3 GHz window is out of reach
+with the core rneg row and span_tt kept. The step that costs nothing in band 0
+is the existing late segment's gate bias. The late gates normally sit at
+0.2 V. Moving them moves fast_cold's bottom and leaves the top:
+
+.. list-table::
+   :header-rows: 1
+
+   * - late gate DC (V)
+     - slow_hot, 0.2 V (GHz)
+     - fast_cold, 1.6 V (GHz)
+   * - 0
+     - 76.952
+     - 75.873
+   * - 0.2 (the design)
+     - 76.954
+     - 76.054
+   * - 1.2
+     - 76.965
+     - 77.318
+   * - 1.8
+     - 76.974
+     - 77.379
+
+The output followers' bases moved from vdd to 0.89 vdd in the same round
+(Saturation at both ends of the swing), which raised slow_hot's top by 60 MHz
+and fast_cold's bottom by 12 MHz.
+
+The design therefore keeps the core as it was and puts the band switch in
+varactor_bias. A pMOS at the divider's top opens it when band is high, and the
+late gates fall to gnd, so both segments invert together. Band 0 (band low) is
+the old design. Band 1 (band high) lowers the bottom by 0.20 GHz at fast_cold
+and 0.14 GHz at fast_hot and moves the top by less than 10 MHz. The tune bench
+chooses band 1 when the mean of its band-0 counts at 0.2 and 1.6 V lies above
+77.7 GHz, which only fast_cold does (near 78.6 GHz, against 76.8 GHz at
+fast_hot). LB then went to 54.12 pH, where the reference gives slow_hot's top
+at 77.074 GHz (+74 MHz) and fast_cold's bottom in band 1 at 75.924 GHz
+(+76 MHz), hand-run as above. The recorded figures are those of ``make
+reference`` in the README. The window stays open in ``signoff/pending``.
 
 Design failures
 ---------------
