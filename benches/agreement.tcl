@@ -29,18 +29,51 @@ if {[catch {exec getconf CLK_TCK} clock_ticks] || ![string is integer -strict $c
 }
 set cpu_start [cpu_seconds]
 
-# TUNE DECK TIMING
+# TUNE DECK PARAMETERS
 set tune_file [file join $root benches tune.sp]
 if {[catch {
     set channel [open $tune_file r]
-    set timing [agreement::tune_timing [read $channel]]
+    set tune_text [read $channel]
     close $channel
+    set timing [agreement::tune_timing $tune_text]
+    set bandsplit [agreement::tune_bandsplit $tune_text]
 } message]} {
     fail "tune deck: $message"
 }
 set step [dict get $timing maxstep]
 set count_start [dict get $timing tcount]
 set stop [expr {$count_start + [dict get $timing count]}]
+
+# TRANSISTOR RUNS
+# one run at a tuning voltage in a band, counted over the first periods from the count start
+proc run_point {vtune band} {
+    global count_start periods root step stop
+    set name point_b${band}_[string map {. p} $vtune]
+    set settings [dict create header $::env(SIGNOFF_HEADER) netlist $::env(SIGNOFF_NETLIST) \
+        vco [file join $root cells vco.sp] corner $::env(SIGNOFF_CORNER) vdd $::env(SIGNOFF_VDD) \
+        vtune $vtune band $band step [format %.6g $step] start [format %.6g $count_start] stop [format %.6g $stop]]
+    set before [cpu_seconds]
+    if {[catch {agreement::run_point $name $settings $periods} point]} {
+        fail $point
+    }
+    dict set ::run_cpu $name [expr {[cpu_seconds] - $before}]
+    puts stderr [format "agreement: %s, %d periods from %.2f ns, %.1f s of CPU" \
+        $name $periods [expr {$count_start * 1e9}] [dict get $::run_cpu $name]]
+    return $point
+}
+set run_cpu [dict create]
+
+# BAND CHOICE
+# The band is chosen as the tune bench chooses it, from band-0 counts at the ends of tuning.
+set band_ends [dict create]
+foreach vtune [list [lindex $vtunes 0] [lindex $vtunes end]] {
+    dict set band_ends $vtune [run_point $vtune 0]
+}
+set band_counts [lmap point [dict values $band_ends] {dict get $point $periods frequency}]
+if {[catch {agreement::choose_band {*}$band_counts $bandsplit} band]} {
+    fail $band
+}
+set cpu_band [expr {[cpu_seconds] - $cpu_start}]
 
 # MODEL
 # The model is fitted again here, in this run folder, because benches share no results.
@@ -49,9 +82,10 @@ set osdi [file join $root build model tank.osdi]
 if {![file isfile $fit_file]} {
     fail "the tank model is not built: [file join model fit.tcl] is missing, so there is no model to compare"
 }
+set cpu_before_model [cpu_seconds]
 if {[catch {
     source $fit_file
-    set fit [tank::fit $osdi]
+    set fit [tank::fit $osdi $band]
     set model [tank::tuning $fit $vtunes]
 } message]} {
     fail "tank model: $message"
@@ -64,47 +98,17 @@ foreach frequency $model {
         fail "tank::tuning gave '$frequency' among its frequencies"
     }
 }
-set cpu_model [expr {[cpu_seconds] - $cpu_start}]
+set cpu_model [expr {[cpu_seconds] - $cpu_before_model}]
 
-# TRANSISTOR RUNS
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# one run at a tuning voltage, counted over the first periods from the count start
-proc run_point {vtune} {
-    global count_start periods root step stop
-    set name point_[string map {. p} $vtune]
-    set settings [dict create header $::env(SIGNOFF_HEADER) netlist $::env(SIGNOFF_NETLIST) \
-        vco [file join $root cells vco.sp] corner $::env(SIGNOFF_CORNER) vdd $::env(SIGNOFF_VDD) \
-        vtune $vtune step [format %.6g $step] start [format %.6g $count_start] stop [format %.6g $stop]]
-    file delete -force $name.txt
-    set channel [open $name.sp w]
-    puts $channel [agreement::deck $name $settings]
-    close $channel
-
-    set before [cpu_seconds]
-    if {[catch {exec ngspice -b $name.sp >& $name.log} message]} {
-        fail "ngspice failed on $name ($message), see [file join [pwd] $name.log]"
+# TUNE POINTS
+# In band 0 the two band-choice runs are the ends of the curve.
+set points [lmap vtune $vtunes {
+    if {$band == 0 && [dict exists $band_ends $vtune]} {
+        dict get $band_ends $vtune
+    } else {
+        run_point $vtune $band
     }
-    dict set ::run_cpu $name [expr {[cpu_seconds] - $before}]
-    if {[catch {
-        agreement::check_log [read_text $name.log]
-        set times [agreement::crossings [agreement::read_wave $name.txt] $count_start]
-        set point [dict create $periods [agreement::count $times $periods]]
-    } message]} {
-        fail "$name: $message"
-    }
-    puts stderr [format "agreement: %s, %d periods from %.2f ns, %.1f s of CPU" \
-        $name $periods [expr {$count_start * 1e9}] [dict get $::run_cpu $name]]
-    return $point
-}
-
-set run_cpu [dict create]
-set points [lmap vtune $vtunes {run_point $vtune}]
+}]
 
 # INTERVALS
 # An interval whose count error is not under 5% of its change stays undecided.
@@ -123,7 +127,10 @@ if {[catch {
 }
 set cpu_minutes [expr {([cpu_seconds] - $cpu_start) / 60.0}]
 
-puts "Tuning curves at $::env(SIGNOFF_CORNER), transistors with the extracted core against the tank model:"
+puts [format "Band %d at %s: band-0 counts %.3f and %.3f GHz at %.1f and %.1f V, mean %.3f GHz against a split of %.3f GHz." \
+    $band $::env(SIGNOFF_CORNER) {*}[lmap value $band_counts {expr {$value / 1e9}}] [lindex $vtunes 0] [lindex $vtunes end] \
+    [expr {([tcl::mathop::+ {*}$band_counts]) / 2e9}] $bandsplit]
+puts "Tuning curves at $::env(SIGNOFF_CORNER) in band $band, transistors with the extracted core against the tank model:"
 foreach vtune $vtunes point $points fm $model ft $transistors {
     puts [format "  vtune %5.3f V  transistors %10.3f MHz (%d periods from %.1f ns)  model %10.3f MHz  difference %8.3f MHz" \
         $vtune [expr {$ft / 1e6}] [agreement::longest $point] [expr {$count_start * 1e9}] \
@@ -156,7 +163,11 @@ set undecided [lmap low [lrange $vtunes 0 end-1] high [lrange $vtunes 1 end] fla
 if {[llength $undecided] > 0} {
     puts "The Kvco error is not decided on [join $undecided {, }], where the count's own error stays at 5% of the change or more, so kvco_error_pct has no value."
 }
-puts [format "The bench took %.1f minutes of CPU time, %.1f of them in the model fit." $cpu_minutes [expr {$cpu_model / 60.0}]]
+puts [format "The bench took %.1f minutes of CPU time: %.1f in the band choice, %.1f in the model fit." \
+    $cpu_minutes [expr {$cpu_band / 60.0}] [expr {$cpu_model / 60.0}]]
+dict for {name seconds} $tank::deck_cpu {
+    puts [format "  fit deck %-12s %6.1f s" $name $seconds]
+}
 
 puts [format "frequency_error_mhz = %.3f" $frequency_error]
 puts [format "frequency_error_vtune = %.3f" [lindex $vtunes $frequency_index]]
@@ -166,4 +177,5 @@ if {$kvco_error eq "nan"} {
     puts [format "kvco_error_pct = %.3f" $kvco_error]
     puts [format "kvco_error_vtune = %.4f" [expr {([lindex $vtunes $kvco_index] + [lindex $vtunes $kvco_index+1]) / 2.0}]]
 }
+puts "band = $band"
 puts [format "agreement_cpu_min = %.2f" $cpu_minutes]

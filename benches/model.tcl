@@ -1,5 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root model fit.tcl]
+source [file join $root measure agreement.tcl]
 source [file join $root measure bench.tcl]
 
 set osdi [file join $root build model tank.osdi]
@@ -12,21 +13,65 @@ proc fail {message} {
     bench::fail model $message
 }
 
+proc report_cpu {} {
+    puts "CPU by simulation deck, and the whole bench:"
+    dict for {name seconds} $tank::deck_cpu {
+        puts [format "  %-14s %6.1f s" $name $seconds]
+    }
+    puts [format "  %-14s %6.1f s" "bench" [tank::cpu_seconds]]
+}
+
 bench::start model {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD PDK_ROOT}
 
-# FIT
+# BAND CHOICE
+# Band-0 counts of the transistors at the ends of tuning, with the tune deck's step and timing,
+# choose the band as the tune bench does.
 set started [clock milliseconds]
-if {[catch {tank::fit $osdi} fit]} {
+if {[catch {
+    set channel [open [file join $root benches tune.sp] r]
+    set tune_text [read $channel]
+    close $channel
+    set timing [agreement::tune_timing $tune_text]
+    set bandsplit [agreement::tune_bandsplit $tune_text]
+} message]} {
+    fail "tune deck: $message"
+}
+set band_counts {}
+foreach vtune [list [lindex $coarse 0] [lindex $coarse end]] {
+    set count_start [dict get $timing tcount]
+    set settings [dict create header $::env(SIGNOFF_HEADER) netlist $::env(SIGNOFF_NETLIST) \
+        vco [file join $root cells vco.sp] corner $::env(SIGNOFF_CORNER) vdd $::env(SIGNOFF_VDD) \
+        vtune $vtune band 0 step [format %.6g [dict get $timing maxstep]] start [format %.6g $count_start] \
+        stop [format %.6g [expr {$count_start + [dict get $timing count]}]]]
+    set name band0_[string map {. p} $vtune]
+    set before [tank::cpu_seconds]
+    if {[catch {agreement::run_point $name $settings 50} point]} {
+        fail $point
+    }
+    dict set tank::deck_cpu $name [expr {[tank::cpu_seconds] - $before}]
+    lappend band_counts [dict get $point 50 frequency]
+}
+if {[catch {agreement::choose_band {*}$band_counts $bandsplit} band]} {
+    fail $band
+}
+puts [format "Band %d at %s: band-0 counts %.3f and %.3f GHz at %.1f and %.1f V, mean %.3f GHz against a split of %.3f GHz." \
+    $band $::env(SIGNOFF_CORNER) {*}[lmap value $band_counts {expr {$value / 1e9}}] [lindex $coarse 0] [lindex $coarse end] \
+    [expr {([tcl::mathop::+ {*}$band_counts]) / 2e9}] $bandsplit]
+puts "band = $band"
+
+# FIT
+set fit_started [clock milliseconds]
+if {[catch {tank::fit $osdi $band} fit]} {
     fail $fit
 }
-set fitted [expr {([clock milliseconds] - $started) / 1000.0}]
+set fitted [expr {([clock milliseconds] - $fit_started) / 1000.0}]
 
 # TUNING CURVE
 # The coarse curve finds the band, and a fine sweep across it gives the Kvco of each interval.
 if {[catch {tank::tuning $fit $coarse} frequencies]} {
     fail $frequencies
 }
-puts "Tank model at $::env(SIGNOFF_CORNER), fitted from the extracted core's block simulations:"
+puts "Tank model at $::env(SIGNOFF_CORNER) in band $band, fitted from the extracted core's block simulations:"
 foreach vtune $coarse frequency $frequencies {
     puts [format "  vtune %.3f V  f %.3f GHz" $vtune [expr {$frequency / 1e9}]]
 }
@@ -40,6 +85,7 @@ foreach v0 [lrange $coarse 0 end-1] v1 [lrange $coarse 1 end] \
 }
 if {[llength $inside] == 0} {
     puts "The model's curve does not reach 76.0 to 77.0 GHz, so its Kvco ratio there has no value."
+    report_cpu
     puts "kvco_ratio = nan"
     exit 0
 }
@@ -55,6 +101,7 @@ if {[catch {tank::tuning $fit $fine} fine_frequencies]} {
 }
 if {[catch {tank::kvco_ratio $fine $fine_frequencies $band_low $band_high} kvco]} {
     puts "The fine sweep from $from to $to V does not cover the band: $kvco"
+    report_cpu
     puts "kvco_ratio = nan"
     exit 0
 }
@@ -78,6 +125,7 @@ dict for {vtune point} [dict get $fit oscillation_points] {
         $vtune $amplitude $model_amplitude $susceptance]
 }
 puts [format "The fit took %.0f s and the whole bench %.0f s of one core." $fitted $total]
+report_cpu
 puts [format "kvco_ratio = %.4f" [dict get $kvco ratio]]
 puts [format "kvco_max_ghz_per_v = %.4f" [expr {$largest / 1e9}]]
 puts [format "kvco_min_ghz_per_v = %.4f" [expr {$smallest / 1e9}]]

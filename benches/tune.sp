@@ -10,6 +10,11 @@ ANDOC tuning curve at nine tuning voltages
 * count must match the count's within amptol.
 .param maxstep=0.1p tcount=2n count=0.8n amptol=0.03
 
+* BAND CHOICE
+* Band 1 when the mean of the band-0 counts at 0.2 and 1.6 V lies above bandsplit (GHz), as a
+* PLL calibration would choose. The model and agreement benches read it from here.
+.param bandsplit=77.35
+
 .csparam maxstep={maxstep}
 .csparam halfstep={maxstep/2}
 .csparam amptol={amptol}

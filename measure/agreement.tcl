@@ -10,7 +10,8 @@ namespace eval agreement {
 # The transistor run is the tune bench's point: operating point at vtune = 0, the tuning voltage
 # ramped in over 50 ps with vtune and the varactor gates held through 1 ohm paths until 150 ps,
 # the differential kick at 10 ps, the maximum step of the tune deck. settings holds header,
-# netlist, vco, corner, vdd, vtune, step (maximum step), start (first time written) and stop.
+# netlist, vco, corner, vdd, vtune, band (0 or 1), step (maximum step), start (first time
+# written) and stop. The band pin is driven through 1 kohm from gnd or vdd.
 #
 # Keep the numerics exactly those of the tune bench, so the step and the count's timing are read
 # from the tune deck. The counted frequency moves with the step and the tolerance by far more
@@ -18,9 +19,12 @@ namespace eval agreement {
 
 proc agreement::deck {name settings} {
     dict with settings {}
+    if {$band ni {0 1}} {
+        error "agreement: band '$band' is neither 0 nor 1"
+    }
     set fade "0.5*(1-tanh((time-150p)/10p))"
     set lines [list \
-        "* agreement, $corner, vtune $vtune V, $stop s" \
+        "* agreement, $corner, band $band, vtune $vtune V, $stop s" \
         ".include $header" \
         ".include $netlist" \
         ".include $vco" \
@@ -31,6 +35,8 @@ proc agreement::deck {name settings} {
         "ireference 0 iref 2.25m" \
         "rreference iref 0 50k" \
         "rtune tsource vtune 1k" \
+        "vband bsource 0 [expr {$band ? $vdd : 0}]" \
+        "rband bsource band 1k" \
         "btsource tsource 0 v = $vtune*min(time/50p, 1)" \
         "btune tsource vtune i = v(tsource,vtune)*$fade" \
         "bholdap xdut.xcore.xvaractor_gap 0 i = v(xdut.xcore.xvaractor_gap)*$fade" \
@@ -39,7 +45,7 @@ proc agreement::deck {name settings} {
         "bholdbn xdut.xcore.xvaractor_gbn xdut.vgate i = v(xdut.xcore.xvaractor_gbn,xdut.vgate)*$fade" \
         "" \
         "* DUT AND LOADS" \
-        "xdut vtune iref outp outn vdd 0 vco" \
+        "xdut vtune band iref outp outn vdd 0 vco" \
         "rloadp outp 0 50" \
         "rloadn outn 0 50" \
         "" \
@@ -71,9 +77,10 @@ proc agreement::deck {name settings} {
     join $lines \n
 }
 
-# TUNE DECK TIMING
-# maxstep, tcount and count from the .param lines of the tune deck, in seconds. Each must be a
-# plain number with at most a scale suffix, because an expression would need ngspice to evaluate.
+# TUNE DECK PARAMETERS
+# maxstep, tcount and count from the .param lines of the tune deck, in seconds, and bandsplit in
+# GHz. Each must be a plain number with at most a scale suffix, because an expression would need
+# ngspice to evaluate.
 
 proc agreement::spice_number {word} {
     set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
@@ -85,7 +92,7 @@ proc agreement::spice_number {word} {
     expr {$mantissa * $scale}
 }
 
-proc agreement::tune_timing {text} {
+proc agreement::tune_parameters {text names} {
     set values [dict create]
     foreach line [split $text \n] {
         if {![regexp -nocase {^\s*\.param\s+(.*)$} $line -> assignments]} continue
@@ -93,14 +100,60 @@ proc agreement::tune_timing {text} {
             dict set values [string tolower $name] $value
         }
     }
-    set timing [dict create]
-    foreach name {maxstep tcount count} {
+    set found [dict create]
+    foreach name $names {
         if {![dict exists $values $name]} {
             error "agreement: the tune deck sets no $name"
         }
-        dict set timing $name [spice_number [dict get $values $name]]
+        dict set found $name [spice_number [dict get $values $name]]
     }
-    return $timing
+    return $found
+}
+
+proc agreement::tune_timing {text} {
+    tune_parameters $text {maxstep tcount count}
+}
+
+proc agreement::tune_bandsplit {text} {
+    dict get [tune_parameters $text bandsplit] bandsplit
+}
+
+# BAND CHOICE
+# As a PLL calibration would: band 1 when the mean of the band-0 counts at 0.2 and 1.6 V lies
+# above bandsplit, else band 0. Counts in Hz, bandsplit in GHz.
+
+proc agreement::choose_band {low high bandsplit} {
+    foreach value [list $low $high $bandsplit] {
+        if {![string is double -strict $value] || [regexp -nocase {n|i} $value] || $value <= 0} {
+            error "agreement: '$value' is not a frequency for the band choice"
+        }
+    }
+    expr {($low + $high) / 2.0 > $bandsplit * 1e9 ? 1 : 0}
+}
+
+# TRANSISTOR POINT
+# One run of the deck in the current folder, counted over periods from start. Returns the point,
+# a dict of its count keyed by its periods.
+
+proc agreement::run_point {name settings periods} {
+    set channel [open $name.sp w]
+    puts $channel [deck $name $settings]
+    close $channel
+    file delete -force $name.txt
+    if {[catch {exec ngspice -b $name.sp >& $name.log} message]} {
+        error "ngspice failed on $name ($message), see [file join [pwd] $name.log]"
+    }
+    set channel [open $name.log r]
+    set log [read $channel]
+    close $channel
+    if {[catch {
+        check_log $log
+        set times [crossings [read_wave $name.txt] [dict get $settings start]]
+        set counted [count $times $periods]
+    } message]} {
+        error "$name: $message"
+    }
+    dict create $periods $counted
 }
 
 # NGSPICE LOG

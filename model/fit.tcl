@@ -10,6 +10,7 @@ namespace eval tank {
     variable drive_amplitudes {0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0}
     variable drive_step 0.4e-9
     variable drive_settle 0.4e-9
+    variable deck_cpu [dict create]   ;# CPU seconds of each deck name, summed
 }
 
 # SIMULATION
@@ -29,12 +30,32 @@ proc tank::write_text {path text} {
     close $channel
 }
 
+# utime, stime, cutime and cstime of this process, children included once waited for
+proc tank::cpu_seconds {} {
+    variable clock_ticks
+    if {![info exists clock_ticks]} {
+        if {[catch {exec getconf CLK_TCK} clock_ticks] || ![string is integer -strict $clock_ticks]} {
+            error "no clock tick rate for the CPU time ($clock_ticks)"
+        }
+    }
+    set stat [read_text /proc/self/stat]
+    set fields [split [string trim [string range $stat [string last ")" $stat]+2 end]]]
+    expr {double([tcl::mathop::+ {*}[lrange $fields 11 14]]) / $clock_ticks}
+}
+
 proc tank::run_deck {name text} {
+    variable deck_cpu
     write_text $name.sp $text
     file delete -force $name.log
+    set before [cpu_seconds]
     if {[catch {exec ngspice -b $name.sp >& $name.log} message]} {
         error "ngspice failed on $name ($message), see [file join [pwd] $name.log]"
     }
+    set spent [expr {[cpu_seconds] - $before}]
+    if {[dict exists $deck_cpu $name]} {
+        set spent [expr {$spent + [dict get $deck_cpu $name]}]
+    }
+    dict set deck_cpu $name $spent
     set log [read_text $name.log]
     foreach pattern {{\merror\M} {no such} {not available} {timestep too small} {failed} {out of interval}} {
         if {[regexp -nocase -line "^.*$pattern.*\$" $log line]} {
@@ -109,7 +130,8 @@ proc tank::core_devices {netlist} {
     set units {}
     set gates {}
     foreach line $lines {
-        if {[lsearch -exact $line sg13_hv_pmos] == 5} {
+        # the band step's pMOS has its source and drain on band, so only those on vtune are varactors
+        if {[lsearch -exact $line sg13_hv_pmos] == 5 && [lindex $line 1] eq "vtune"} {
             lassign $line name drain gate source bulk
             dict lappend units $gate $line
             if {[lsearch -exact $gates $gate] < 0} {
@@ -247,26 +269,24 @@ proc tank::threshold {vbs vt0 gam phi} {
 }
 
 # basis of the gate-channel capacitance: flat part in vbs, three steps with a vbs slope each
+# The threshold and logistic procs are written out inline here, because the simplex calls these
+# rows for every sample at every step.
 proc tank::capacitance_row {u vbs shape} {
     lassign $shape vt0 gam phi dx1 dx2 dx3 wx1 wx2 wx3
-    set x [expr {$u - [threshold $vbs $vt0 $gam $phi]}]
-    set row [list 1.0 $vbs [expr {$vbs * $vbs}]]
-    foreach dx [list $dx1 $dx2 $dx3] wx [list $wx1 $wx2 $wx3] {
-        set step [logistic [expr {($x - $dx) / $wx}]]
-        lappend row $step [expr {$step * $vbs}]
-    }
-    return $row
+    set x [expr {$u - ($vt0 + $gam * (sqrt($phi + max($vbs, -0.9 * $phi)) - sqrt($phi)))}]
+    set step1 [expr {0.5 * (1 + tanh(($x - $dx1) / $wx1))}]
+    set step2 [expr {0.5 * (1 + tanh(($x - $dx2) / $wx2))}]
+    set step3 [expr {0.5 * (1 + tanh(($x - $dx3) / $wx3))}]
+    list 1.0 $vbs [expr {$vbs * $vbs}] $step1 [expr {$step1 * $vbs}] $step2 [expr {$step2 * $vbs}] \
+        $step3 [expr {$step3 * $vbs}]
 }
 
 proc tank::conductance_row {u vbs threshold_shape steps} {
     lassign $threshold_shape vt0 gam phi
     lassign $steps ex1 ex2 ex3 wg1 wg2 wg3
-    set x [expr {$u - [threshold $vbs $vt0 $gam $phi]}]
-    set row [list 1.0 $vbs]
-    foreach ex [list $ex1 $ex2 $ex3] wg [list $wg1 $wg2 $wg3] {
-        lappend row [logistic [expr {($x - $ex) / $wg}]]
-    }
-    return $row
+    set x [expr {$u - ($vt0 + $gam * (sqrt($phi + max($vbs, -0.9 * $phi)) - sqrt($phi)))}]
+    list 1.0 $vbs [expr {0.5 * (1 + tanh(($x - $ex1) / $wg1))}] [expr {0.5 * (1 + tanh(($x - $ex2) / $wg2))}] \
+        [expr {0.5 * (1 + tanh(($x - $ex3) / $wg3))}]
 }
 
 proc tank::shape_valid {shape} {
@@ -403,18 +423,22 @@ proc tank::passives_deck {segments} {
 # The whole VCO but its loads sets the operating point. For the .ac the inductors are taken out
 # and the bases and emitters are held at their operating voltages by sources that carry the AC
 # drive, so that the pair's two-port admittance per side is read directly.
-proc tank::circuit_lines {vdd vtune} {
+proc tank::circuit_lines {vdd vtune band} {
     variable reference
+    if {$band ni {0 1}} {
+        error "band '$band' is neither 0 nor 1"
+    }
     list "vsupply vdd 0 $vdd" "ireference 0 iref $reference" "vtunesource vtune 0 $vtune" \
-        "xcore basep basen emitp emitn vtune vgate iref vdd 0 vco_core" \
+        "xcore basep basen emitp emitn vtune vgate band iref vdd 0 vco_core" \
         "xvgate vgate vdd 0 varactor_bias" \
         "xbuffer basep basen outp outn vdd 0 buffer" \
-        "rloadp outp 0 50" "rloadn outn 0 50"
+        "rloadp outp 0 50" "rloadn outn 0 50" \
+        "vband bsource 0 [expr {$band ? $vdd : 0}]" "rband bsource band 1k"
 }
 
-proc tank::operating_deck {vdd} {
+proc tank::operating_deck {vdd band} {
     set deck [deck_head "core operating point"]
-    lappend deck {*}[circuit_lines $vdd 0.9]
+    lappend deck {*}[circuit_lines $vdd 0.9 $band]
     lappend deck "xbias vbias vdd 0 base_bias" {*}[tank_lines]
     lappend deck ".control" "op" "let vbase = v(basep)" "let vemitter = v(emitp)" "let vgate = v(vgate)"
     lappend deck "echo \"vbase vemitter vgate\" > operating.txt"
@@ -423,12 +447,12 @@ proc tank::operating_deck {vdd} {
     join $deck \n
 }
 
-proc tank::admittance_deck {vdd operating} {
+proc tank::admittance_deck {vdd operating band} {
     variable frequency
     variable fit_vtunes
     lassign $operating vbase vemitter
     set deck [deck_head "core two-port admittance"]
-    lappend deck {*}[circuit_lines $vdd 0.9]
+    lappend deck {*}[circuit_lines $vdd 0.9 $band]
     lappend deck "vbp basep 0 dc $vbase ac 0.5" "vbn basen 0 dc $vbase ac 0.5 180" \
         "vep emitp 0 dc $vemitter ac 0" "ven emitn 0 dc $vemitter ac 0 180"
     lappend deck ".control" "echo \"drive vtune ybr ybi yer yei\" > admittance.txt"
@@ -563,11 +587,12 @@ proc tank::drive_fundamentals {output} {
 # The operating point is solved at vtune = 0 and the tuning voltage ramps in over 50 ps while
 # the varactor gates are held until 150 ps, as in the tune bench: at the hot corners the RF
 # model's charge states do not start from the operating point and the tail HBTs stall.
-proc tank::drive_deck {vdd operating segments} {
+proc tank::drive_deck {vdd operating segments band} {
     lassign $operating vbase vemitter
     set deck [deck_head "core driven by a stepped amplitude"]
-    lappend deck {*}[lrange [circuit_lines $vdd 0.0] 0 1] "vtarget target 0 0" \
-        "bvtune vtune 0 v = v(target)*min(time/50p, 1)" {*}[lrange [circuit_lines $vdd 0.0] 3 end]
+    set circuit [circuit_lines $vdd 0.0 $band]
+    lappend deck {*}[lrange $circuit 0 1] "vtarget target 0 0" \
+        "bvtune vtune 0 v = v(target)*min(time/50p, 1)" {*}[lrange $circuit 3 end]
     set fade "0.5*(1-tanh((time-150p)/10p))"
     foreach segment {early late} bias {0 vgate} {
         foreach gate [dict get $segments $segment gates] {
@@ -971,7 +996,7 @@ proc tank::calibrate {parameters transistors osdi vdd {steps 3}} {
 # FIT
 # Every simulation runs in the current folder at the corner of SIGNOFF_HEADER. Returns the
 # model's parameters, the card and the residuals of each step.
-proc tank::fit {osdi} {
+proc tank::fit {osdi {band 0}} {
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             error "$name is not set"
@@ -992,13 +1017,13 @@ proc tank::fit {osdi} {
 
     run_deck passives [passives_deck $segments]
     set passives [read_table passives.txt {cearly clate rearly rlate}]
-    run_deck operating [operating_deck $vdd]
+    run_deck operating [operating_deck $vdd $band]
     set operating [lindex [read_table operating.txt {vbase vemitter vgate}] 0]
-    run_deck admittance [admittance_deck $vdd $operating]
+    run_deck admittance [admittance_deck $vdd $operating $band]
     set core [fit_core [read_table admittance.txt {drive vtune ybr ybi yer yei}] $passives $segments \
         $unit $vdd [lindex $operating 2]]
 
-    run_deck drive [drive_deck $vdd $operating $segments]
+    run_deck drive [drive_deck $vdd $operating $segments $band]
     set table [drive_fundamentals drive]
     set transistors [split_by_vtune $table [input_admittance $table]]
     set parameters [model_parameters [inductor] [dict get $core core] $unit]

@@ -264,8 +264,8 @@ test log-4 {a singular matrix that gmin stepping cleared passes} -body {
 # DECK
 test deck-1 {the deck is the tune point with the window written} -body {
     set text [agreement::deck point [dict create header h.spice netlist n.spice vco vco.sp corner tt \
-        vdd 1.8 vtune 0.375 step 5e-14 start 3.1e-9 stop 4.0e-9]]
-    list [string match "\\* agreement, tt, vtune 0.375 V*" $text] \
+        vdd 1.8 vtune 0.375 band 0 step 5e-14 start 3.1e-9 stop 4.0e-9]]
+    list [string match "\\* agreement, tt, band 0, vtune 0.375 V*" $text] \
         [regexp {tran 5e-14 4.0e-9 0 5e-14} $text] \
         [regexp {btsource tsource 0 v = 0.375\*min} $text] \
         [regexp {ikick xdut.basen xdut.basep dc 0 pulse\(} $text] \
@@ -273,6 +273,21 @@ test deck-1 {the deck is the tune point with the window written} -body {
         [regexp {time ge 3.1e-9} $text] \
         [regexp {wrdata point.txt window_vdiff} $text]
 } -result {1 1 1 1 0 1 1}
+
+test deck-2 {the band pin is driven from gnd or from vdd through 1 kohm} -body {
+    set settings [dict create header h.spice netlist n.spice vco vco.sp corner tt \
+        vdd 1.8 vtune 0.375 step 5e-14 start 3.1e-9 stop 4.0e-9]
+    lmap band {0 1} {
+        set text [agreement::deck point [dict replace $settings band $band]]
+        list [regexp -line {^vband bsource 0 (\S+)$} $text -> level] $level \
+            [regexp -line {^rband bsource band 1k$} $text] [regexp -line {^xdut vtune band iref outp outn vdd 0 vco$} $text]
+    }
+} -result {{1 0 1 1} {1 1.8 1 1}}
+
+test deck-3 {a band other than 0 or 1 fails} -body {
+    agreement::deck point [dict create header h.spice netlist n.spice vco vco.sp corner tt \
+        vdd 1.8 vtune 0.375 band 2 step 5e-14 start 3.1e-9 stop 4.0e-9]
+} -returnCodes error -match glob -result {*band '2'*}
 
 # TUNE DECK TIMING
 proc seconds {timing} {
@@ -302,6 +317,38 @@ test timing-5 {a garbled suffix fails} -body {
 test timing-6 {a commented parameter line is not read} -body {
     agreement::tune_timing "* .param tcount=1.5n\n.param maxstep=0.05p count=0.8n"
 } -returnCodes error -match glob -result {*sets no tcount*}
+
+# BAND CHOICE
+# Band-0 counts of 76.9 and 78.0 GHz have a mean of 77.45 GHz, above a split of 77.35 GHz, and
+# counts of 76.6 and 77.9 GHz a mean of 77.25 GHz, below it.
+
+test band-1 {a mean above the split chooses band 1, in either order} -body {
+    list [agreement::choose_band 76.9e9 78.0e9 77.35] [agreement::choose_band 78.0e9 76.9e9 77.35]
+} -result {1 1}
+
+test band-2 {a mean below the split keeps band 0, in either order} -body {
+    list [agreement::choose_band 76.6e9 77.9e9 77.35] [agreement::choose_band 77.9e9 76.6e9 77.35]
+} -result {0 0}
+
+test band-3 {a mean exactly at the split keeps band 0} -body {
+    agreement::choose_band 77.0e9 77.7e9 77.35
+} -result 0
+
+test band-4 {a count without a value fails} -body {
+    agreement::choose_band nan 77.7e9 77.35
+} -returnCodes error -match glob -result {*'nan' is not a frequency*}
+
+test bandsplit-1 {the split is read from the tune deck in GHz} -body {
+    agreement::tune_bandsplit "title\n.param maxstep=0.1p tcount=2n count=0.8n amptol=0.03\n.param bandsplit=77.35\n"
+} -result 77.35
+
+test bandsplit-2 {a tune deck without bandsplit fails} -body {
+    agreement::tune_bandsplit "title\n.param maxstep=0.1p tcount=2n count=0.8n amptol=0.03\n"
+} -returnCodes error -match glob -result {*sets no bandsplit*}
+
+test bandsplit-3 {a commented bandsplit is not read} -body {
+    agreement::tune_bandsplit "* .param bandsplit=77.35\n.param maxstep=0.1p"
+} -returnCodes error -match glob -result {*sets no bandsplit*}
 
 test number-1 {scale suffixes} -body {
     lmap word {1.5n 2MEG 3k 4 .5u 7e-3m} {format %.4g [agreement::spice_number $word]}
