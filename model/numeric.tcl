@@ -74,36 +74,36 @@ proc numeric::solve {matrix vector} {
 }
 
 # Least squares by the normal equations. The columns are scaled to unit norm first, so that
-# basis functions of very different size stay well conditioned.
+# basis functions of very different size stay well conditioned. Every sum runs over the rows in
+# order, column by column.
+proc numeric::dot {a b} {
+    set sum 0.0
+    foreach x $a y $b {
+        set sum [expr {$sum + $x * $y}]
+    }
+    return $sum
+}
+
 proc numeric::lsq {rows targets} {
     set count [llength [lindex $rows 0]]
-    set scales [lrepeat $count 0.0]
-    foreach row $rows {
-        set index 0
-        foreach value $row {
-            lset scales $index [expr {[lindex $scales $index] + $value * $value}]
-            incr index
-        }
-    }
-    set scales [lmap value $scales {expr {$value > 0 ? sqrt($value) : 1.0}}]
-    set normal {}
+    set scales {}
+    set scaled {}
     for {set i 0} {$i < $count} {incr i} {
-        lappend normal [lrepeat $count 0.0]
+        set column [lmap row $rows {lindex $row $i}]
+        set sum [dot $column $column]
+        set scale [expr {$sum > 0 ? sqrt($sum) : 1.0}]
+        lappend scales $scale
+        lappend scaled [lmap value $column {expr {$value / $scale}}]
     }
-    set right [lrepeat $count 0.0]
-    foreach row $rows target $targets {
-        set scaled [lmap value $row scale $scales {expr {$value / $scale}}]
-        for {set i 0} {$i < $count} {incr i} {
-            set a [lindex $scaled $i]
-            lset right $i [expr {[lindex $right $i] + $a * $target}]
-            for {set j $i} {$j < $count} {incr j} {
-                lset normal $i $j [expr {[lindex $normal $i $j] + $a * [lindex $scaled $j]}]
-            }
-        }
-    }
+    set normal [lrepeat $count [lrepeat $count 0.0]]
+    set right {}
     for {set i 0} {$i < $count} {incr i} {
-        for {set j 0} {$j < $i} {incr j} {
-            lset normal $i $j [lindex $normal $j $i]
+        set a [lindex $scaled $i]
+        lappend right [dot $a $targets]
+        for {set j $i} {$j < $count} {incr j} {
+            set sum [dot $a [lindex $scaled $j]]
+            lset normal $i $j $sum
+            lset normal $j $i $sum
         }
         lset normal $i $i [expr {[lindex $normal $i $i] * (1 + 1e-10) + 1e-14}]
     }
