@@ -12,7 +12,9 @@ ANDOC start-up after a supply step
 * RUN LENGTHS
 * probe: short op-started runs that rank the candidates for the least gain margin
 * reference: op-started, settled if its last two windows agree within amptol
-.param proberun=0.5n refrun=1.5n refwindow=0.3n amptol=0.03 steprun=2.5n
+* supply step: stopped once the output has passed 90% of its reference and plotrun has passed,
+* the span of the datasheet's start-up plot; steprun bounds a run that never gets there
+.param proberun=0.5n refrun=1.5n refwindow=0.3n amptol=0.03 steprun=2.5n plotrun=1.5n
 
 * STARTS
 * The op-started runs take a 2 ps kick at 10 ps in place of the noise seed, because every seed
@@ -34,6 +36,7 @@ ANDOC start-up after a supply step
 .csparam refstart={refrun-2*refwindow}
 .csparam amptol={amptol}
 .csparam steprun={steprun}
+.csparam plotrun={plotrun}
 .csparam edge={edge}
 .csparam probekick={probekick}
 .csparam refkick={refkick}
@@ -64,10 +67,19 @@ bholdan xdut.xcore.xvaractor_gan 0 i = v(xdut.xcore.xvaractor_gan)*0.5*(1-tanh((
 bholdbp xdut.xcore.xvaractor_gbp xdut.vgate i = v(xdut.xcore.xvaractor_gbp,xdut.vgate)*0.5*(1-tanh((time-150p)/10p))*(1-{step})
 bholdbn xdut.xcore.xvaractor_gbn xdut.vgate i = v(xdut.xcore.xvaractor_gbn,xdut.vgate)*0.5*(1-tanh((time-150p)/10p))*(1-{step})
 
+* BAND
+* band 0, the step's capacitors depleted
+vband bsource 0 0
+rband bsource band 1k
+
 * DUT AND LOADS
-xdut vtune iref outp outn vdd 0 vco
+xdut vtune band iref outp outn vdd 0 vco
 rloadp outp 0 50
 rloadn outn 0 50
+
+* OUTPUT SENSE
+* differential output as a node, because a stop condition takes no expression
+bsense outdiff 0 v = v(outp)-v(outn)
 
 * NOISE SEED AND KICK
 * With commonseed = 1 the n base takes a copy of the p base's current, a pure common-mode seed.
@@ -85,7 +97,7 @@ ikick xdut.basen xdut.basep dc 0 pulse(0 {kick} 10p 0.5p 0.5p 1.5p)
 rtie xdut.basep xdut.basen {commonseed > 0.5 ? 1m : 1T}
 
 .control
-save v(xdut.basep) v(xdut.basen) v(outp) v(outn)
+save v(xdut.basep) v(xdut.basen) v(outp) v(outn) v(outdiff)
 
 * Vectors made before the first run live in the constant plot and outlast every reset.
 let vt = 0
@@ -100,7 +112,7 @@ let startups = vector(2)*0
 let unsettled = 0
 let missed = 0
 let point = 0
-let stepgrid = vector(2500)*1p
+let stepgrid = vector(1500)*1p
 
 * LEAST GAIN MARGIN
 * The weakest tuning voltage moves with the corner, so the deck ranks the grid
@@ -176,7 +188,12 @@ repeat 2
   let vt = tunings[point]
   alterparam tuning=$&vt
   reset
+  let stoplevel = 0.9*settled[point]
+  stop when v(outdiff) > $&stoplevel when time > $&plotrun
   tran 0.05p $&steprun 0 0.05p
+  * delete clears the saves with the stop, so they are given again
+  delete all
+  save v(xdut.basep) v(xdut.basen) v(outp) v(outn) v(outdiff)
   let vout = v(outp)-v(outn)
   let target = 0.9*settled[point]
   let t90 = 0
