@@ -72,6 +72,7 @@ if {[catch {tank::tuning $fit $coarse} frequencies]} {
     fail $frequencies
 }
 puts "Tank model at $::env(SIGNOFF_CORNER) in band $band, fitted from the extracted core's block simulations:"
+puts "  model frequency less the transistors' driven balance: [join [lmap vtune $tank::drive_vtunes offset [dict get $fit balance_offsets_mhz] {format {%.1f MHz at %.1f V} $offset $vtune}] {, }]"
 foreach vtune $coarse frequency $frequencies {
     puts [format "  vtune %.3f V  f %.3f GHz" $vtune [expr {$frequency / 1e9}]]
 }

@@ -825,11 +825,14 @@ proc tank::term_step {parameters transistor_points model_points conductance} {
 }
 
 # A trial g3 whose model run stalls is refused, not taken; the fitted model must still run.
+# Each run is kept by its g3, so that the best one need not run again.
 proc tank::large_signal_cost {parameters transistor_points osdi vdd conductance g3} {
+    variable trial_runs
     set trial [dict merge $parameters [dict create g3 $g3 gb2 0.0 cb2 0.0 ge2 0.0 ce2 0.0]]
     if {[catch {model_drive $trial $osdi $vdd} model]} {
         return 1e12
     }
+    dict set trial_runs $g3 $model
     lindex [term_step $trial $transistor_points $model $conductance] 1
 }
 
@@ -842,6 +845,7 @@ proc tank::fit_large_signal {parameters transistors osdi vdd {runs 10}} {
     dict for {vtune points} $transistors {
         dict set transistor_points $vtune [oscillation_point $points $conductance]
     }
+    variable trial_runs [dict create]
     set g1 [dict get $parameters g1]
     set low [expr {$g1 / 3.0}]
     set high [expr {$g1 * 10.0}]
@@ -866,10 +870,14 @@ proc tank::fit_large_signal {parameters transistors osdi vdd {runs 10}} {
             set right_cost [{*}$cost $right]
         }
     }
-    set fitted [dict merge $parameters [dict create g3 [expr {$left_cost < $right_cost ? $left : $right}] \
-        gb2 0.0 cb2 0.0 ge2 0.0 ce2 0.0]]
+    set g3 [expr {$left_cost < $right_cost ? $left : $right}]
+    set fitted [dict merge $parameters [dict create g3 $g3 gb2 0.0 cb2 0.0 ge2 0.0 ce2 0.0]]
     # A step whose model no longer runs is taken back, and the fit stops there.
-    set model [model_drive $fitted $osdi $vdd]
+    if {[dict exists $trial_runs $g3]} {
+        set model [dict get $trial_runs $g3]
+    } else {
+        set model [model_drive $fitted $osdi $vdd]
+    }
     for {set step 0} {$step < 3} {incr step} {
         lassign [term_step $fitted $transistor_points $model $conductance] terms
         set trial $fitted
@@ -975,19 +983,38 @@ proc tank::calibrate {parameters transistors osdi vdd {steps 3}} {
         lappend targets [balance_frequency [expr {$susceptance / $omega}] $parameters]
     }
     set frequencies [tuning [dict create card [card tank_fit $parameters] osdi $osdi vdd $vdd] $drive_vtunes]
+
+    # JACOBIAN BY DIFFERENCES
+    set rows {}
+    foreach name {cb cb2} change {1e-15 2e-15} {
+        set trial [dict replace $parameters $name [expr {[dict get $parameters $name] + $change}]]
+        set moved [tuning [dict create card [card tank_fit $trial] osdi $osdi vdd $vdd] $drive_vtunes]
+        lappend rows [lmap a $moved b $frequencies {expr {($a - $b) / $change}}]
+    }
+    set jacobian [lmap k [lsearch -all $drive_vtunes *] {list [lindex $rows 0 $k] [lindex $rows 1 $k]}]
+
+    # NEWTON STEPS
+    # The Jacobian is not taken again at each step but updated from the step's own change
+    # (Broyden), which saves two model runs a step.
     for {set step 0} {$step < $steps} {incr step} {
-        set rows {}
-        foreach name {cb cb2} change {1e-15 2e-15} {
-            set trial [dict replace $parameters $name [expr {[dict get $parameters $name] + $change}]]
-            set moved [tuning [dict create card [card tank_fit $trial] osdi $osdi vdd $vdd] $drive_vtunes]
-            lappend rows [lmap a $moved b $frequencies {expr {($a - $b) / $change}}]
-        }
-        set jacobian [lmap k [lsearch -all $drive_vtunes *] {list [lindex $rows 0 $k] [lindex $rows 1 $k]}]
         set errors [lmap target $targets frequency $frequencies {expr {$target - $frequency}}]
         lassign [numeric::lsq $jacobian $errors] dcb dcb2
+        set before [list [dict get $parameters cb] [dict get $parameters cb2]]
         dict set parameters cb [expr {max(0.0, [dict get $parameters cb] + $dcb)}]
         dict set parameters cb2 [expr {[dict get $parameters cb2] + $dcb2}]
-        set frequencies [tuning [dict create card [card tank_fit $parameters] osdi $osdi vdd $vdd] $drive_vtunes]
+        set moved [tuning [dict create card [card tank_fit $parameters] osdi $osdi vdd $vdd] $drive_vtunes]
+        lassign [lmap after [list [dict get $parameters cb] [dict get $parameters cb2]] value $before {
+            expr {$after - $value}
+        }] dp1 dp2
+        set norm [expr {$dp1 * $dp1 + $dp2 * $dp2}]
+        if {$norm > 0} {
+            set jacobian [lmap row $jacobian a $moved b $frequencies {
+                lassign $row j1 j2
+                set miss [expr {($a - $b) - ($j1 * $dp1 + $j2 * $dp2)}]
+                list [expr {$j1 + $miss * $dp1 / $norm}] [expr {$j2 + $miss * $dp2 / $norm}]
+            }]
+        }
+        set frequencies $moved
     }
     set offsets [lmap target $targets frequency $frequencies {expr {($frequency - $target) / 1e6}}]
     list $parameters $targets $offsets
