@@ -540,7 +540,7 @@ proc tank::drive_fundamentals {output} {
         set step 0
         set to [expr {$drive_settle + $drive_step - 1e-12}]
         set from [expr {$to - $window}]
-        set sums [lrepeat 6 0.0]
+        lassign {0.0 0.0 0.0 0.0 0.0 0.0} s1 s2 s3 s4 s5 s6
         set previous ""
         foreach line [lrange $lines 1 end] {
             if {[llength $line] != 4 || ![string is double -strict [lindex $line 0]]} {
@@ -554,33 +554,46 @@ proc tank::drive_fundamentals {output} {
                 if {$previous eq ""} {
                     error "$path: no samples between $from and $to s"
                 }
-                lappend rows [concat $vtune [lindex $drive_amplitudes $step] [lmap sum $sums {expr {2 * $sum / $window}}]]
+                lappend rows [concat $vtune [lindex $drive_amplitudes $step] \
+                    [lmap sum [list $s1 $s2 $s3 $s4 $s5 $s6] {expr {2 * $sum / $window}}]]
                 incr step
                 if {$step == [llength $drive_amplitudes]} {
                     break
                 }
                 set to [expr {$drive_settle + ($step + 1) * $drive_step - 1e-12}]
                 set from [expr {$to - $window}]
-                set sums [lrepeat 6 0.0]
+                lassign {0.0 0.0 0.0 0.0 0.0 0.0} s1 s2 s3 s4 s5 s6
                 set previous ""
                 continue
             }
+
+            # trapezoids of the six products with the drive's sine and cosine
             set sine [expr {sin($omega * $time)}]
             set cosine [expr {cos($omega * $time)}]
-            set values [list [expr {$base * $sine}] [expr {$base * $cosine}] [expr {$emitter * $sine}] \
-                [expr {$emitter * $cosine}] [expr {-$current * $sine}] [expr {-$current * $cosine}]]
+            set v1 [expr {$base * $sine}]
+            set v2 [expr {$base * $cosine}]
+            set v3 [expr {$emitter * $sine}]
+            set v4 [expr {$emitter * $cosine}]
+            set v5 [expr {-$current * $sine}]
+            set v6 [expr {-$current * $cosine}]
             if {$previous ne ""} {
-                lassign $previous last_time last_values
-                set width [expr {$time - $last_time}]
-                set sums [lmap sum $sums value $values last $last_values {expr {$sum + 0.5 * $width * ($value + $last)}}]
+                set width [expr {$time - $previous}]
+                set s1 [expr {$s1 + 0.5 * $width * ($v1 + $l1)}]
+                set s2 [expr {$s2 + 0.5 * $width * ($v2 + $l2)}]
+                set s3 [expr {$s3 + 0.5 * $width * ($v3 + $l3)}]
+                set s4 [expr {$s4 + 0.5 * $width * ($v4 + $l4)}]
+                set s5 [expr {$s5 + 0.5 * $width * ($v5 + $l5)}]
+                set s6 [expr {$s6 + 0.5 * $width * ($v6 + $l6)}]
             }
-            set previous [list $time $values]
+            set previous $time
+            lassign [list $v1 $v2 $v3 $v4 $v5 $v6] l1 l2 l3 l4 l5 l6
         }
         if {$step < [llength $drive_amplitudes]} {
             if {$previous eq ""} {
                 error "$path: the waveform ends before the last drive step"
             }
-            lappend rows [concat $vtune [lindex $drive_amplitudes $step] [lmap sum $sums {expr {2 * $sum / $window}}]]
+            lappend rows [concat $vtune [lindex $drive_amplitudes $step] \
+                [lmap sum [list $s1 $s2 $s3 $s4 $s5 $s6] {expr {2 * $sum / $window}}]]
         }
         incr index
     }
