@@ -611,7 +611,9 @@ signoff/vco.toml startup`` at tt and slow_hot, on the schematic with the band st
 
 Each reference amplitude comes from a 1.5 ns op-started run and counts only if
 the output peak over its last 0.3 ns is within 3% of the peak over the 0.3 ns
-before. Otherwise, or if a 2.5 ns supply-step run never reaches 90% of it,
+before. A supply-step run stops at the first time point after 1.5 ns, the span
+of the datasheet's plot, where the output exceeds 90% of that amplitude, and
+lasts at most 2.5 ns. If it never gets there, or the reference did not settle,
 t90_ns prints no value. In the runs above the two windows agreed within
 0.06%. The same reference runs give the base common mode against the
 differential mode, peak to peak (cm_pp_ratio_db) and at the fundamental
@@ -684,6 +686,24 @@ the swing, and the buffer's input. With the emitters held at RF the
 base-emitter capacitance stays at 137 fF within 1 fF from 0.05 to 0.54 V of
 v_be (hand-run driven deck, tt, 0.9 V), so the pair's diffusion charge (tau)
 is left at zero.
+
+Band of the fit
+~~~~~~~~~~~~~~~
+
+The model and agreement benches fit and judge the tank in the band that a PLL
+calibration would choose at the corner. Each bench first counts the
+transistors at 0.2 and 1.6 V in band 0, with the tune deck's step and timing,
+and takes band 1 when the mean of the two counts lies above the tune deck's
+``bandsplit`` (77.35 GHz). The fit's core decks then drive the band pin from
+gnd or vdd through 1 kohm, as the other benches do.
+
+The band step hangs on the bases, so its capacitance and loss enter the fit
+through the core's measured base admittance (cb and gb) and its driven run,
+and the calibration to the transistors' balance moves cb with them. The model
+therefore has no term of its own for the step. The fit finds the varactors
+as the hv pMOS whose source and drain are on vtune, which leaves out the
+step's pMOS on the band pin. In band 0 the agreement bench takes the two
+counts as the ends of its curve, and in band 1 it runs all nine points.
 
 Agreement with the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1774,3 +1794,11 @@ operating point, 4 ns each, plus up to four 250-period runs at the flat end:
 slow_hot and 32.3 at slow_cold. It runs as one job a corner and sets the
 critical path of CI now. The planted varactor-bias slip reruns the model
 bench at every corner.
+
+After the cuts that the README lists, the fit's time at tt goes to the driven
+run of the core (about a third), the model drives of the g3 search and the
+Gauss-Newton steps (another third), and the model tuning runs and the Tcl
+arithmetic. Two trials for a further cut, hand-run in the model bench's run
+folders: a g3 search of six drives moved the model's nine frequencies at
+slow_hot by at most 2 MHz against eight, and a model drive at reltol 1e-3 was
+not faster than at 1e-4.

@@ -142,3 +142,16 @@ The `.ci/run` of this tree on a clean clone, with an empty HOME and a copy of sh
 The specification's aim of 30 minutes and the project's own bound of 180 CPU minutes are both missed. The two fits of the tank model at every corner (one in the model bench, one in the agreement bench, about 7 CPU minutes each) and the startup bench's 13 runs make up most of it. A tank-model drive at 0.2 ps instead of 0.1 ps would have saved about 35 minutes, but at slow_hot the driven model's input conductance then no longer crossed the inductor's, so the fit failed there, and the step stays at 0.1 ps.
 
 The transistor transients start from a kick instead of the noise seed, whose breakpoints every 0.1 ps restarted the integrator for the whole run, and count 50 periods from 2 ns instead of 5.5 ns. Gear at 0.1 ps costs about half as much as trapezoidal at 50 fs. The agreement bench no longer extends flat intervals to 250 periods, the startup bench's seed samples every 0.5 ps and its op-started runs start from kicks, and the varactor-bias slip runs the bias bench instead of the model bench. Benches share no results, so the model and agreement benches each fit the tank model, which is now the largest part. On a 2-core machine CI would take about 110 minutes if the benches kept both cores busy, an estimate from the CPU time, not a run, against CI's 120 minutes.
+
+For the band step the fit and the startup bench were cut without moving their figures. The varactor least squares sums whole columns in row order, its simplex stops at 700 and 350 evaluations, the g3 search drives the model eight times and keeps each run so that the best one is not driven again, and the calibration updates its Jacobian from each step (Broyden) instead of taking it again, which leaves six model tuning runs of ten. Each supply-step run of the startup bench stops at the first point after 1.5 ns where the output exceeds 90% of its reference. The model and agreement benches now also count the transistors twice in band 0 to choose the band. CPU seconds (user and system, /usr/bin/time around `signoff sim`, one run, beside other workers' decks) on the schematic devices with the wiring capacitance of the layout before the band step, which stands in for the extraction until the step is drawn:
+
+| bench | corner | before | after | figures, before and after |
+|---|---|---|---|---|
+| model | tt | 302 | 206 | band 0; the nine model frequencies agree within 1 MHz; kvco_ratio has no value, because the model's curve tops at 76.55 GHz |
+| model | slow_hot | 234 | 197 | band 0; within 2 MHz; no value, the curve tops at 73.87 GHz |
+| agreement | tt | 355 | 280 | frequency_error_mhz 310.52 and 310.62, kvco_error_pct 52.81 and 52.81 |
+| agreement | slow_hot | 331 | 284 | frequency_error_mhz 380.79 and 381.39; kvco_error_pct has no value, the interval from 0.2 to 0.375 V is not decided |
+| startup, no samples | tt | 62.5 | 48.9 | t90_ns 0.880, cm_pp_ratio_db -30.6, cm_fund_ratio_db -63.3, cm_seed_growth_db -0.22 in both |
+| startup, no samples | slow_hot | 65.1 | 48.2 | t90_ns 1.130, cm_pp_ratio_db -34.4, cm_fund_ratio_db -62.9, cm_seed_growth_db -4.81 in both |
+
+The "before" runs of the model and agreement benches already count for the band choice (about 30 s). The fit itself went from about 220 to 140 s at tt: the driven run of the core (about 50 s) is unchanged, the model drives went from 89 to 53 s, the model tuning runs of the calibration from about 29 to 15 s and the Tcl arithmetic from about 50 to 20 s. Scaled by these ratios, the CI run's 220.9 CPU minutes would become about 185 before the band choice's runs, and about 190 with the model bench's two counts at each corner, so the bound of 180 is still missed. This is an estimate from single runs, not a CI run.
