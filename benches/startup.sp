@@ -188,6 +188,8 @@ repeat 2
   let vt = tunings[point]
   alterparam tuning=$&vt
   reset
+  * A met stop ends the run with "Too many iterations without convergence" in the log, which
+  * here means only that the stop came before steprun.
   let stoplevel = 0.9*settled[point]
   stop when v(outdiff) > $&stoplevel when time > $&plotrun
   tran 0.05p $&steprun 0 0.05p
