@@ -10,6 +10,8 @@ namespace eval tank {
     variable drive_amplitudes {0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0}
     variable drive_step 0.4e-9
     variable drive_settle 0.4e-9
+    variable g3_runs 8                 ;# model drives of the g3 search
+    variable deck_cpu [dict create]   ;# CPU seconds of each deck name, summed
 }
 
 # SIMULATION
@@ -29,12 +31,32 @@ proc tank::write_text {path text} {
     close $channel
 }
 
+# utime, stime, cutime and cstime of this process, children included once waited for
+proc tank::cpu_seconds {} {
+    variable clock_ticks
+    if {![info exists clock_ticks]} {
+        if {[catch {exec getconf CLK_TCK} clock_ticks] || ![string is integer -strict $clock_ticks]} {
+            error "no clock tick rate for the CPU time ($clock_ticks)"
+        }
+    }
+    set stat [read_text /proc/self/stat]
+    set fields [split [string trim [string range $stat [string last ")" $stat]+2 end]]]
+    expr {double([tcl::mathop::+ {*}[lrange $fields 11 14]]) / $clock_ticks}
+}
+
 proc tank::run_deck {name text} {
+    variable deck_cpu
     write_text $name.sp $text
     file delete -force $name.log
+    set before [cpu_seconds]
     if {[catch {exec ngspice -b $name.sp >& $name.log} message]} {
         error "ngspice failed on $name ($message), see [file join [pwd] $name.log]"
     }
+    set spent [expr {[cpu_seconds] - $before}]
+    if {[dict exists $deck_cpu $name]} {
+        set spent [expr {$spent + [dict get $deck_cpu $name]}]
+    }
+    dict set deck_cpu $name $spent
     set log [read_text $name.log]
     foreach pattern {{\merror\M} {no such} {not available} {timestep too small} {failed} {out of interval}} {
         if {[regexp -nocase -line "^.*$pattern.*\$" $log line]} {
@@ -109,7 +131,8 @@ proc tank::core_devices {netlist} {
     set units {}
     set gates {}
     foreach line $lines {
-        if {[lsearch -exact $line sg13_hv_pmos] == 5} {
+        # the band step's pMOS has its source and drain on band, so only those on vtune are varactors
+        if {[lsearch -exact $line sg13_hv_pmos] == 5 && [lindex $line 1] eq "vtune"} {
             lassign $line name drain gate source bulk
             dict lappend units $gate $line
             if {[lsearch -exact $gates $gate] < 0} {
@@ -247,26 +270,24 @@ proc tank::threshold {vbs vt0 gam phi} {
 }
 
 # basis of the gate-channel capacitance: flat part in vbs, three steps with a vbs slope each
+# The threshold and logistic procs are written out inline here, because the simplex calls these
+# rows for every sample at every step.
 proc tank::capacitance_row {u vbs shape} {
     lassign $shape vt0 gam phi dx1 dx2 dx3 wx1 wx2 wx3
-    set x [expr {$u - [threshold $vbs $vt0 $gam $phi]}]
-    set row [list 1.0 $vbs [expr {$vbs * $vbs}]]
-    foreach dx [list $dx1 $dx2 $dx3] wx [list $wx1 $wx2 $wx3] {
-        set step [logistic [expr {($x - $dx) / $wx}]]
-        lappend row $step [expr {$step * $vbs}]
-    }
-    return $row
+    set x [expr {$u - ($vt0 + $gam * (sqrt($phi + max($vbs, -0.9 * $phi)) - sqrt($phi)))}]
+    set step1 [expr {0.5 * (1 + tanh(($x - $dx1) / $wx1))}]
+    set step2 [expr {0.5 * (1 + tanh(($x - $dx2) / $wx2))}]
+    set step3 [expr {0.5 * (1 + tanh(($x - $dx3) / $wx3))}]
+    list 1.0 $vbs [expr {$vbs * $vbs}] $step1 [expr {$step1 * $vbs}] $step2 [expr {$step2 * $vbs}] \
+        $step3 [expr {$step3 * $vbs}]
 }
 
 proc tank::conductance_row {u vbs threshold_shape steps} {
     lassign $threshold_shape vt0 gam phi
     lassign $steps ex1 ex2 ex3 wg1 wg2 wg3
-    set x [expr {$u - [threshold $vbs $vt0 $gam $phi]}]
-    set row [list 1.0 $vbs]
-    foreach ex [list $ex1 $ex2 $ex3] wg [list $wg1 $wg2 $wg3] {
-        lappend row [logistic [expr {($x - $ex) / $wg}]]
-    }
-    return $row
+    set x [expr {$u - ($vt0 + $gam * (sqrt($phi + max($vbs, -0.9 * $phi)) - sqrt($phi)))}]
+    list 1.0 $vbs [expr {0.5 * (1 + tanh(($x - $ex1) / $wg1))}] [expr {0.5 * (1 + tanh(($x - $ex2) / $wg2))}] \
+        [expr {0.5 * (1 + tanh(($x - $ex3) / $wg3))}]
 }
 
 proc tank::shape_valid {shape} {
@@ -319,16 +340,18 @@ proc tank::fit_varactor {table} {
         lappend depletion [list [expr {-($u + $vbs)}] [expr {1e15 * $ywi / $omega}]]
     }
 
+    # The simplex has settled well within its counts: at tt, 700 and 350 evaluations give the
+    # unit's capacitance within 0.1 aF of 1200 and 600.
     set start {0.48 0.95 1.08 0.14 0.37 0.77 0.09 0.19 0.39}
     set steps {0.1 0.1 0.2 0.05 0.05 0.1 0.03 0.05 0.1}
-    lassign [numeric::minimise [list tank::capacitance_cost $points] $start $steps 1200] shape capacitance_rms
+    lassign [numeric::minimise [list tank::capacitance_cost $points] $start $steps 700] shape capacitance_rms
     set rows [lmap point $points {capacitance_row [lindex $point 0] [lindex $point 1] $shape}]
     set coefficients [numeric::lsq $rows [lmap point $points {lindex $point 2}]]
 
     set threshold_shape [lrange $shape 0 2]
     set start [concat [lrange $shape 3 8]]
     set steps {0.05 0.05 0.1 0.03 0.05 0.1}
-    lassign [numeric::minimise [list tank::conductance_cost $points $threshold_shape] $start $steps 600] \
+    lassign [numeric::minimise [list tank::conductance_cost $points $threshold_shape] $start $steps 350] \
         conductance_steps conductance_rms
     set rows [lmap point $points {conductance_row [lindex $point 0] [lindex $point 1] $threshold_shape $conductance_steps}]
     set conductances [numeric::lsq $rows [lmap point $points {lindex $point 3}]]
@@ -403,18 +426,22 @@ proc tank::passives_deck {segments} {
 # The whole VCO but its loads sets the operating point. For the .ac the inductors are taken out
 # and the bases and emitters are held at their operating voltages by sources that carry the AC
 # drive, so that the pair's two-port admittance per side is read directly.
-proc tank::circuit_lines {vdd vtune} {
+proc tank::circuit_lines {vdd vtune band} {
     variable reference
+    if {$band ni {0 1}} {
+        error "band '$band' is neither 0 nor 1"
+    }
     list "vsupply vdd 0 $vdd" "ireference 0 iref $reference" "vtunesource vtune 0 $vtune" \
-        "xcore basep basen emitp emitn vtune vgate iref vdd 0 vco_core" \
+        "xcore basep basen emitp emitn vtune vgate band iref vdd 0 vco_core" \
         "xvgate vgate vdd 0 varactor_bias" \
         "xbuffer basep basen outp outn vdd 0 buffer" \
-        "rloadp outp 0 50" "rloadn outn 0 50"
+        "rloadp outp 0 50" "rloadn outn 0 50" \
+        "vband bsource 0 [expr {$band ? $vdd : 0}]" "rband bsource band 1k"
 }
 
-proc tank::operating_deck {vdd} {
+proc tank::operating_deck {vdd band} {
     set deck [deck_head "core operating point"]
-    lappend deck {*}[circuit_lines $vdd 0.9]
+    lappend deck {*}[circuit_lines $vdd 0.9 $band]
     lappend deck "xbias vbias vdd 0 base_bias" {*}[tank_lines]
     lappend deck ".control" "op" "let vbase = v(basep)" "let vemitter = v(emitp)" "let vgate = v(vgate)"
     lappend deck "echo \"vbase vemitter vgate\" > operating.txt"
@@ -423,12 +450,12 @@ proc tank::operating_deck {vdd} {
     join $deck \n
 }
 
-proc tank::admittance_deck {vdd operating} {
+proc tank::admittance_deck {vdd operating band} {
     variable frequency
     variable fit_vtunes
     lassign $operating vbase vemitter
     set deck [deck_head "core two-port admittance"]
-    lappend deck {*}[circuit_lines $vdd 0.9]
+    lappend deck {*}[circuit_lines $vdd 0.9 $band]
     lappend deck "vbp basep 0 dc $vbase ac 0.5" "vbn basen 0 dc $vbase ac 0.5 180" \
         "vep emitp 0 dc $vemitter ac 0" "ven emitn 0 dc $vemitter ac 0 180"
     lappend deck ".control" "echo \"drive vtune ybr ybi yer yei\" > admittance.txt"
@@ -513,7 +540,7 @@ proc tank::drive_fundamentals {output} {
         set step 0
         set to [expr {$drive_settle + $drive_step - 1e-12}]
         set from [expr {$to - $window}]
-        set sums [lrepeat 6 0.0]
+        lassign {0.0 0.0 0.0 0.0 0.0 0.0} s1 s2 s3 s4 s5 s6
         set previous ""
         foreach line [lrange $lines 1 end] {
             if {[llength $line] != 4 || ![string is double -strict [lindex $line 0]]} {
@@ -527,33 +554,46 @@ proc tank::drive_fundamentals {output} {
                 if {$previous eq ""} {
                     error "$path: no samples between $from and $to s"
                 }
-                lappend rows [concat $vtune [lindex $drive_amplitudes $step] [lmap sum $sums {expr {2 * $sum / $window}}]]
+                lappend rows [concat $vtune [lindex $drive_amplitudes $step] \
+                    [lmap sum [list $s1 $s2 $s3 $s4 $s5 $s6] {expr {2 * $sum / $window}}]]
                 incr step
                 if {$step == [llength $drive_amplitudes]} {
                     break
                 }
                 set to [expr {$drive_settle + ($step + 1) * $drive_step - 1e-12}]
                 set from [expr {$to - $window}]
-                set sums [lrepeat 6 0.0]
+                lassign {0.0 0.0 0.0 0.0 0.0 0.0} s1 s2 s3 s4 s5 s6
                 set previous ""
                 continue
             }
+
+            # trapezoids of the six products with the drive's sine and cosine
             set sine [expr {sin($omega * $time)}]
             set cosine [expr {cos($omega * $time)}]
-            set values [list [expr {$base * $sine}] [expr {$base * $cosine}] [expr {$emitter * $sine}] \
-                [expr {$emitter * $cosine}] [expr {-$current * $sine}] [expr {-$current * $cosine}]]
+            set v1 [expr {$base * $sine}]
+            set v2 [expr {$base * $cosine}]
+            set v3 [expr {$emitter * $sine}]
+            set v4 [expr {$emitter * $cosine}]
+            set v5 [expr {-$current * $sine}]
+            set v6 [expr {-$current * $cosine}]
             if {$previous ne ""} {
-                lassign $previous last_time last_values
-                set width [expr {$time - $last_time}]
-                set sums [lmap sum $sums value $values last $last_values {expr {$sum + 0.5 * $width * ($value + $last)}}]
+                set width [expr {$time - $previous}]
+                set s1 [expr {$s1 + 0.5 * $width * ($v1 + $l1)}]
+                set s2 [expr {$s2 + 0.5 * $width * ($v2 + $l2)}]
+                set s3 [expr {$s3 + 0.5 * $width * ($v3 + $l3)}]
+                set s4 [expr {$s4 + 0.5 * $width * ($v4 + $l4)}]
+                set s5 [expr {$s5 + 0.5 * $width * ($v5 + $l5)}]
+                set s6 [expr {$s6 + 0.5 * $width * ($v6 + $l6)}]
             }
-            set previous [list $time $values]
+            set previous $time
+            lassign [list $v1 $v2 $v3 $v4 $v5 $v6] l1 l2 l3 l4 l5 l6
         }
         if {$step < [llength $drive_amplitudes]} {
             if {$previous eq ""} {
                 error "$path: the waveform ends before the last drive step"
             }
-            lappend rows [concat $vtune [lindex $drive_amplitudes $step] [lmap sum $sums {expr {2 * $sum / $window}}]]
+            lappend rows [concat $vtune [lindex $drive_amplitudes $step] \
+                [lmap sum [list $s1 $s2 $s3 $s4 $s5 $s6] {expr {2 * $sum / $window}}]]
         }
         incr index
     }
@@ -563,11 +603,12 @@ proc tank::drive_fundamentals {output} {
 # The operating point is solved at vtune = 0 and the tuning voltage ramps in over 50 ps while
 # the varactor gates are held until 150 ps, as in the tune bench: at the hot corners the RF
 # model's charge states do not start from the operating point and the tail HBTs stall.
-proc tank::drive_deck {vdd operating segments} {
+proc tank::drive_deck {vdd operating segments band} {
     lassign $operating vbase vemitter
     set deck [deck_head "core driven by a stepped amplitude"]
-    lappend deck {*}[lrange [circuit_lines $vdd 0.0] 0 1] "vtarget target 0 0" \
-        "bvtune vtune 0 v = v(target)*min(time/50p, 1)" {*}[lrange [circuit_lines $vdd 0.0] 3 end]
+    set circuit [circuit_lines $vdd 0.0 $band]
+    lappend deck {*}[lrange $circuit 0 1] "vtarget target 0 0" \
+        "bvtune vtune 0 v = v(target)*min(time/50p, 1)" {*}[lrange $circuit 3 end]
     set fade "0.5*(1-tanh((time-150p)/10p))"
     foreach segment {early late} bias {0 vgate} {
         foreach gate [dict get $segments $segment gates] {
@@ -800,23 +841,28 @@ proc tank::term_step {parameters transistor_points model_points conductance} {
 }
 
 # A trial g3 whose model run stalls is refused, not taken; the fitted model must still run.
+# Each run is kept by its g3, so that the best one need not run again.
 proc tank::large_signal_cost {parameters transistor_points osdi vdd conductance g3} {
+    variable trial_runs
     set trial [dict merge $parameters [dict create g3 $g3 gb2 0.0 cb2 0.0 ge2 0.0 ce2 0.0]]
     if {[catch {model_drive $trial $osdi $vdd} model]} {
         return 1e12
     }
+    dict set trial_runs $g3 $model
     lindex [term_step $trial $transistor_points $model $conductance] 1
 }
 
 # g3 by a golden-section search over a fixed count of model runs, then Gauss-Newton steps on
 # the amplitude terms with the model run in full each time
-proc tank::fit_large_signal {parameters transistors osdi vdd {runs 10}} {
+proc tank::fit_large_signal {parameters transistors osdi vdd} {
     variable drive_vtunes
+    variable g3_runs
     set conductance [lindex [inductor_admittance $parameters] 0]
     set transistor_points {}
     dict for {vtune points} $transistors {
         dict set transistor_points $vtune [oscillation_point $points $conductance]
     }
+    variable trial_runs [dict create]
     set g1 [dict get $parameters g1]
     set low [expr {$g1 / 3.0}]
     set high [expr {$g1 * 10.0}]
@@ -826,7 +872,7 @@ proc tank::fit_large_signal {parameters transistors osdi vdd {runs 10}} {
     set cost [list tank::large_signal_cost $parameters $transistor_points $osdi $vdd $conductance]
     set left_cost [{*}$cost $left]
     set right_cost [{*}$cost $right]
-    for {set run 2} {$run < $runs} {incr run} {
+    for {set run 2} {$run < $g3_runs} {incr run} {
         if {$left_cost < $right_cost} {
             set high $right
             set right $left
@@ -841,10 +887,14 @@ proc tank::fit_large_signal {parameters transistors osdi vdd {runs 10}} {
             set right_cost [{*}$cost $right]
         }
     }
-    set fitted [dict merge $parameters [dict create g3 [expr {$left_cost < $right_cost ? $left : $right}] \
-        gb2 0.0 cb2 0.0 ge2 0.0 ce2 0.0]]
+    set g3 [expr {$left_cost < $right_cost ? $left : $right}]
+    set fitted [dict merge $parameters [dict create g3 $g3 gb2 0.0 cb2 0.0 ge2 0.0 ce2 0.0]]
     # A step whose model no longer runs is taken back, and the fit stops there.
-    set model [model_drive $fitted $osdi $vdd]
+    if {[dict exists $trial_runs $g3]} {
+        set model [dict get $trial_runs $g3]
+    } else {
+        set model [model_drive $fitted $osdi $vdd]
+    }
     for {set step 0} {$step < 3} {incr step} {
         lassign [term_step $fitted $transistor_points $model $conductance] terms
         set trial $fitted
@@ -950,19 +1000,38 @@ proc tank::calibrate {parameters transistors osdi vdd {steps 3}} {
         lappend targets [balance_frequency [expr {$susceptance / $omega}] $parameters]
     }
     set frequencies [tuning [dict create card [card tank_fit $parameters] osdi $osdi vdd $vdd] $drive_vtunes]
+
+    # JACOBIAN BY DIFFERENCES
+    set rows {}
+    foreach name {cb cb2} change {1e-15 2e-15} {
+        set trial [dict replace $parameters $name [expr {[dict get $parameters $name] + $change}]]
+        set moved [tuning [dict create card [card tank_fit $trial] osdi $osdi vdd $vdd] $drive_vtunes]
+        lappend rows [lmap a $moved b $frequencies {expr {($a - $b) / $change}}]
+    }
+    set jacobian [lmap k [lsearch -all $drive_vtunes *] {list [lindex $rows 0 $k] [lindex $rows 1 $k]}]
+
+    # NEWTON STEPS
+    # The Jacobian is not taken again at each step but updated from the step's own change
+    # (Broyden), which saves two model runs a step.
     for {set step 0} {$step < $steps} {incr step} {
-        set rows {}
-        foreach name {cb cb2} change {1e-15 2e-15} {
-            set trial [dict replace $parameters $name [expr {[dict get $parameters $name] + $change}]]
-            set moved [tuning [dict create card [card tank_fit $trial] osdi $osdi vdd $vdd] $drive_vtunes]
-            lappend rows [lmap a $moved b $frequencies {expr {($a - $b) / $change}}]
-        }
-        set jacobian [lmap k [lsearch -all $drive_vtunes *] {list [lindex $rows 0 $k] [lindex $rows 1 $k]}]
         set errors [lmap target $targets frequency $frequencies {expr {$target - $frequency}}]
         lassign [numeric::lsq $jacobian $errors] dcb dcb2
+        set before [list [dict get $parameters cb] [dict get $parameters cb2]]
         dict set parameters cb [expr {max(0.0, [dict get $parameters cb] + $dcb)}]
         dict set parameters cb2 [expr {[dict get $parameters cb2] + $dcb2}]
-        set frequencies [tuning [dict create card [card tank_fit $parameters] osdi $osdi vdd $vdd] $drive_vtunes]
+        set moved [tuning [dict create card [card tank_fit $parameters] osdi $osdi vdd $vdd] $drive_vtunes]
+        lassign [lmap after [list [dict get $parameters cb] [dict get $parameters cb2]] value $before {
+            expr {$after - $value}
+        }] dp1 dp2
+        set norm [expr {$dp1 * $dp1 + $dp2 * $dp2}]
+        if {$norm > 0} {
+            set jacobian [lmap row $jacobian a $moved b $frequencies {
+                lassign $row j1 j2
+                set miss [expr {($a - $b) - ($j1 * $dp1 + $j2 * $dp2)}]
+                list [expr {$j1 + $miss * $dp1 / $norm}] [expr {$j2 + $miss * $dp2 / $norm}]
+            }]
+        }
+        set frequencies $moved
     }
     set offsets [lmap target $targets frequency $frequencies {expr {($frequency - $target) / 1e6}}]
     list $parameters $targets $offsets
@@ -971,7 +1040,7 @@ proc tank::calibrate {parameters transistors osdi vdd {steps 3}} {
 # FIT
 # Every simulation runs in the current folder at the corner of SIGNOFF_HEADER. Returns the
 # model's parameters, the card and the residuals of each step.
-proc tank::fit {osdi} {
+proc tank::fit {osdi {band 0}} {
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             error "$name is not set"
@@ -992,13 +1061,13 @@ proc tank::fit {osdi} {
 
     run_deck passives [passives_deck $segments]
     set passives [read_table passives.txt {cearly clate rearly rlate}]
-    run_deck operating [operating_deck $vdd]
+    run_deck operating [operating_deck $vdd $band]
     set operating [lindex [read_table operating.txt {vbase vemitter vgate}] 0]
-    run_deck admittance [admittance_deck $vdd $operating]
+    run_deck admittance [admittance_deck $vdd $operating $band]
     set core [fit_core [read_table admittance.txt {drive vtune ybr ybi yer yei}] $passives $segments \
         $unit $vdd [lindex $operating 2]]
 
-    run_deck drive [drive_deck $vdd $operating $segments]
+    run_deck drive [drive_deck $vdd $operating $segments $band]
     set table [drive_fundamentals drive]
     set transistors [split_by_vtune $table [input_admittance $table]]
     set parameters [model_parameters [inductor] [dict get $core core] $unit]
