@@ -40,7 +40,7 @@ ft c1 noise: layout
 # LAYOUT
 # vco_core is drawn by a Magic script; the GDS and the schematic that LVS reads stay under build/
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CORE_CELLS := cells/vco_core.sp cells/colpitts_core.sp cells/band_step.sp cells/varactor.sp cells/tail_mirror.sp
+CORE_CELLS := cells/vco_core.sp cells/colpitts_core.sp cells/varactor.sp cells/tail_mirror.sp
 
 .PHONY: layout
 layout: build/layout/vco_core.gds build/layout/vco_core.sp build/layout/vco_core.spice

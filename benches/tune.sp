@@ -19,11 +19,6 @@ ANDOC tuning curve at nine tuning voltages
 * halfway between fast_cold and fast_hot (76.8 GHz).
 .param bandsplit=77.7
 
-* BAND CHOICE
-* Band 1 when the mean of the band-0 counts at 0.2 and 1.6 V lies above bandsplit (GHz), as a
-* PLL calibration would choose. The model and agreement benches read it from here.
-.param bandsplit=77.35
-
 .csparam maxstep={maxstep}
 .csparam halfstep={maxstep/2}
 .csparam amptol={amptol}

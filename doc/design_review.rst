@@ -331,3 +331,84 @@ notes (Simulator settings, Pair saturation, Band on converged figures).
        setting showed at 0.15 V, and that raises the peak further.
      - ``vbc_peak`` at every corner, pending; ``tail_vce`` and
        ``base_bias``.
+
+Review of the converged-frequency work
+--------------------------------------
+
+The design with the benches on gear at 0.1 ps, the base at 0.99 vdd and LB at
+54.21 pH was read again, with points of the CI's own tune deck rerun on a copy
+of the kit's card with qco = 0. The figures of the fixes are in the design
+notes (Band switch, Saturation at both ends of the swing, Counts from late in
+the run) and in the README (``make reference``, ``make grid``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - The converged reference existed only as hand-run decks, and a copied
+       corner library with a relative include silently loaded the kit's card
+       again.
+     - high
+     - ``make reference`` writes the qco = 0 copy under build/ from the kit
+       on every run, with absolute includes and a check that every VBIC model
+       got qco = 0, and runs the band-setting points of every corner in the
+       band that the count chooses, with 25 fs reruns and the CI setting
+       beside them.
+     - The target's recorded table in the README.
+   * - 30
+     - slow_cold at 0.2 V: the tail outputs and the output followers
+       saturate too, and the pending reasons named only the pair.
+     - high
+     - The output followers' bases sit at 0.89 vdd. The tune bench prints
+       the tail outputs' and the followers' peak forward base-collector
+       voltage. A substitution at slow_cold and 0.2 V shows the tail's
+       saturation carrying most of the CI setting's error there.
+     - ``tail_vbc_peak`` (pending) and ``follower_vbc_peak``; the
+       ``step_convergence`` and ``numerics`` reasons.
+   * - 31
+     - The band-setting counts from 2 ns still crept by 8 to 11 MHz against
+       counts from 5.5 ns.
+     - medium
+     - The band-setting points run to 6.3 ns and are counted from 4.7 ns,
+       checked against a count from 5.5 ns.
+     - ``creep``, at most 2 MHz.
+   * - 32
+     - The CI setting overstated both band edges by about 60 MHz against
+       the reference.
+     - medium
+     - The README gives the CI setting's error at the band-setting points
+       from ``make reference``, and the band is judged on the reference too.
+     - The reference table in the README.
+   * - 33
+     - tail_vce_dc claimed to bound the oscillation's trough.
+     - low
+     - Its text now calls it a DC guard and names tail_vce as the trough's
+       bound.
+     - ``tail_vce_dc``.
+   * - 34
+     - late_gate_dc allowed a gate error that cost more than the band's
+       margin at fast_cold.
+     - low
+     - fast_cold now runs in band 1 with the late gates at gnd, so the band-0
+       gate moves neither band edge. The row stays the divider slip's
+       detector, and a new row holds the gates at gnd in band 1.
+     - ``late_gate_dc``, ``late_gate_band1`` and the planted band-switch
+       slip.
+   * - 35
+     - CI on a two-core machine: 220.9 CPU minutes.
+     - medium
+     - Shorter tank-model fits and startup runs, and the band choice's extra
+       runs counted in.
+     - The README's CPU figure.
+   * - 36
+     - The tune bench's half-step reruns stopped at their first step at a
+       condition inside the ranges that CI does not run.
+     - medium
+     - The reruns keep the full runs' first step (1 fs instead of 0.5 fs).
+     - ``make grid``, recorded in the README.

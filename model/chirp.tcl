@@ -72,7 +72,7 @@ proc chirp::circuit {card vdd source} {
     variable reltol
     list $card ".option reltol=$reltol method=trap" "vsupply vdd 0 $vdd" "vtunesource tsource 0 $source" \
         "rtune tsource vtune $source_resistance" \
-        "xvgate vgate vdd 0 varactor_bias" \
+        {*}[tank::bias_lines $vdd $tank::band] \
         "ntank basep basen emitp emitn vtune vgate vdd 0 tank_fit" \
         "ikick basen basep dc 0 pulse(0 1m 20p 1p 1p 5p)"
 }
@@ -406,7 +406,7 @@ proc chirp::run {fitdir rundir} {
     set header [file join $fitdir header.spice]
     set cells [file join $fitdir cells.spice]
     set osdi [file join $root build model tank.osdi]
-    foreach path [list [file join $fitdir tank_fit.mod] $header $cells $osdi] {
+    foreach path [list [file join $fitdir tank_fit.mod] [file join $fitdir band.txt] $header $cells $osdi] {
         if {![file exists $path]} {
             error "chirp: $path is missing"
         }
@@ -423,7 +423,13 @@ proc chirp::run {fitdir rundir} {
     file delete result.txt
     spiceinit
     set started [clock milliseconds]
-    set fit [dict create card [string trim [tank::read_text [file join $fitdir tank_fit.mod]]] osdi $osdi vdd $vdd]
+    set band [string trim [tank::read_text [file join $fitdir band.txt]]]
+    if {$band ni {0 1}} {
+        error "chirp: band.txt holds '$band', not 0 or 1"
+    }
+    set tank::band $band
+    set fit [dict create card [string trim [tank::read_text [file join $fitdir tank_fit.mod]]] osdi $osdi vdd $vdd \
+        band $band]
 
     # BAND VOLTAGES
     lassign [band_voltages $fit] start turn points

@@ -5,6 +5,7 @@ namespace eval tank {
     variable frequency 76.5e9
     variable omega [expr {2 * acos(-1) * 76.5e9}]
     variable reference 2.25e-3
+    variable band 0   ;# band of the fit, which sets the late gates' bias in the model's decks
     variable fit_vtunes {0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6}
     variable drive_vtunes {0.2 0.9 1.6}
     variable drive_amplitudes {0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0}
@@ -131,7 +132,7 @@ proc tank::core_devices {netlist} {
     set units {}
     set gates {}
     foreach line $lines {
-        # the band step's pMOS has its source and drain on band, so only those on vtune are varactors
+        # only a pMOS with its source and drain on vtune is a varactor
         if {[lsearch -exact $line sg13_hv_pmos] == 5 && [lindex $line 1] eq "vtune"} {
             lassign $line name drain gate source bulk
             dict lappend units $gate $line
@@ -432,11 +433,19 @@ proc tank::circuit_lines {vdd vtune band} {
         error "band '$band' is neither 0 nor 1"
     }
     list "vsupply vdd 0 $vdd" "ireference 0 iref $reference" "vtunesource vtune 0 $vtune" \
-        "xcore basep basen emitp emitn vtune vgate band iref vdd 0 vco_core" \
-        "xvgate vgate vdd 0 varactor_bias" \
+        "xcore basep basen emitp emitn vtune vgate iref vdd 0 vco_core" \
+        {*}[bias_lines $vdd $band] \
         "xbuffer basep basen outp outn vdd 0 buffer" \
-        "rloadp outp 0 50" "rloadn outn 0 50" \
-        "vband bsource 0 [expr {$band ? $vdd : 0}]" "rband bsource band 1k"
+        "rloadp outp 0 50" "rloadn outn 0 50"
+}
+
+# the late gates' bias with the band pin driven from gnd or from vdd through 1 kohm
+proc tank::bias_lines {vdd band} {
+    if {$band ni {0 1}} {
+        error "band '$band' is neither 0 nor 1"
+    }
+    list "vband bsource 0 [expr {$band ? $vdd : 0}]" "rband bsource band 1k" \
+        "xvgate vgate band vdd 0 varactor_bias"
 }
 
 proc tank::operating_deck {vdd band} {
@@ -621,9 +630,10 @@ proc tank::drive_deck {vdd operating segments band} {
 }
 
 proc tank::model_drive_deck {card osdi vdd} {
+    variable band
     set deck [deck_head "tank model driven by a stepped amplitude"]
     lappend deck $card ".option reltol=1e-4 method=trap" "vsupply vdd 0 $vdd" "vtarget vtune 0 0.9" \
-        "xvgate vgate vdd 0 varactor_bias" \
+        {*}[bias_lines $vdd $band] \
         "ntank basep basen emitp emitn vtune vgate vdd 0 tank_fit" {*}[drive_lines 0]
     lappend deck ".control" "pre_osdi $osdi" {*}[drive_control model_drive] ".endc" ".end"
     join $deck \n
@@ -946,9 +956,10 @@ proc tank::model_parameters {inductor core unit} {
 # going. It counts 50 periods from tcount and gives both halves and the v_be fundamental.
 proc tank::tuning_deck {card osdi vdd vtunes tcount} {
     set stop [expr {$tcount + 0.9e-9}]
+    variable band
     set deck [deck_head "tank model"]
     lappend deck $card ".option reltol=1e-5 method=trap" "vsupply vdd 0 $vdd" "vtunesource vtune 0 [lindex $vtunes 0]" \
-        "xvgate vgate vdd 0 varactor_bias" \
+        {*}[bias_lines $vdd $band] \
         "ntank basep basen emitp emitn vtune vgate vdd 0 tank_fit" \
         "ikick basen basep dc 0 pulse(0 1m 20p 1p 1p 5p)"
     lappend deck ".control" "pre_osdi $osdi" "save v(basep) v(basen) v(emitp)"
@@ -1041,6 +1052,7 @@ proc tank::calibrate {parameters transistors osdi vdd {steps 3}} {
 # Every simulation runs in the current folder at the corner of SIGNOFF_HEADER. Returns the
 # model's parameters, the card and the residuals of each step.
 proc tank::fit {osdi {band 0}} {
+    variable band $band
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             error "$name is not set"
@@ -1078,13 +1090,14 @@ proc tank::fit {osdi {band 0}} {
     lassign [calibrate $parameters $transistors $osdi $vdd] parameters balance offsets
     set card [card tank_fit $parameters]
     write_text tank_fit.mod $card
+    write_text band.txt $band
     dict create parameters $parameters card $card osdi $osdi vdd $vdd \
         varactor_c_rms_ff [dict get $varactor capacitance_rms_ff] \
         varactor_g_rms_ms [dict get $varactor conductance_rms_ms] \
         emitter_rms_ms [dict get $core emitter_rms_ms] \
         oscillation_rms_ff [dict get $large residual_ff] oscillation_points [dict get $large points] \
         balance_ghz [lmap value $balance {expr {$value / 1e9}}] balance_offsets_mhz $offsets \
-        vgate [lindex $operating 2]
+        vgate [lindex $operating 2] band $band
 }
 
 # Frequencies of model rows {vtune frequency first second} at the tuning voltages asked. The
@@ -1110,6 +1123,7 @@ proc tank::checked_frequencies {rows vtunes label} {
 
 # the model's frequencies in Hz at the given tuning voltages
 proc tank::tuning {fit vtunes} {
+    variable band [dict get $fit band]
     set rows [model_tuning [dict get $fit card] [dict get $fit osdi] [dict get $fit vdd] $vtunes]
     checked_frequencies $rows $vtunes "tank model"
 }

@@ -87,7 +87,7 @@ test devices-3 {a netlist without the core fails} -body {
     tank::core_devices [write_case devices3.sp ".subckt other a b\n.ends other\n"]
 } -returnCodes error -match glob -result {*holds no vco_core*}
 
-test devices-4 {the band step's pMOS on the band pin is no varactor} -body {
+test devices-4 {a pMOS whose source and drain are not on vtune is no varactor} -body {
     set text [string map {".subckt vco_core basep basen emitp emitn vtune vgate iref vdd gnd"
         ".subckt vco_core basep basen emitp emitn vtune vgate band iref vdd gnd
 xband_xccp basep xband_gp cap_cmim w=4u l=4u
@@ -99,13 +99,13 @@ xband_xrgp xband_gp gnd gnd rhigh w=0.5u l=8u"} [tank::read_text [case core_vara
 } -result {4 2 {xvaractor_gan xvaractor_gap xvaractor_gbn xvaractor_gbp}}
 
 # BAND PIN
-test band-1 {the core's band pin is driven from gnd or from vdd through 1 kohm} -body {
+test band-1 {the varactor bias's band pin is driven from gnd or from vdd through 1 kohm} -body {
     lmap band {0 1} {
         set lines [tank::circuit_lines 1.71 0.9 $band]
         list [lsearch -inline -glob $lines "vband *"] [lsearch -inline -glob $lines "rband *"] \
-            [lsearch -inline -glob $lines "xcore *"]
+            [lsearch -inline -glob $lines "xvgate *"]
     }
-} -result {{{vband bsource 0 0} {rband bsource band 1k} {xcore basep basen emitp emitn vtune vgate band iref vdd 0 vco_core}} {{vband bsource 0 1.71} {rband bsource band 1k} {xcore basep basen emitp emitn vtune vgate band iref vdd 0 vco_core}}}
+} -result {{{vband bsource 0 0} {rband bsource band 1k} {xvgate vgate band vdd 0 varactor_bias}} {{vband bsource 0 1.71} {rband bsource band 1k} {xvgate vgate band vdd 0 varactor_bias}}}
 
 test band-2 {a band other than 0 or 1 fails} -body {
     tank::circuit_lines 1.8 0.9 2
