@@ -204,7 +204,7 @@ build/grid/%.result: $(GRID_INPUTS)
 	@$(SIGNOFF) sim signoff/vco.toml tune --corner $(call grid_process,$*)_cold \
 	    --at temp=$(call grid_temp,$*) --at vdd=$(call grid_vdd,$*) --out build/grid/run/$* \
 	    > build/grid/$*.log 2>&1 || true; \
-	    margin=$$(sed -n 's/.*band_margin_mhz=\([^,]*\).*/\1/p' build/grid/$*.log | head -n 1); \
+	    margin=$$(sed -n 's/^row band, [a-z ]*: \([-0-9.e+]*\) MHz.*/\1/p' build/grid/$*.log | head -n 1); \
 	    line="| $(call grid_process,$*) | $(call grid_temp,$*) | $(call grid_vdd,$*)"; \
 	    if [ -n "$$margin" ] && ! grep -q ': ngspice:' build/grid/$*.log; then \
 	        echo "$$line | yes | $$margin |" | tee $@; \

@@ -53,8 +53,6 @@ rsupply supply vdd 0.2
 ireference 0 iref exp({iref*(1-step)} {iref} 100p {edge} 10n 1)
 rreference iref 0 50k
 rtune tsource vtune 1k
-* band 0, where the band pin rests at power-up until the PLL's calibration count sets it
-rband band 0 1k
 
 * TUNING SOURCE
 * In the op-started runs the operating point is solved at vtune = 0 and the tuning voltage ramps in over 50 ps, while
@@ -70,7 +68,7 @@ bholdbp xdut.xcore.xvaractor_gbp xdut.vgate i = v(xdut.xcore.xvaractor_gbp,xdut.
 bholdbn xdut.xcore.xvaractor_gbn xdut.vgate i = v(xdut.xcore.xvaractor_gbn,xdut.vgate)*0.5*(1-tanh((time-150p)/10p))*(1-{step})
 
 * BAND
-* band 0, the step's capacitors depleted
+* band 0, where the band pin rests at power-up until the PLL's calibration count sets it
 vband bsource 0 0
 rband bsource band 1k
 

@@ -11,20 +11,19 @@ xre1n e1n gnd gnd rppd w=5u l=4.06u
 * 0.6 pF against about 25 fF at the output follower's base
 xcc1p e1p b2p cap_cmim w=20u l=20u
 xcc1n e1n b2n cap_cmim w=20u l=20u
-* 1.5 kohm to the follower bias. At 700 ohm the bias shunted the interstage and cost 0.7 dB of
-* pout at slow_hot; more would slow the supply step, since the pair charges through it (0.9 ns).
-xrb2p vfollow b2p gnd rppd w=1u l=5.5u
-xrb2n vfollow b2n gnd rppd w=1u l=5.5u
-
-* FOLLOWER BIAS
-* 0.89 vdd, so that the output followers' collector junctions stay off at the swing's peaks.
-* With their bases on vdd they were 0.37 V forward there at slow_cold.
-xrft vdd vfollow gnd rppd w=1u l=2.5u   ; 0.8 kohm with its contacts
-xrfb vfollow gnd gnd rppd w=1u l=23.6u  ; 6.4 kohm, 0.28 mA
-xcfollow vfollow gnd cap_cmim w=10u l=10u
+* 1.5 kohm to vdd. At 700 ohm the bias shunted the interstage and cost 0.7 dB of pout at
+* slow_hot; more would slow the supply step, since the pair charges through it (0.9 ns).
+xrb2p vdd b2p gnd rppd w=1u l=5.5u
+xrb2n vdd b2n gnd rppd w=1u l=5.5u
+* 12 kohm to gnd put the output followers' bases at 0.89 vdd, so that their collector junctions
+* stay off at the swing's peaks (0.37 V forward at slow_cold with the bases on vdd). A divider
+* shared by both sides put its own resistance in the supply step's charging path, and t90 at tt
+* grew from 0.93 to 2.4 ns.
+xrd2p b2p gnd gnd rppd w=1u l=44u
+xrd2n b2n gnd gnd rppd w=1u l=44u
 
 * OUTPUT FOLLOWERS
-* about 7.5 mA at typical, 1.25 mA per Nx so that the current peaks stay below 3 mA per Nx
+* about 6 mA at typical, 1 mA per Nx so that the current peaks stay below 3 mA per Nx
 xq2p vdd b2p e2p gnd npn13G2 Nx=6
 xq2n vdd b2n e2n gnd npn13G2 Nx=6
 * 120 ohm pull-downs, sized to sink the 50 ohm load at the trough at slow_cold

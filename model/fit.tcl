@@ -1052,7 +1052,7 @@ proc tank::calibrate {parameters transistors osdi vdd {steps 3}} {
 # Every simulation runs in the current folder at the corner of SIGNOFF_HEADER. Returns the
 # model's parameters, the card and the residuals of each step.
 proc tank::fit {osdi {band 0}} {
-    variable band $band
+    set ::tank::band $band
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             error "$name is not set"
@@ -1123,7 +1123,9 @@ proc tank::checked_frequencies {rows vtunes label} {
 
 # the model's frequencies in Hz at the given tuning voltages
 proc tank::tuning {fit vtunes} {
-    variable band [dict get $fit band]
+    if {[dict exists $fit band]} {
+        set ::tank::band [dict get $fit band]
+    }
     set rows [model_tuning [dict get $fit card] [dict get $fit osdi] [dict get $fit vdd] $vtunes]
     checked_frequencies $rows $vtunes "tank model"
 }
