@@ -10,7 +10,7 @@ ANDOC tuning curve at nine tuning voltages
 * The two band-setting points (0.2 and 1.6 V) are counted later, from tlate, and checked against
 * a count from tcheck: the HBTs warm up for nanoseconds after the kick, and from 2 ns their counts
 * still crept by 8 to 11 MHz against a count from 5.5 ns.
-.param maxstep=0.1p tcount=2n count=0.8n amptol=0.03 tlate=4.7n tcheck=5.5n
+.param maxstep=0.1p tcount=2n count=0.8n amptol=0.03 tlate=4.8n tcheck=5.5n
 
 * BAND CHOICE
 * As a PLL's calibration would: counts at 0.2 and 1.6 V in band 0, and band 1 when their mean

@@ -15,15 +15,16 @@ xcc1n e1n b2n cap_cmim w=20u l=20u
 * slow_hot; more would slow the supply step, since the pair charges through it (0.9 ns).
 xrb2p vdd b2p gnd rppd w=1u l=5.5u
 xrb2n vdd b2n gnd rppd w=1u l=5.5u
-* 12 kohm to gnd put the output followers' bases at 0.89 vdd, so that their collector junctions
-* stay off at the swing's peaks (0.37 V forward at slow_cold with the bases on vdd). A divider
-* shared by both sides put its own resistance in the supply step's charging path, and t90 at tt
-* grew from 0.93 to 2.4 ns.
-xrd2p b2p gnd gnd rppd w=1u l=44u
-xrd2n b2n gnd gnd rppd w=1u l=44u
+* About 13 kohm of rhigh to gnd puts the output followers' bases at 0.9 vdd, so that their
+* collector junctions stay off at the swing's peaks (0.37 V forward at slow_cold with the bases
+* on vdd). A divider shared by both sides put its own 0.7 kohm into the supply step's charging
+* path and t90 at tt grew from 0.93 to 2.4 ns, and 12 kohm of rppd loaded the interstage with
+* its body and moved the band's edges down by 0.13 to 0.36 GHz.
+xrd2p b2p gnd gnd rhigh w=0.5u l=4.4u
+xrd2n b2n gnd gnd rhigh w=0.5u l=4.4u
 
 * OUTPUT FOLLOWERS
-* about 6 mA at typical, 1 mA per Nx so that the current peaks stay below 3 mA per Nx
+* about 6.5 mA at typical, 1.1 mA per Nx so that the current peaks stay below 3 mA per Nx
 xq2p vdd b2p e2p gnd npn13G2 Nx=6
 xq2n vdd b2n e2n gnd npn13G2 Nx=6
 * 120 ohm pull-downs, sized to sink the 50 ohm load at the trough at slow_cold

@@ -2,12 +2,11 @@ ANDOC datasheet
 ===============
 
 ANDOC is a 77 GHz differential Colpitts VCO in IHP SG13G2, the local
-oscillator of an FMCW automotive radar. A tuning input of 0.2 to 1.6 V is to
-cover 76.0 to 77.0 GHz at every corner of the specification, which it misses
-by 43 MHz at slow_hot's top and 56 MHz at fast_cold's bottom on converged
-figures (Results). The VCO runs from
-1.8 V and drives 50 ohm on each output. It has no logic and no band code, so
-it needs no digital control to run.
+oscillator of an FMCW automotive radar. A tuning input of 0.2 to 1.6 V covers
+76.0 to 77.0 GHz at every corner of the specification in one of two bands,
+which a static band pin selects. On the converged reference the nearer edge
+lies 74 MHz beyond the band at slow_hot's top and 76 MHz at fast_cold's
+bottom (Results). The VCO runs from 1.8 V and drives 50 ohm on each output.
 
 The core is a common-collector Colpitts pair of npn13G2 with a cap_cmim C1
 across each base-emitter junction, which shunts the base resistance. Thick
@@ -15,7 +14,7 @@ oxide pMOS varactors load the emitters through coupling capacitors, and an
 npn13G2 mirror sets the tail current from the reference input. The tank
 inductors, the base bias, the varactor bias and two emitter followers per side
 complete the VCO. The kit has no inductor model, so each tank inductor is a
-lumped 54.21 pH with Q = 15 at 77 GHz. The pair, C1, the varactors with
+lumped 54.12 pH with Q = 15 at 77 GHz. The pair, C1, the varactors with
 their gate resistors and the tail mirror form the drawn core.
 
 .. figure:: vco_core.png
@@ -36,6 +35,12 @@ Pins
      - Tuning voltage, 0.2 to 1.6 V, on the varactors' source and drain.
        The frequency falls as vtune rises. The testbenches drive it through
        1 kohm.
+   * - band
+     - input
+     - Band select, static CMOS level. Low selects band 0, high selects band
+       1, which lowers the bottom of the band by about 0.2 GHz (Band). It
+       drives the gate of the varactor bias's switch, so it draws no DC
+       current. The testbenches drive it through 1 kohm.
    * - iref
      - input
      - Reference current of the tail mirror, 2.25 mA. Each side of the pair
@@ -93,6 +98,29 @@ Operating conditions
 The corners are those of the specification: tt (1.8 V, 27 C), slow_cold and
 slow_hot (ss with res, cap and hbt at wcs, 1.71 V, -40 and 125 C), fast_cold
 and fast_hot (ff with res, cap and hbt at bcs, 1.89 V, -40 and 125 C).
+
+Band
+----
+
+The late varactor segments normally take a gate DC of 0.2 V from the varactor
+bias, so they invert about 0.2 V after the early ones. With band high a pMOS
+opens the top of that divider and the late gates fall to gnd. Both segments
+then invert together, which adds capacitance at the high end of vtune and
+lowers the bottom of the band by about 0.2 GHz while its top moves by less
+than 10 MHz. A switched capacitor on the bases or a third segment on the
+emitters would have given more step, but each loads slow_hot's core in band 0
+and costs it more negative resistance than its start-up margin allows (design
+notes, Band switch).
+
+The band is set once by the PLL's calibration and held:
+
+- With band low, count the VCO at vtune 0.2 V and at 1.6 V.
+- If the mean of the two counts lies above 77.7 GHz, set band high, else keep
+  it low.
+
+Of the corners only fast_cold chooses band 1 (band-0 mean near 78.6 GHz, against
+76.8 GHz at fast_hot, the next highest). The band pin rests low at power-up,
+so start-up is shown in band 0.
 
 Results
 -------

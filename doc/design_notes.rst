@@ -1787,6 +1787,94 @@ at 77.074 GHz (+74 MHz) and fast_cold's bottom in band 1 at 75.924 GHz
 (+76 MHz), hand-run as above. The recorded figures are those of ``make
 reference`` in the README. The window stays open in ``signoff/pending``.
 
+Saturation at both ends of the swing
+------------------------------------
+
+The pair is not the only HBT whose collector junction conducts. The tune bench
+prints two more peaks of forward base-collector voltage over the count and the
+tuning, each held by a row to the pair's 0.4 V (``vbc_peak``):
+
+- ``tail_vbc_peak``: the tail outputs, whose bases sit at iref (about 0.95 V)
+  and whose collectors are the emitters. The emitter's trough comes within
+  0.2 to 0.3 V of gnd, so the junction is about 0.8 V forward at slow_cold and
+  0.2 V. Only a smaller swing or a choke between emitter and tail, which lifts
+  the pair's peak Vce instead, would bring it under 0.4 V, and the row stays
+  open in ``signoff/pending``.
+- ``follower_vbc_peak``: the output followers. Their bases sat at vdd through
+  1.5 kohm, so their collector junctions conducted at every peak (0.37 V at
+  slow_cold and 0.2 V). A 12 kohm rppd to gnd at each base now sets 0.87 vdd,
+  which brought that to 0.21 V (hand-run on the reference). A divider shared by
+  both sides at 0.89 vdd did the same but put its own 0.7 kohm into the path
+  through which the supply step charges the interstage, and t90 at tt grew
+  from 0.93 to 2.38 ns (startup bench, ``signoff sim``), so each base has its
+  own resistor to gnd.
+
+Which saturation carries the CI setting's error was found by substitution at
+slow_cold and 0.2 V, the point where that error was largest, on the design
+with the band switch (hand-run copies of the tune deck, LB 54.12 pH):
+
+.. list-table::
+   :header-rows: 1
+
+   * - circuit
+     - CI setting: kit card, gear, 0.1 ps, 1e-4 (GHz)
+     - reference (GHz)
+     - CI setting's error (MHz)
+   * - the design
+     - 78.863
+     - 78.782
+     - +82
+   * - tail mirror replaced by ideal 4.5 mA sources
+     - 80.688
+     - 80.731
+     - -44
+   * - buffer replaced by 10 fF on each base
+     - 79.329
+     - 79.302
+     - +27
+
+Without the tail's saturation the CI setting reads 44 MHz low, about gear's
+truncation error at 0.1 ps, so the tail's saturation carries about 126 MHz of
+the error there and the followers' about 55 MHz. The pair's own junction, 0.58 V
+forward at this point, leaves the rest within the truncation error.
+
+Counts from late in the run
+---------------------------
+
+After the kick the HBTs warm up for several nanoseconds, and a count from 2 ns
+crept against one from 5.5 ns by 11 MHz at slow_hot's top and 8 MHz at
+fast_cold's bottom (hand-run at the CI setting on the band-step designs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - count from (ns)
+     - 2
+     - 3
+     - 4
+     - 4.7
+     - 5.5
+   * - slow_hot, 0.2 V (GHz)
+     - 76.6098
+     - 76.6152
+     - 76.6181
+     - 76.6194
+     - 76.6208
+   * - fast_cold, 1.6 V, band 1 (GHz)
+     - 74.4271
+     - 74.4247
+     - 74.4225
+     - 74.4212
+     - 74.4193
+
+The tune bench therefore runs its two band-setting points (0.2 and 1.6 V in
+the chosen band) to 6.3 ns, takes their count from 4.8 ns and compares it with
+a count from 5.5 ns in the ``creep`` row (at most 2 MHz). The other seven
+points keep their count from 2 ns, where the two halves agree within 5 MHz,
+because they set no band edge. The half-step reruns compare counts from 2 ns,
+so that the creep does not enter the step figure. Both moves favour the band:
+the top rises and the bottom falls with time.
+
 Design failures
 ---------------
 

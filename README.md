@@ -126,7 +126,7 @@ CI runs `.ci/run`, which installs the Debian packages it uses (tcl8.6, tcllib, m
 
 The crossings of the specification's ranges are configurations outside `signoff/`, run by hand with `signoff sim crossings/vco.toml BENCH --corner NAME` and `signoff sim crossings/core.toml rneg --corner NAME`; the design notes give their results.
 
-The IP has no logic and no band code: it needs no digital control to run. The sign-off's logic checks (a self-checking logic bench, the Icarus reset test, the OpenROAD flow and a logic fault) therefore have nothing to judge here.
+The IP has no logic. Its band pin is a static level on the gate of one pMOS, set once by the PLL's calibration, so the sign-off's logic checks (a self-checking logic bench, the Icarus reset test, the OpenROAD flow and a logic fault) have nothing to judge here.
 
 ## CPU time
 
