@@ -14,32 +14,14 @@ proc fail {message} {
 bench::start agreement {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD PDK_ROOT}
 
 # CPU TIME
-# utime, stime, cutime and cstime of this process in clock ticks, children included once they
-# have been waited for, as exec does
-proc cpu_seconds {} {
-    set channel [open /proc/self/stat r]
-    set stat [read $channel]
-    close $channel
-    set fields [split [string trim [string range $stat [string last ")" $stat]+2 end]]]
-    set ticks [expr {[lindex $fields 11] + [lindex $fields 12] + [lindex $fields 13] + [lindex $fields 14]}]
-    expr {double($ticks) / $::clock_ticks}
-}
-if {[catch {exec getconf CLK_TCK} clock_ticks] || ![string is integer -strict $clock_ticks]} {
-    fail "no clock tick rate for the CPU time ($clock_ticks)"
-}
-set cpu_start [cpu_seconds]
+set cpu_start [bench::cpu_seconds]
 
 # TUNE DECK PARAMETERS
 set tune_file [file join $root benches tune.sp]
-if {[catch {
-    set channel [open $tune_file r]
-    set tune_text [read $channel]
-    close $channel
-    set timing [agreement::tune_timing $tune_text]
-    set bandsplit [agreement::tune_bandsplit $tune_text]
-} message]} {
-    fail "tune deck: $message"
+if {[catch {agreement::tune_deck $tune_file} timing]} {
+    fail "tune deck: $timing"
 }
+set bandsplit [dict get $timing bandsplit]
 set step [dict get $timing maxstep]
 set count_start [dict get $timing tcount]
 set stop [expr {$count_start + [dict get $timing count]}]
@@ -52,11 +34,11 @@ proc run_point {vtune band} {
     set settings [dict create header $::env(SIGNOFF_HEADER) netlist $::env(SIGNOFF_NETLIST) \
         vco [file join $root cells vco.sp] corner $::env(SIGNOFF_CORNER) vdd $::env(SIGNOFF_VDD) \
         vtune $vtune band $band step [format %.6g $step] start [format %.6g $count_start] stop [format %.6g $stop]]
-    set before [cpu_seconds]
+    set before [bench::cpu_seconds]
     if {[catch {agreement::run_point $name $settings $periods} point]} {
         fail $point
     }
-    dict set ::run_cpu $name [expr {[cpu_seconds] - $before}]
+    dict set ::run_cpu $name [expr {[bench::cpu_seconds] - $before}]
     puts stderr [format "agreement: %s, %d periods from %.2f ns, %.1f s of CPU" \
         $name $periods [expr {$count_start * 1e9}] [dict get $::run_cpu $name]]
     return $point
@@ -73,7 +55,7 @@ set band_counts [lmap point [dict values $band_ends] {dict get $point $periods f
 if {[catch {agreement::choose_band {*}$band_counts $bandsplit} band]} {
     fail $band
 }
-set cpu_band [expr {[cpu_seconds] - $cpu_start}]
+set cpu_band [expr {[bench::cpu_seconds] - $cpu_start}]
 
 # MODEL
 # The model is fitted again here, in this run folder, because benches share no results.
@@ -82,7 +64,7 @@ set osdi [file join $root build model tank.osdi]
 if {![file isfile $fit_file]} {
     fail "the tank model is not built: [file join model fit.tcl] is missing, so there is no model to compare"
 }
-set cpu_before_model [cpu_seconds]
+set cpu_before_model [bench::cpu_seconds]
 if {[catch {
     source $fit_file
     set fit [tank::fit $osdi $band]
@@ -98,7 +80,7 @@ foreach frequency $model {
         fail "tank::tuning gave '$frequency' among its frequencies"
     }
 }
-set cpu_model [expr {[cpu_seconds] - $cpu_before_model}]
+set cpu_model [expr {[bench::cpu_seconds] - $cpu_before_model}]
 
 # TUNE POINTS
 # In band 0 the two band-choice runs are the ends of the curve.
@@ -125,7 +107,7 @@ if {[catch {
 } message]} {
     fail $message
 }
-set cpu_minutes [expr {([cpu_seconds] - $cpu_start) / 60.0}]
+set cpu_minutes [expr {([bench::cpu_seconds] - $cpu_start) / 60.0}]
 
 puts [format "Band %d at %s: band-0 counts %.3f and %.3f GHz at %.1f and %.1f V, mean %.3f GHz against a split of %.3f GHz." \
     $band $::env(SIGNOFF_CORNER) {*}[lmap value $band_counts {expr {$value / 1e9}}] [lindex $vtunes 0] [lindex $vtunes end] \

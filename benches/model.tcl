@@ -18,7 +18,7 @@ proc report_cpu {} {
     dict for {name seconds} $tank::deck_cpu {
         puts [format "  %-14s %6.1f s" $name $seconds]
     }
-    puts [format "  %-14s %6.1f s" "bench" [tank::cpu_seconds]]
+    puts [format "  %-14s %6.1f s" "bench" [bench::cpu_seconds]]
 }
 
 bench::start model {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD PDK_ROOT}
@@ -27,15 +27,10 @@ bench::start model {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SI
 # Band-0 counts of the transistors at the ends of tuning, with the tune deck's step and timing,
 # choose the band as the tune bench does.
 set started [clock milliseconds]
-if {[catch {
-    set channel [open [file join $root benches tune.sp] r]
-    set tune_text [read $channel]
-    close $channel
-    set timing [agreement::tune_timing $tune_text]
-    set bandsplit [agreement::tune_bandsplit $tune_text]
-} message]} {
-    fail "tune deck: $message"
+if {[catch {agreement::tune_deck [file join $root benches tune.sp]} timing]} {
+    fail "tune deck: $timing"
 }
+set bandsplit [dict get $timing bandsplit]
 set band_counts {}
 foreach vtune [list [lindex $coarse 0] [lindex $coarse end]] {
     set count_start [dict get $timing tcount]
@@ -44,11 +39,11 @@ foreach vtune [list [lindex $coarse 0] [lindex $coarse end]] {
         vtune $vtune band 0 step [format %.6g [dict get $timing maxstep]] start [format %.6g $count_start] \
         stop [format %.6g [expr {$count_start + [dict get $timing count]}]]]
     set name band0_[string map {. p} $vtune]
-    set before [tank::cpu_seconds]
+    set before [bench::cpu_seconds]
     if {[catch {agreement::run_point $name $settings 50} point]} {
         fail $point
     }
-    dict set tank::deck_cpu $name [expr {[tank::cpu_seconds] - $before}]
+    dict set tank::deck_cpu $name [expr {[bench::cpu_seconds] - $before}]
     lappend band_counts [dict get $point 50 frequency]
 }
 if {[catch {agreement::choose_band {*}$band_counts $bandsplit} band]} {

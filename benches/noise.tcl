@@ -180,7 +180,7 @@ close $channel
 
 # BAND CHOICE
 # the carriers at the ends of tuning in band 0 choose the band, as the tune bench's counts do
-if {[catch {agreement::tune_bandsplit [read_text [file join $root benches tune.sp]]} bandsplit]} {
+if {[catch {dict get [agreement::tune_deck [file join $root benches tune.sp]] bandsplit} bandsplit]} {
     fail "tune deck: $bandsplit"
 }
 set band 0

@@ -18,20 +18,7 @@ proc fail {message} {
 bench::start reference {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD PDK_ROOT}
 
 # CPU TIME
-# utime, stime, cutime and cstime of this process in clock ticks, children included once they
-# have been waited for, as exec does
-proc cpu_seconds {} {
-    set channel [open /proc/self/stat r]
-    set stat [read $channel]
-    close $channel
-    set fields [split [string trim [string range $stat [string last ")" $stat]+2 end]]]
-    set ticks [expr {[lindex $fields 11] + [lindex $fields 12] + [lindex $fields 13] + [lindex $fields 14]}]
-    expr {double($ticks) / $::clock_ticks}
-}
-if {[catch {exec getconf CLK_TCK} clock_ticks] || ![string is integer -strict $clock_ticks]} {
-    fail "no clock tick rate for the CPU time ($clock_ticks)"
-}
-set cpu_start [cpu_seconds]
+set cpu_start [bench::cpu_seconds]
 
 proc read_text {path} {
     set channel [open $path r]
@@ -86,11 +73,11 @@ proc run_point {setting band vtune step stop} {
     file delete -force $name.txt
     write_text $name.sp [reference::deck $name $settings]
 
-    set before [cpu_seconds]
+    set before [bench::cpu_seconds]
     if {[catch {exec ngspice -b $name.sp >& $name.log} message]} {
         fail "ngspice failed on $name ($message), see [file join [pwd] $name.log]"
     }
-    set cpu [expr {[cpu_seconds] - $before}]
+    set cpu [expr {[bench::cpu_seconds] - $before}]
     if {[catch {
         agreement::check_log [read_text $name.log]
         set rows [agreement::read_wave $name.txt]
@@ -142,7 +129,7 @@ set late_top [dict get $runs reference $top late]
 set late_bottom [dict get $runs reference $bottom late]
 set ci_top_error [mhz [expr {[dict get $runs ci $top early] - $fmax}]]
 set ci_bottom_error [mhz [expr {[dict get $runs ci $bottom early] - $fmin}]]
-set cpu_minutes [expr {([cpu_seconds] - $cpu_start) / 60.0}]
+set cpu_minutes [expr {([bench::cpu_seconds] - $cpu_start) / 60.0}]
 
 # REPORT
 set corner $::env(SIGNOFF_CORNER)

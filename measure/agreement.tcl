@@ -18,13 +18,17 @@ namespace eval agreement {
 # than the change of a flat interval.
 
 proc agreement::deck {name settings} {
+    set title agreement
     dict with settings {}
     if {$band ni {0 1}} {
         error "agreement: band '$band' is neither 0 nor 1"
     }
+    if {![info exists tstep]} {
+        set tstep $step
+    }
     set fade "0.5*(1-tanh((time-150p)/10p))"
     set lines [list \
-        "* agreement, $corner, band $band, vtune $vtune V, $stop s" \
+        "* $title, $corner, band $band, vtune $vtune V, $stop s" \
         ".include $header" \
         ".include $netlist" \
         ".include $vco" \
@@ -54,12 +58,18 @@ proc agreement::deck {name settings} {
         "" \
         ".control" \
         "save v(xdut.basep) v(xdut.basen)" \
-        "tran $step $stop 0 $step" \
+        "tran $tstep $stop 0 $step" \
         "let vdiff = v(xdut.basep) - v(xdut.basen)"]
 
-    # Only the counting window is written, at 15 digits. meas rounds its results to 7 digits,
-    # which is up to 0.1 MHz on a 50-period count at 5.5 ns.
-    lappend lines \
+    lappend lines {*}[window_lines $name $start]
+    join $lines \n
+}
+
+# The end of a deck whose transient left vdiff: only the counting window from start is written
+# to name.txt, at 15 digits. meas rounds its results to 7 digits, which is up to 0.1 MHz on a
+# 50-period count at 5.5 ns.
+proc agreement::window_lines {name start} {
+    list \
         "let last = length(time) - 1" \
         "let first = floor(length(time) - mean(time ge $start)*length(time))" \
         "let window_time = time\[first, last\]" \
@@ -74,7 +84,6 @@ proc agreement::deck {name settings} {
         "wrdata $name.txt window_vdiff" \
         ".endc" \
         ".end"
-    join $lines \n
 }
 
 # TUNE DECK PARAMETERS
@@ -116,6 +125,14 @@ proc agreement::tune_timing {text} {
 
 proc agreement::tune_bandsplit {text} {
     dict get [tune_parameters $text bandsplit] bandsplit
+}
+
+# maxstep, tcount, count and bandsplit from the tune deck at path
+proc agreement::tune_deck {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    dict merge [tune_timing $text] [dict create bandsplit [tune_bandsplit $text]]
 }
 
 # BAND CHOICE

@@ -21,3 +21,19 @@ proc bench::start {name variables} {
     puts $channel "set num_threads=1"
     close $channel
 }
+
+# CPU seconds of this process and of the children that it has waited for, as exec does: utime,
+# stime, cutime and cstime of /proc/self/stat in clock ticks
+proc bench::cpu_seconds {} {
+    variable clock_ticks
+    if {![info exists clock_ticks]} {
+        if {[catch {exec getconf CLK_TCK} clock_ticks] || ![string is integer -strict $clock_ticks]} {
+            error "no clock tick rate for the CPU time ($clock_ticks)"
+        }
+    }
+    set channel [open /proc/self/stat r]
+    set stat [read $channel]
+    close $channel
+    set fields [split [string trim [string range $stat [string last ")" $stat]+2 end]]]
+    expr {double([tcl::mathop::+ {*}[lrange $fields 11 14]]) / $clock_ticks}
+}

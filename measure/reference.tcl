@@ -66,60 +66,8 @@ proc reference::header {text library} {
 
 # DECK
 # The tune bench's start at one tuning voltage and band, written from the kick on with the count
-# window only. settings holds header, netlist, vco, corner, vdd, vtune, band (0 or 1), tstep, step,
-# start and stop.
+# window only, as the agreement bench writes it. settings holds header, netlist, vco, corner, vdd,
+# vtune, band (0 or 1), tstep, step, start and stop.
 proc reference::deck {name settings} {
-    dict with settings {}
-    set fade "0.5*(1-tanh((time-150p)/10p))"
-    set band_level [expr {$band ? $vdd : 0}]
-    set lines [list \
-        "* reference, $corner, band $band, vtune $vtune V, step $step s" \
-        ".include $header" \
-        ".include $netlist" \
-        ".include $vco" \
-        "" \
-        "* SUPPLY, REFERENCE AND TUNING" \
-        "vsupply supply 0 $vdd" \
-        "rsupply supply vdd 0.2" \
-        "ireference 0 iref 2.25m" \
-        "rreference iref 0 50k" \
-        "rtune tsource vtune 1k" \
-        "btsource tsource 0 v = $vtune*min(time/50p, 1)" \
-        "btune tsource vtune i = v(tsource,vtune)*$fade" \
-        "bholdap xdut.xcore.xvaractor_gap 0 i = v(xdut.xcore.xvaractor_gap)*$fade" \
-        "bholdan xdut.xcore.xvaractor_gan 0 i = v(xdut.xcore.xvaractor_gan)*$fade" \
-        "bholdbp xdut.xcore.xvaractor_gbp xdut.vgate i = v(xdut.xcore.xvaractor_gbp,xdut.vgate)*$fade" \
-        "bholdbn xdut.xcore.xvaractor_gbn xdut.vgate i = v(xdut.xcore.xvaractor_gbn,xdut.vgate)*$fade" \
-        "" \
-        "* BAND" \
-        "vband bandsource 0 $band_level" \
-        "rband bandsource band 1k" \
-        "" \
-        "* DUT AND LOADS" \
-        "xdut vtune band iref outp outn vdd 0 vco" \
-        "rloadp outp 0 50" \
-        "rloadn outn 0 50" \
-        "" \
-        "* KICK" \
-        "ikick xdut.basen xdut.basep dc 0 pulse(0 1m 10p 0.5p 0.5p 1.5p)" \
-        "" \
-        ".control" \
-        "save v(xdut.basep) v(xdut.basen)" \
-        "tran $tstep $stop 0 $step" \
-        "let vdiff = v(xdut.basep) - v(xdut.basen)" \
-        "let last = length(time) - 1" \
-        "let first = floor(length(time) - mean(time ge $start)*length(time))" \
-        "let window_time = time\[first, last\]" \
-        "let window_vdiff = vdiff\[first, last\]" \
-        "setplot new" \
-        "let window_time = tran1.window_time" \
-        "let window_vdiff = tran1.window_vdiff" \
-        "setscale window_time window_vdiff" \
-        "set wr_vecnames" \
-        "set wr_singlescale" \
-        "set numdgt=15" \
-        "wrdata $name.txt window_vdiff" \
-        ".endc" \
-        ".end"]
-    join $lines \n
+    agreement::deck $name [dict merge $settings {title reference}]
 }

@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] numeric.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] measure bench.tcl]
 
 namespace eval tank {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -33,27 +34,15 @@ proc tank::write_text {path text} {
 }
 
 # utime, stime, cutime and cstime of this process, children included once waited for
-proc tank::cpu_seconds {} {
-    variable clock_ticks
-    if {![info exists clock_ticks]} {
-        if {[catch {exec getconf CLK_TCK} clock_ticks] || ![string is integer -strict $clock_ticks]} {
-            error "no clock tick rate for the CPU time ($clock_ticks)"
-        }
-    }
-    set stat [read_text /proc/self/stat]
-    set fields [split [string trim [string range $stat [string last ")" $stat]+2 end]]]
-    expr {double([tcl::mathop::+ {*}[lrange $fields 11 14]]) / $clock_ticks}
-}
-
 proc tank::run_deck {name text} {
     variable deck_cpu
     write_text $name.sp $text
     file delete -force $name.log
-    set before [cpu_seconds]
+    set before [bench::cpu_seconds]
     if {[catch {exec ngspice -b $name.sp >& $name.log} message]} {
         error "ngspice failed on $name ($message), see [file join [pwd] $name.log]"
     }
-    set spent [expr {[cpu_seconds] - $before}]
+    set spent [expr {[bench::cpu_seconds] - $before}]
     if {[dict exists $deck_cpu $name]} {
         set spent [expr {$spent + [dict get $deck_cpu $name]}]
     }
