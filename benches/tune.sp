@@ -26,7 +26,9 @@ ANDOC tuning curve at nine tuning voltages
 .csparam trun={tcount+count}
 .csparam tlate={tlate}
 .csparam tcheck={tcheck}
-.csparam tlong={tcheck+count}
+* The long runs end 50 ps past the check's window: one that ended on it at 6.3 ns stopped with
+* timestep too small at its last point, at slow, 27 C and 1.8 V.
+.csparam tlong={tcheck+count+50p}
 .csparam bandsplit={bandsplit}
 .csparam bandhigh={vdd}
 
