@@ -261,7 +261,7 @@ while pass < passes
     let creep[point/8] = abs(checked - freqs[point])*1e3
     let fearly = early[point]
     let flate = freqs[point]
-    echo "vtune $&vt V: f $&fearly GHz from tcount, $&flate GHz from tlate, $&checked GHz from tcheck"
+    echo "band-setting point at $&vt V: f $&fearly GHz from tcount, $&flate GHz from tlate, $&checked GHz from tcheck"
   end
 
   * BAND FROM THE TWO COUNTS

@@ -694,16 +694,15 @@ The model and agreement benches fit and judge the tank in the band that a PLL
 calibration would choose at the corner. Each bench first counts the
 transistors at 0.2 and 1.6 V in band 0, with the tune deck's step and timing,
 and takes band 1 when the mean of the two counts lies above the tune deck's
-``bandsplit`` (77.35 GHz). The fit's core decks then drive the band pin from
-gnd or vdd through 1 kohm, as the other benches do.
+``bandsplit`` (77.7 GHz). The fit's core decks then drive the varactor bias's
+band pin from gnd or vdd through 1 kohm, as the other benches do.
 
-The band step hangs on the bases, so its capacitance and loss enter the fit
-through the core's measured base admittance (cb and gb) and its driven run,
-and the calibration to the transistors' balance moves cb with them. The model
-therefore has no term of its own for the step. The fit finds the varactors
-as the hv pMOS whose source and drain are on vtune, which leaves out the
-step's pMOS on the band pin. In band 0 the agreement bench takes the two
-counts as the ends of its curve, and in band 1 it runs all nine points.
+The band switch only moves the late varactor gates' DC, so the model needs no
+term of its own for it. The fit reads the gates' DC from the operating point
+of its own band (0.2 V in band 0, gnd in band 1), and the model's decks and
+the chirp take the same band, which the fit writes beside its card
+(band.txt). In band 0 the agreement bench takes the two counts as the ends of
+its curve, and in band 1 it runs all nine points.
 
 Agreement with the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
