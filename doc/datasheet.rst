@@ -130,9 +130,10 @@ transistors of Magic's extraction of the drawn core with each MOS's fingers
 joined, together with the base bias, the varactor bias, Rcm, the tank
 inductors and the buffer as schematic cells. The run is the ``.ci/run`` of
 this design on a clean clone, that is ``signoff run signoff/vco.toml`` (tune,
-startup and noise benches). signoff's own table labels these figures
-"schematic", because the configuration is of kind models. The tank model's
-figures follow in their own table.
+startup and noise benches), in the band that each bench's calibration count
+chose. The reference margins come from ``make reference``. signoff's own
+table labels these figures "schematic", because the configuration is of kind
+models. The tank model's figures follow in their own table.
 
 .. list-table::
    :header-rows: 1
@@ -144,61 +145,75 @@ figures follow in their own table.
      - slow_hot
      - fast_cold
      - fast_hot
+   * - band chosen by the calibration count
+     -
+     - 0
+     - 0
+     - 0
+     - 1
+     - 0
    * - f at vtune 0.2 V (GHz)
-     - 
-     - 79.16
-     - 78.80
-     - 77.01
-     - 80.95
-     - 79.51
+     -
+     - 79.23
+     - 78.86
+     - 77.13
+     - 81.00
+     - 79.74
    * - f at vtune 1.6 V (GHz)
-     - 
-     - 73.64
-     - 72.69
-     - 71.08
-     - 76.00
-     - 74.24
+     -
+     - 73.70
+     - 72.73
+     - 71.17
+     - 75.83
+     - 74.42
    * - band margin, 76.0 to 77.0 GHz (MHz)
      - at least 0
-     - 2161
-     - 1804
-     - 7
-     - -0.5
-     - 1755
+     - 2233
+     - 1858
+     - 129
+     - 169
+     - 1580
+   * - band margin on the converged reference (MHz)
+     -
+     - 2162
+     - 1769
+     - 62
+     - 103
+     - 1592
    * - span (GHz)
      - at least 4 at tt
-     - 5.52
-     - 6.12
-     - 5.93
-     - 4.95
-     - 5.26
+     - 5.53
+     - 6.13
+     - 5.96
+     - 5.17
+     - 5.32
    * - lowest output power over tuning, into 100 ohm differential (dBm)
      - at least -6
-     - 1.93
-     - 0.48
-     - -2.60
-     - 3.85
-     - 2.66
-   * - start-up to 90% after a supply step (ns)
+     - 1.43
+     - 0.04
+     - -2.96
+     - 3.19
+     - 2.13
+   * - start-up to 90% after a supply step, band 0 (ns)
      - at most 2
-     - 0.93
-     - 1.42
-     - 1.17
      - 0.92
+     - 1.47
+     - 1.19
+     - 0.87
      - 0.46
    * - supply power, highest over tuning (mW)
      - at most 70 at tt
-     - 64.7
-     - 52.1
-     - 53.8
-     - 77.4
-     - 80.4
+     - 61.0
+     - 49.7
+     - 50.5
+     - 71.0
+     - 73.9
    * - DC collector-emitter voltage of the pair (V)
      - at most 1.5
-     - 0.93
+     - 0.94
      - 1.00
      - 0.94
-     - 0.90
+     - 0.91
      - 0.86
    * - peak collector-emitter voltage of the pair (V)
      - at most 1.6
@@ -209,18 +224,32 @@ figures follow in their own table.
      - 1.35
    * - peak base-collector voltage of the pair (V)
      - at most 0.4 (project row, open)
-     - 0.615
-     - 0.582
+     - 0.613
+     - 0.580
      - 0.405
-     - 0.702
-     - 0.590
+     - 0.700
+     - 0.591
+   * - peak base-collector voltage of the tail outputs (V)
+     - at most 0.4 (project row, open)
+     - 0.603
+     - 0.787
+     - 0.518
+     - 0.554
+     - 0.350
+   * - peak base-collector voltage of the output followers (V)
+     - at most 0.4 (project row)
+     - 0.236
+     - 0.253
+     - 0.097
+     - 0.305
+     - 0.162
    * - lowest tail Vce in oscillation (V)
      - at least 0.2
-     - 0.326
+     - 0.327
      - 0.216
-     - 0.369
-     - 0.401
-     - 0.483
+     - 0.368
+     - 0.399
+     - 0.482
    * - base common mode against differential mode, fundamental (dB)
      - at most -20
      - -62.5
@@ -230,16 +259,16 @@ figures follow in their own table.
      - -62.4
    * - move of the band-setting points at half the step (MHz)
      - at most 20 (project row, open)
-     - 211
-     - 147
-     - 165
-     - 102
-     - 448
+     - 180
+     - 148
+     - 157
+     - 68
+     - 424
    * - phase noise at 1 MHz, Leeson estimate (dBc/Hz)
      - at most -85 (stretch)
      - -85.2
      - -85.6
-     - -81.9
+     - -81.8
      - -86.4
      - -84.2
 
@@ -247,18 +276,18 @@ Note the following about these figures:
 
 - The transistor benches run gear at a 0.1 ps step and reltol 1e-4. ngspice's
   VBIC model makes the frequency rise as the step shrinks wherever a
-  base-collector junction conducts, so no setting converges, and these
-  frequencies read up to about 0.4 GHz high at the flat end of the curve
-  against a converged reference (design notes, Simulator settings). The
-  move at half the step is the row in the table.
-- The band misses by 0.5 MHz at fast_cold's bottom on these figures, and by
-  43 MHz at slow_hot's top and 56 MHz at fast_cold's bottom on the converged
-  reference, with LB at 54.21 pH (design notes, Band on converged figures).
+  base-collector junction conducts, so no setting converges (design notes,
+  Simulator settings). Against the converged reference this setting reads the
+  band's top 60 to 84 MHz high at tt and the slow corners and its bottom 41 to
+  61 MHz low, so the reference's margins are the smaller ones. The move at
+  half the step is a row of the table.
+- The window of 0.3 GHz on each edge that was aimed for is missed at slow_hot
+  and fast_cold (Band).
 - The supply power at the fast corners is above 70 mW. The specification
   limits it at typical only.
-- With eight fixed-seed mismatch samples at tt, start-up takes 0.90 to
-  0.96 ns, and the base common mode stays at -43.8 dB or below.
-- Supply pushing at tt is 489 MHz/V at 0.9 V, against the stretch row's
+- With eight fixed-seed mismatch samples at tt, start-up takes 0.91 to
+  0.98 ns, and the base common mode stays at -42.1 dB or below.
+- Supply pushing at tt is 425 MHz/V at 0.9 V, against the stretch row's
   300 MHz/V. The well on vdd moves the varactor's onset with the supply.
 - The phase noise misses the stretch row of -85 dBc/Hz at slow_hot and
   fast_hot.
@@ -288,7 +317,8 @@ Tank model and chirp
 These rows are judged on the Verilog-A tank model, which the model and
 agreement benches fit at each corner from block simulations of the extracted
 core. The transistor side of the agreement is the whole VCO with the extracted
-core, counted over 50 periods from 2 ns at the tune bench's setting. All figures come from the CI run.
+core, counted over 50 periods from 2 ns at the tune bench's setting, in the band that the
+calibration count chose. All figures come from the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -302,32 +332,32 @@ core, counted over 50 periods from 2 ns at the tune bench's setting. All figures
      - fast_hot
    * - kvco_ratio (Kvco maximum over minimum across 76.0 to 77.0 GHz, model)
      - at most 3
-     - 1.12
-     - 1.28
+     - 1.11
+     - 1.36
      - no value
-     - no value
+     - 1.83
      - 1.14
    * - model_frequency (largest frequency error of the model against the
        transistors, MHz)
      - at most 150
-     - 152
-     - 157
-     - 395
-     - 525
-     - 214
+     - 161
+     - 151
+     - 311
+     - 629
+     - 183
    * - model_kvco (largest Kvco error of the model against the transistors, %)
      - at most 20
      - no value
      - no value
      - no value
      - no value
-     - 127
+     - 121
 
-At slow_hot the model's curve stops at 76.63 GHz, under the band's top, and at
-fast_cold it stays above 76.0 GHz, so its Kvco ratio has no value at those two
-corners. On the first flat intervals the transistors' own change is 0.1 to
-1 MHz, so the Kvco error there is undecided (the count's own error is 17% of
-the change or more). All three rows stay open (design notes, Tank model).
+At slow_hot the model's curve stops at 76.83 GHz, under the band's top, so its
+Kvco ratio has no value there. fast_cold is fitted and judged in band 1, the
+others in band 0. On the first flat intervals the transistors' own change is
+too small against the count's own error, so the Kvco error there is undecided.
+All three rows stay open (design notes, Tank model).
 
 ``make chirp`` drives the tank model with a 1 us triangular chirp across 76 to
 77 GHz and records the tuning linearity in doc/chirp.rst. That record comes
