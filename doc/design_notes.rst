@@ -1781,10 +1781,11 @@ the old design. Band 1 (band high) lowers the bottom by 0.20 GHz at fast_cold
 and 0.14 GHz at fast_hot and moves the top by less than 10 MHz. The tune bench
 chooses band 1 when the mean of its band-0 counts at 0.2 and 1.6 V lies above
 77.7 GHz, which only fast_cold does (near 78.6 GHz, against 76.8 GHz at
-fast_hot). LB then went to 54.12 pH, where the reference gives slow_hot's top
-at 77.074 GHz (+74 MHz) and fast_cold's bottom in band 1 at 75.924 GHz
-(+76 MHz), hand-run as above. The recorded figures are those of ``make
-reference`` in the README. The window stays open in ``signoff/pending``.
+fast_hot). LB then went to 54.12 pH, where the reference gave slow_hot's top at
+77.074 GHz (+74 MHz) and fast_cold's bottom in band 1 at 75.924 GHz (+76 MHz),
+hand-run as above with the output followers biased from a shared divider.
+With the final buffer ``make reference`` gives +62 and +103 MHz (README). The
+window stays open in ``signoff/pending``.
 
 Saturation at both ends of the swing
 ------------------------------------
@@ -1801,12 +1802,14 @@ tuning, each held by a row to the pair's 0.4 V (``vbc_peak``):
   open in ``signoff/pending``.
 - ``follower_vbc_peak``: the output followers. Their bases sat at vdd through
   1.5 kohm, so their collector junctions conducted at every peak (0.37 V at
-  slow_cold and 0.2 V). A 12 kohm rppd to gnd at each base now sets 0.87 vdd,
-  which brought that to 0.21 V (hand-run on the reference). A divider shared by
-  both sides at 0.89 vdd did the same but put its own 0.7 kohm into the path
-  through which the supply step charges the interstage, and t90 at tt grew
-  from 0.93 to 2.38 ns (startup bench, ``signoff sim``), so each base has its
-  own resistor to gnd.
+  slow_cold and 0.2 V). About 13 kohm of rhigh to gnd at each base now sets
+  0.9 vdd, and the peak is 0.10 to 0.31 V over the corners (tune bench, CI
+  run), 0.305 V at fast_cold. A divider shared by both sides at 0.89 vdd put
+  its own 0.7 kohm into the path through which the supply step charges the
+  interstage, and t90 at tt grew from 0.93 to 2.38 ns (startup bench,
+  ``signoff sim``). A 12 kohm rppd at each base loaded the interstage with its
+  body and moved both band edges down by 0.13 to 0.36 GHz (hand-run at the CI
+  setting), so the resistor is a short rhigh.
 
 Which saturation carries the CI setting's error was found by substitution at
 slow_cold and 0.2 V, the point where that error was largest, on the design
@@ -2087,3 +2090,8 @@ arithmetic. Two trials for a further cut, hand-run in the model bench's run
 folders: a g3 search of six drives moved the model's nine frequencies at
 slow_hot by at most 2 MHz against eight, and a model drive at reltol 1e-3 was
 not faster than at 1e-4.
+
+The sessions' machines run a faster build of ngspice 45 than CI's stock one
+(FARM_NGSPICE selects it). ``.ci/run`` on a clean clone of this design took
+15.5 minutes and 93.0 CPU minutes with the faster build, and 121.7 CPU minutes
+with the stock one, with exactly the same figures (README, CPU time).

@@ -403,8 +403,9 @@ the run) and in the README (``make reference``, ``make grid``).
    * - 35
      - CI on a two-core machine: 220.9 CPU minutes.
      - medium
-     - Shorter tank-model fits and startup runs, and the band choice's extra
-       runs counted in.
+     - Shorter tank-model fits and startup runs, with the band choice's extra
+       runs counted in: 121.7 CPU minutes on a clean clone with CI's stock
+       ngspice build.
      - The README's CPU figure.
    * - 36
      - The tune bench's half-step reruns stopped at their first step at a

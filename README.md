@@ -74,7 +74,28 @@ The reference run (`make -j5 reference`, about 25 CPU minutes) counts the band-s
 
 The tune bench across the specification's ranges at the slow and the fast process (`make -j3 grid`, one run of the tune bench a point, CI setting, band margin in MHz):
 
-GRID_TABLE
+| process | temp (C) | vdd (V) | ran | band margin (MHz) |
+|---|---|---|---|---|
+| slow | -40 | 1.71 | yes | 1858.259 |
+| slow | -40 | 1.8 | yes | 1583.486 |
+| slow | -40 | 1.89 | yes | 1392.514 |
+| slow | 27 | 1.71 | yes | 1303.508 |
+| slow | 27 | 1.8 | yes | 1095.592 |
+| slow | 27 | 1.89 | yes | 950.0995 |
+| slow | 125 | 1.71 | yes | 128.9519 |
+| slow | 125 | 1.8 | yes | 58.70024 |
+| slow | 125 | 1.89 | yes | 8.497118 |
+| fast | -40 | 1.71 | yes | 88.30049 |
+| fast | -40 | 1.8 | yes | 122.63 |
+| fast | -40 | 1.89 | yes | 169.4661 |
+| fast | 27 | 1.71 | yes | 641.3683 |
+| fast | 27 | 1.8 | yes | 688.5873 |
+| fast | 27 | 1.89 | yes | 739.4857 |
+| fast | 125 | 1.71 | yes | 1505.335 |
+| fast | 125 | 1.8 | yes | 1536.953 |
+| fast | 125 | 1.89 | yes | 1580.288 |
+
+Every point ran without a simulator stop, each in the band that its count chose (band 1 at the fast process at -40 C). The half-step reruns keep the full runs' first step of 1 fs, because at 0.5 fs they stopped at their first point in trials at the slow process and 125 C with band 1 forced, and the long runs end 50 ps past the check's window, because one that ended on it stopped at its last point at the slow process, 27 C and 1.8 V. At the slow process, 125 C and 1.89 V the top keeps only 8 MHz at the CI setting, and on the converged reference it misses by 77 MHz (`signoff sim reference/vco.toml reference --corner slow_hot --at vdd=1.89`), a crossing that `signoff/pending` lists; at the fast process, -40 C and 1.71 V the reference keeps 25 MHz at the bottom.
 
 The project's own rows, from the same CI run, and the drawn core's rows from `signoff run signoff/core.toml`:
 
@@ -136,7 +157,7 @@ The IP has no logic. Its band pin is a static level on the gate of one pMOS, set
 
 ## CPU time
 
-The `.ci/run` of this tree on a clean clone, with an empty HOME and a copy of shared/ beside it, took 15.5 minutes of wall time and 93.0 minutes of CPU time (88.6 user, 4.4 system) on this 8-core machine, measured with /usr/bin/time, against the project's bound of 180 CPU minutes. The specification's aim of 30 minutes of wall time is met on this machine. Nearly all of it is `signoff run signoff/vco.toml`; the Tcl tests, the layout and `signoff run signoff/core.toml` take about a minute together. The agreement bench took 5.7 to 6.3 CPU minutes a corner and the model bench 4.6 to 5.1 (their own counts in the CI run), so the two fits of the tank model that benches sharing no results need are about 55 of the 93 minutes. On a 2-core machine CI would take about 47 minutes if the benches kept both cores busy, an estimate from the CPU time, not a run.
+The `.ci/run` of this tree on a clean clone, with an empty HOME, a copy of shared/ beside it and CI's stock build of ngspice (FARM_NGSPICE=0), took 25.3 minutes of wall time and 121.7 minutes of CPU time (117.2 user, 4.5 system) on this 8-core machine, measured with /usr/bin/time, against the project's bound of 180 CPU minutes. `make grid` and hand-run decks shared the machine for about its first half, which lengthened the wall time more than the CPU time. The same run with the sessions' faster ngspice build took 15.5 minutes and 93.0 CPU minutes and gave exactly the same figures. Nearly all of it is `signoff run signoff/vco.toml`; the Tcl tests, the layout and `signoff run signoff/core.toml` take about a minute together. With the stock build the agreement bench took 6.5 to 6.7 CPU minutes a corner and the model bench 6.9 to 7.6 (their own counts), so the two fits of the tank model that benches sharing no results need are about 70 of the 122 minutes. On a 2-core machine CI would take about an hour if the benches kept both cores busy, an estimate from the CPU time, not a run, against CI's 120 minutes.
 
 The cuts since the run of 220.9 CPU minutes that the design review measured:
 
