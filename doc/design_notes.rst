@@ -1880,6 +1880,27 @@ the top rises and the bottom falls with time.
 Design failures
 ---------------
 
+- The band step on the bases met its R_NEG budget in the schematic (4.50 ohm
+  at slow_hot) but not once drawn (3.92 ohm against 4.26), because the
+  extracted gate node of the step carried 7 to 11 fF of wiring. Recovering it
+  with a smaller C1 cost span_tt. The band switch moved to the varactor bias
+  (Band switch).
+- In the tune deck's control loop a vector first made after an analysis
+  belongs to that analysis's plot and is gone after the next one, and a
+  ``compose`` before the loop left the loop's counters unchanged, so the band
+  choice never took effect and its figures were missing. Every vector that the
+  loop sets is now made before it, and the run order is an ordinary vector.
+- Biasing the output followers below vdd slowed the supply step from 0.93 to
+  2.38 ns at tt with a shared divider, and moved the band edges down by 0.13
+  to 0.36 GHz with a long rppd at each base. A short rhigh at each base does
+  neither (Saturation at both ends of the swing).
+- A long run that ended exactly on the check's window stopped with timestep
+  too small at its last point at the slow process, 27 C and 1.8 V (make
+  grid). The long runs end 50 ps later.
+- The first CPU figure of this design, 93.0 minutes, came from the sessions'
+  faster ngspice build, which FARM_NGSPICE selects. CI's stock build needs
+  121.7 minutes for the same figures.
+
 - Hand-run copies of a bench deck made from the first lines of signoff's
   run.sp ran slow_hot at 1.8 V, because signoff sets the corner's vdd with a
   .param at the end of run.sp, and a deck spliced from a corner header kept
