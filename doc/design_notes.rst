@@ -1886,10 +1886,9 @@ Design failures
   with a smaller C1 cost span_tt. The band switch moved to the varactor bias
   (Band switch).
 - In the tune deck's control loop a vector first made after an analysis
-  belongs to that analysis's plot and is gone after the next one, and a
-  ``compose`` before the loop left the loop's counters unchanged, so the band
-  choice never took effect and its figures were missing. Every vector that the
-  loop sets is now made before it, and the run order is an ordinary vector.
+  belongs to that analysis's plot and is gone once the next one runs, so the
+  band-0 counts were missing at the end of the bench. Every vector that the
+  loop sets is now made before it.
 - Biasing the output followers below vdd slowed the supply step from 0.93 to
   2.38 ns at tt with a shared divider, and moved the band edges down by 0.13
   to 0.36 GHz with a long rppd at each base. A short rhigh at each base does
