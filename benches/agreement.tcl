@@ -22,18 +22,14 @@ if {[catch {agreement::tune_deck $tune_file} timing]} {
     fail "tune deck: $timing"
 }
 set bandsplit [dict get $timing bandsplit]
-set step [dict get $timing maxstep]
 set count_start [dict get $timing tcount]
-set stop [expr {$count_start + [dict get $timing count]}]
 
 # TRANSISTOR RUNS
 # one run at a tuning voltage in a band, counted over the first periods from the count start
 proc run_point {vtune band} {
-    global count_start periods root step stop
+    global count_start periods root timing
     set name point_b${band}_[string map {. p} $vtune]
-    set settings [dict create header $::env(SIGNOFF_HEADER) netlist $::env(SIGNOFF_NETLIST) \
-        vco [file join $root cells vco.sp] corner $::env(SIGNOFF_CORNER) vdd $::env(SIGNOFF_VDD) \
-        vtune $vtune band $band step [format %.6g $step] start [format %.6g $count_start] stop [format %.6g $stop]]
+    set settings [agreement::point_settings $root $timing $vtune $band]
     set before [bench::cpu_seconds]
     if {[catch {agreement::run_point $name $settings $periods} point]} {
         fail $point
@@ -109,9 +105,7 @@ if {[catch {
 }
 set cpu_minutes [expr {([bench::cpu_seconds] - $cpu_start) / 60.0}]
 
-puts [format "Band %d at %s: band-0 counts %.3f and %.3f GHz at %.1f and %.1f V, mean %.3f GHz against a split of %.3f GHz." \
-    $band $::env(SIGNOFF_CORNER) {*}[lmap value $band_counts {expr {$value / 1e9}}] [lindex $vtunes 0] [lindex $vtunes end] \
-    [expr {([tcl::mathop::+ {*}$band_counts]) / 2e9}] $bandsplit]
+puts [agreement::band_line $band $band_counts [list [lindex $vtunes 0] [lindex $vtunes end]] $bandsplit]
 puts "Tuning curves at $::env(SIGNOFF_CORNER) in band $band, transistors with the extracted core against the tank model:"
 foreach vtune $vtunes point $points fm $model ft $transistors {
     puts [format "  vtune %5.3f V  transistors %10.3f MHz (%d periods from %.1f ns)  model %10.3f MHz  difference %8.3f MHz" \

@@ -33,11 +33,7 @@ if {[catch {agreement::tune_deck [file join $root benches tune.sp]} timing]} {
 set bandsplit [dict get $timing bandsplit]
 set band_counts {}
 foreach vtune [list [lindex $coarse 0] [lindex $coarse end]] {
-    set count_start [dict get $timing tcount]
-    set settings [dict create header $::env(SIGNOFF_HEADER) netlist $::env(SIGNOFF_NETLIST) \
-        vco [file join $root cells vco.sp] corner $::env(SIGNOFF_CORNER) vdd $::env(SIGNOFF_VDD) \
-        vtune $vtune band 0 step [format %.6g [dict get $timing maxstep]] start [format %.6g $count_start] \
-        stop [format %.6g [expr {$count_start + [dict get $timing count]}]]]
+    set settings [agreement::point_settings $root $timing $vtune 0]
     set name band0_[string map {. p} $vtune]
     set before [bench::cpu_seconds]
     if {[catch {agreement::run_point $name $settings 50} point]} {
@@ -49,9 +45,7 @@ foreach vtune [list [lindex $coarse 0] [lindex $coarse end]] {
 if {[catch {agreement::choose_band {*}$band_counts $bandsplit} band]} {
     fail $band
 }
-puts [format "Band %d at %s: band-0 counts %.3f and %.3f GHz at %.1f and %.1f V, mean %.3f GHz against a split of %.3f GHz." \
-    $band $::env(SIGNOFF_CORNER) {*}[lmap value $band_counts {expr {$value / 1e9}}] [lindex $coarse 0] [lindex $coarse end] \
-    [expr {([tcl::mathop::+ {*}$band_counts]) / 2e9}] $bandsplit]
+puts [agreement::band_line $band $band_counts [list [lindex $coarse 0] [lindex $coarse end]] $bandsplit]
 puts "band = $band"
 
 # FIT

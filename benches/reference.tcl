@@ -34,13 +34,10 @@ proc write_text {path text} {
 }
 
 # TUNE DECK
-if {[catch {
-    set tune_text [read_text [file join $root benches tune.sp]]
-    set timing [agreement::tune_timing $tune_text]
-    set bandsplit [reference::bandsplit $tune_text]
-} message]} {
-    fail "tune deck: $message"
+if {[catch {agreement::tune_deck [file join $root benches tune.sp]} timing]} {
+    fail "tune deck: $timing"
 }
+set bandsplit [dict get $timing bandsplit]
 set ci_step [dict get $timing maxstep]
 set count_start [dict get $timing tcount]
 set count_stop [expr {$count_start + [dict get $timing count]}]
@@ -101,8 +98,10 @@ set runs [dict create]
 foreach vtune [list $top $bottom] {
     dict set runs band0 $vtune [run_point reference 0 $vtune $reference_step $late_stop]
 }
-set band0_mean [expr {([dict get $runs band0 $top early] + [dict get $runs band0 $bottom early]) / 2.0}]
-set band [expr {$band0_mean > $bandsplit ? 1 : 0}]
+set band0_counts [list [dict get $runs band0 $top early] [dict get $runs band0 $bottom early]]
+if {[catch {agreement::choose_band {*}$band0_counts $bandsplit} band]} {
+    fail $band
+}
 
 # BAND-SETTING POINTS
 foreach vtune [list $top $bottom] {
@@ -133,9 +132,7 @@ set cpu_minutes [expr {([bench::cpu_seconds] - $cpu_start) / 60.0}]
 
 # REPORT
 set corner $::env(SIGNOFF_CORNER)
-puts [format "Reference at %s: band 0 reads %.4f and %.4f GHz at %.1f and %.1f V, mean %.4f GHz against bandsplit %.2f GHz, so band %d." \
-    $corner [expr {[dict get $runs band0 $top early] / 1e9}] [expr {[dict get $runs band0 $bottom early] / 1e9}] \
-    $top $bottom [expr {$band0_mean / 1e9}] [expr {$bandsplit / 1e9}] $band]
+puts [agreement::band_line $band $band0_counts [list $top $bottom] $bandsplit]
 puts "Band $band, 50 periods from [format %.1f [expr {$count_start * 1e9}]] ns unless named:"
 foreach vtune [list $top $bottom] {
     puts [format "  vtune %.1f V  reference %.4f GHz  at 25 fs %.4f GHz (%+.1f MHz)  from %.1f ns %.4f GHz (%+.1f MHz)  CI setting %.4f GHz (%+.1f MHz)" \

@@ -15,8 +15,8 @@ ANDOC tuning curve at nine tuning voltages
 * BAND CHOICE
 * As a PLL's calibration would: counts at 0.2 and 1.6 V in band 0, and band 1 when their mean
 * lies above bandsplit (GHz). Band 1 lowers the bottom of the band by about 0.2 GHz and leaves
-* its top. Only fast_cold, whose mean lies near 78.6 GHz, needs it, so the split lies about
-* halfway between fast_cold and fast_hot (76.8 GHz).
+* its top. Only fast_cold, whose mean lies near 78.5 GHz, needs it, so the split lies about
+* halfway between fast_cold and fast_hot (77.1 GHz).
 .param bandsplit=77.7
 
 .csparam maxstep={maxstep}

@@ -4,9 +4,9 @@ ANDOC datasheet
 ANDOC is a 77 GHz differential Colpitts VCO in IHP SG13G2, the local
 oscillator of an FMCW automotive radar. A tuning input of 0.2 to 1.6 V covers
 76.0 to 77.0 GHz at every corner of the specification in one of two bands,
-which a static band pin selects. On the converged reference the nearer edge
-lies 74 MHz beyond the band at slow_hot's top and 76 MHz at fast_cold's
-bottom (Results). The VCO runs from 1.8 V and drives 50 ohm on each output.
+which a static band pin selects. On the converged reference (``make
+reference``, extracted core) the nearer edge lies 62 MHz beyond the band at
+slow_hot's top and 103 MHz at fast_cold's bottom (Results). The VCO runs from 1.8 V and drives 50 ohm on each output.
 
 The core is a common-collector Colpitts pair of npn13G2 with a cap_cmim C1
 across each base-emitter junction, which shunts the base resistance. Thick
@@ -107,7 +107,7 @@ bias, so they invert about 0.2 V after the early ones. With band high a pMOS
 opens the top of that divider and the late gates fall to gnd. Both segments
 then invert together, which adds capacitance at the high end of vtune and
 lowers the bottom of the band by about 0.2 GHz while its top moves by less
-than 10 MHz. A switched capacitor on the bases or a third segment on the
+than 10 MHz (hand-run on the converged reference, extracted core). A switched capacitor on the bases or a third segment on the
 emitters would have given more step, but each loads slow_hot's core in band 0
 and costs it more negative resistance than its start-up margin allows (design
 notes, Band switch).
@@ -118,8 +118,8 @@ The band is set once by the PLL's calibration and held:
 - If the mean of the two counts lies above 77.7 GHz, set band high, else keep
   it low.
 
-Of the corners only fast_cold chooses band 1 (band-0 mean near 78.6 GHz, against
-76.8 GHz at fast_hot, the next highest). The band pin rests low at power-up,
+Of the corners only fast_cold chooses band 1 (band-0 mean 78.50 GHz, against
+77.08 GHz at fast_hot, the next highest, tune bench of the CI run). The band pin rests low at power-up,
 so start-up is shown in band 0.
 
 Results

@@ -1598,7 +1598,9 @@ widens it. We tried three places for the step and kept the fourth. All
 figures below are hand-run copies of the tune deck that signoff wrote at the
 corner, on the reference (the kit's card with qco = 0, trapezoidal, 50 fs,
 reltol 1e-5), one point each, the kick and 50 periods from 2 ns, with LB at
-54.21 pH unless marked. "Spread" is slow_hot's count at 0.2 V in band 0 less
+54.21 pH unless marked. These counts from 2 ns still creep by up to about
+11 MHz (Counts from late in the run), far less than the differences the tables
+compare. "Spread" is slow_hot's count at 0.2 V in band 0 less
 fast_cold's at 1.6 V in band 1. The band needs 1.0 GHz of it, and a window of
 0.3 GHz on each edge needs 1.6 GHz. R_NEG is the core rneg bench at slow_hot
 in band 0 (row at least 4.26 ohm).
@@ -1780,8 +1782,8 @@ late gates fall to gnd, so both segments invert together. Band 0 (band low) is
 the old design. Band 1 (band high) lowers the bottom by 0.20 GHz at fast_cold
 and 0.14 GHz at fast_hot and moves the top by less than 10 MHz. The tune bench
 chooses band 1 when the mean of its band-0 counts at 0.2 and 1.6 V lies above
-77.7 GHz, which only fast_cold does (near 78.6 GHz, against 76.8 GHz at
-fast_hot). LB then went to 54.12 pH, where the reference gave slow_hot's top at
+77.7 GHz, which only fast_cold does (78.50 GHz, against 77.08 GHz at
+fast_hot, tune bench of the CI run). LB then went to 54.12 pH, where the reference gave slow_hot's top at
 77.074 GHz (+74 MHz) and fast_cold's bottom in band 1 at 75.924 GHz (+76 MHz),
 hand-run as above with the output followers biased from a shared divider.
 With the final buffer ``make reference`` gives +62 and +103 MHz (README). The
@@ -1796,10 +1798,13 @@ tuning, each held by a row to the pair's 0.4 V (``vbc_peak``):
 
 - ``tail_vbc_peak``: the tail outputs, whose bases sit at iref (about 0.95 V)
   and whose collectors are the emitters. The emitter's trough comes within
-  0.2 to 0.3 V of gnd, so the junction is about 0.8 V forward at slow_cold and
-  0.2 V. Only a smaller swing or a choke between emitter and tail, which lifts
-  the pair's peak Vce instead, would bring it under 0.4 V, and the row stays
-  open in ``signoff/pending``.
+  0.2 to 0.3 V of gnd, so the junction is 0.79 V forward at slow_cold and
+  0.2 V (tune bench, CI run). The one recorded trial is the design review's: a
+  300 pH choke between each emitter and its tail output took it to 0.43 V at
+  slow_cold and 0.2 V but raised the pair's peak Vce by as much (hand-run, kit
+  card, trapezoidal at 50 fs, reltol 1e-5). No attempt of this design's own was
+  made, because the smaller swing that it needs is the pair-saturation problem
+  of ``vbc_peak``, and the row stays open in ``signoff/pending``.
 - ``follower_vbc_peak``: the output followers. Their bases sat at vdd through
   1.5 kohm, so their collector junctions conducted at every peak (0.37 V at
   slow_cold and 0.2 V). About 13 kohm of rhigh to gnd at each base now sets
@@ -1835,7 +1840,8 @@ with the band switch (hand-run copies of the tune deck, LB 54.12 pH):
      - 79.302
      - +27
 
-Without the tail's saturation the CI setting reads 44 MHz low, about gear's
+The counts run from 2 ns on both settings, so their creep (up to about 11 MHz)
+largely cancels in the error. Without the tail's saturation the CI setting reads 44 MHz low, about gear's
 truncation error at 0.1 ps, so the tail's saturation carries about 126 MHz of
 the error there and the followers' about 55 MHz. The pair's own junction, 0.58 V
 forward at this point, leaves the rest within the truncation error.
@@ -1893,6 +1899,12 @@ Design failures
   2.38 ns at tt with a shared divider, and moved the band edges down by 0.13
   to 0.36 GHz with a long rppd at each base. A short rhigh at each base does
   neither (Saturation at both ends of the swing).
+- The tune deck's first line for its band-setting counts began with "vtune",
+  so the curve reader of ``make`` and ``make plots`` refused it as a garbled
+  tuning line. The line now begins "band-setting point".
+- ``make grid`` first read the band margin from signoff's one-line summary,
+  which names only the first figures, and called all 18 points failed. It now
+  reads the band row's own line.
 - A long run that ended exactly on the check's window stopped with timestep
   too small at its last point at the slow process, 27 C and 1.8 V (make
   grid). The long runs end 50 ps later.

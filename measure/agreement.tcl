@@ -139,6 +139,23 @@ proc agreement::tune_deck {path} {
 # As a PLL calibration would: band 1 when the mean of the band-0 counts at 0.2 and 1.6 V lies
 # above bandsplit, else band 0. Counts in Hz, bandsplit in GHz.
 
+# The settings of agreement::deck for one transistor run at the tune deck's step and timing, on
+# the header and netlist that signoff gives the bench
+proc agreement::point_settings {root timing vtune band} {
+    set start [dict get $timing tcount]
+    dict create header $::env(SIGNOFF_HEADER) netlist $::env(SIGNOFF_NETLIST) \
+        vco [file join $root cells vco.sp] corner $::env(SIGNOFF_CORNER) vdd $::env(SIGNOFF_VDD) \
+        vtune $vtune band $band step [format %.6g [dict get $timing maxstep]] start [format %.6g $start] \
+        stop [format %.6g [expr {$start + [dict get $timing count]}]]
+}
+
+# the line that states the band and the counts that chose it, counts in Hz and bandsplit in GHz
+proc agreement::band_line {band counts vtunes bandsplit} {
+    format "Band %d at %s: band-0 counts %.3f and %.3f GHz at %.1f and %.1f V, mean %.3f GHz against a split of %.3f GHz." \
+        $band $::env(SIGNOFF_CORNER) {*}[lmap value $counts {expr {$value / 1e9}}] {*}$vtunes \
+        [expr {([tcl::mathop::+ {*}$counts]) / 2e9}] $bandsplit
+}
+
 proc agreement::choose_band {low high bandsplit} {
     foreach value [list $low $high $bandsplit] {
         if {![string is double -strict $value] || [regexp -nocase {n|i} $value] || $value <= 0} {

@@ -6,34 +6,6 @@ namespace eval reference {
     variable reltol 1e-5
 }
 
-# TUNE DECK PARAMETERS
-# The plain value of a .param of the tune deck, as it is written there. A missing parameter is an
-# error, because a default here would let the bench and the deck drift apart.
-proc reference::deck_parameter {text name} {
-    set found ""
-    foreach line [split $text \n] {
-        if {![regexp -nocase {^\s*\.param\s+(.*)$} $line -> assignments]} continue
-        foreach {-> key value} [regexp -all -inline {(\w+)\s*=\s*(\S+)} $assignments] {
-            if {[string equal -nocase $key $name]} {
-                set found $value
-            }
-        }
-    }
-    if {$found eq ""} {
-        error "reference: the tune deck sets no $name"
-    }
-    return $found
-}
-
-# bandsplit in Hz from the deck's value in GHz
-proc reference::bandsplit {text} {
-    set value [deck_parameter $text bandsplit]
-    if {![string is double -strict $value] || $value <= 0} {
-        error "reference: bandsplit = $value is not a frequency in GHz"
-    }
-    expr {$value * 1e9}
-}
-
 # HEADER
 # The signoff header with the HBT corner library taken from the qco = 0 copy and the options of
 # the reference setting. A header without either line is refused, so a changed header can't

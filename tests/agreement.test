@@ -346,6 +346,10 @@ test bandsplit-2 {a tune deck without bandsplit fails} -body {
     agreement::tune_bandsplit "title\n.param maxstep=0.1p tcount=2n count=0.8n amptol=0.03\n"
 } -returnCodes error -match glob -result {*sets no bandsplit*}
 
+test bandsplit-4 {an expression for bandsplit fails} -body {
+    agreement::tune_bandsplit ".param bandsplit={fsplit/1e9}\n"
+} -returnCodes error -match glob -result {*is not a SPICE number*}
+
 test bandsplit-3 {a commented bandsplit is not read} -body {
     agreement::tune_bandsplit "* .param bandsplit=77.35\n.param maxstep=0.1p"
 } -returnCodes error -match glob -result {*sets no bandsplit*}

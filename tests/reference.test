@@ -17,19 +17,6 @@ set header [join {
     ".temp 125"
 } \n]
 
-# BANDSPLIT
-test bandsplit-1 {read in GHz from a .param line among others} -body {
-    reference::bandsplit ".param maxstep=0.1p tcount=2n\n.param bandsplit=77.35 count=0.8n\n"
-} -result 77350000000.0
-
-test bandsplit-2 {a deck without it is refused} -body {
-    reference::bandsplit ".param maxstep=0.1p tcount=2n count=0.8n\n"
-} -returnCodes error -result {reference: the tune deck sets no bandsplit}
-
-test bandsplit-3 {an expression is refused} -body {
-    reference::bandsplit ".param bandsplit={fsplit/1e9}\n"
-} -returnCodes error -match glob -result {*is not a frequency in GHz}
-
 # HEADER
 test header-1 {the HBT library and the options are swapped, the rest is kept} -body {
     reference::header $header /work/build/reference/models/cornerHBT.lib

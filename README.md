@@ -34,13 +34,13 @@ The drawn core measures 6013 um2 and carries 213 fF of extracted wiring capacita
 
 ## Band
 
-Band 0 (band low) is the design as it was. Band 1 (band high) puts the late varactor gates at gnd, so both segments invert together, which lowers the bottom of the band by about 0.2 GHz and leaves its top. The PLL's calibration counts the VCO at 0.2 and 1.6 V in band 0 and sets band 1 when the mean of the two counts lies above 77.7 GHz. Of the corners only fast_cold does (band-0 mean near 78.6 GHz, against 76.8 GHz at fast_hot). The tune, pushing, model, agreement and noise benches make the same choice from their own counts. The startup bench runs in band 0, where the pin rests at power-up. A switched capacitor on the bases and a third varactor segment were tried first and would have given the 0.3 GHz window, but each loads slow_hot's core in band 0 and costs it more negative resistance than the core's start-up row allows (design notes, Band switch).
+Band 0 (band low) is the design as it was. Band 1 (band high) puts the late varactor gates at gnd, so both segments invert together, which lowers the bottom of the band by about 0.2 GHz and leaves its top (hand-run on the converged reference, extracted core: 0.20 GHz at fast_cold's bottom, 0.14 GHz at fast_hot's, less than 10 MHz at slow_hot's top). The PLL's calibration counts the VCO at 0.2 and 1.6 V in band 0 and sets band 1 when the mean of the two counts lies above 77.7 GHz. Of the corners only fast_cold does (band-0 mean 78.50 GHz, against 77.08 GHz at fast_hot, tune bench of the CI run). The tune, pushing, model, agreement and noise benches make the same choice from their own counts. The startup bench runs in band 0, where the pin rests at power-up. A switched capacitor on the bases and a third varactor segment were tried first and would have given the 0.3 GHz window, but each loads slow_hot's core in band 0 and costs it more negative resistance than the core's start-up row allows (design notes, Band switch).
 
 ## Results
 
 The figures come from the `.ci/run` of this tree on a clean clone (`signoff run signoff/vco.toml`: benches tune, startup, pushing, bias, c1, noise, model and agreement at the five corners of the specification, startup also with 8 fixed-seed mismatch samples at tt). In them vco_core is the extracted netlist (Magic's extraction with each MOS's fingers joined into the schematic's units), and the base bias, varactor bias, Rcm, LB and buffer are schematic cells; signoff's own table calls every row of this configuration "schematic", because it is of kind models. The model figures come from the tank model that the model and agreement benches fit at each corner from block simulations of that extracted core, in the band that the count chose.
 
-The transistors' frequency is not converged in ngspice 45. Its VBIC model loads the extrinsic epi charge without its geq term, so an extra base-collector current that grows as the time step shrinks flows wherever that junction conducts, and the pair's, the tail's and the output followers' do at the peaks of the swing (design notes, Simulator settings, Saturation at both ends of the swing). No ngspice setting converges with the kit's card. The transistor benches run second-order gear at a 0.1 ps maximum step and reltol 1e-4, and the band is also judged on the converged reference, a copy of the card with qco = 0 at trapezoidal, 50 fs and reltol 1e-5, which `make reference` writes and runs (below). The startup bench, which judges amplitudes, runs trapezoidal at 50 fs and the default tolerance.
+The transistors' frequency is not converged in ngspice 45. Its VBIC model loads the extrinsic epi charge without its geq term, so an extra base-collector current that grows as the time step shrinks flows wherever that junction conducts, and the pair's, the tail's and the output followers' do at the peaks of the swing (design notes, Simulator settings, Saturation at both ends of the swing). No ngspice setting converges with the kit's card. The transistor benches run second-order gear at a 0.1 ps maximum step and reltol 1e-4. Their frequencies read 9 to 84 MHz off the converged reference at the band edges, and 505 MHz high at fast_hot's top (table below), and the band is also judged on the converged reference, a copy of the card with qco = 0 at trapezoidal, 50 fs and reltol 1e-5, which `make reference` writes and runs (below). The startup bench, which judges amplitudes, runs trapezoidal at 50 fs and the default tolerance.
 
 Rows of the specification:
 
@@ -70,7 +70,7 @@ Both band edges at every corner in the band that the count chose, from the tune 
 | fast_cold | 1 | 75.831 | 81.002 | 4002 | 169 | 4050 | 103 | -48, -61 |
 | fast_hot | 0 | 74.420 | 79.737 | 2737 | 1580 | 2229 | 1592 | +505, +9 |
 
-The reference run (`make -j5 reference`, about 25 CPU minutes) counts the band-setting points from 2 ns after the kick. Its reruns at 25 fs move them by 0.2 to 7.8 MHz, and counts from 5.5 ns by 1.2 to 8.2 MHz, so the reference margins hold within about 10 MHz. The window of 0.3 GHz on each edge is missed at slow_hot and fast_cold and stays open in `signoff/pending`.
+The reference run (`make -j5 reference`, about 25 CPU minutes) counts the band-setting points from 2 ns after the kick. Its reruns at 25 fs move them by 0.2 to 7.8 MHz. Its counts from 5.5 ns differ from those by 1.2 to 8.2 MHz, more than 2 MHz, because the HBTs still warm up, and in the direction that widens both margins (69 MHz at slow_hot's top and 111 MHz at fast_cold's bottom from 5.5 ns), so the table gives the 2 ns counts. The tune bench's own band-setting counts start at 4.8 ns and agree with a count from 5.5 ns within 1.84 MHz (creep). No count was compared with one more than 3.5 ns later, and at fast_cold the count still falls by about 2 MHz per ns at 5.5 ns (design notes, Counts from late in the run). The window of 0.3 GHz on each edge is missed at slow_hot and fast_cold and stays open in `signoff/pending`.
 
 The tune bench across the specification's ranges at the slow and the fast process (`make -j3 grid`, one run of the tune bench a point, CI setting, band margin in MHz):
 
