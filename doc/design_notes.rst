@@ -1909,8 +1909,8 @@ Design failures
   too small at its last point at the slow process, 27 C and 1.8 V (make
   grid). The long runs end 50 ps later.
 - The first CPU figure of this design, 93.0 minutes, came from the sessions'
-  faster ngspice build, which FARM_NGSPICE selects. CI's stock build needs
-  121.7 minutes for the same figures.
+  faster ngspice build, which FARM_NGSPICE selects. CI's stock build was then
+  measured on its own: 88.4 minutes on a quiet machine, 121.7 beside other runs.
 
 - Hand-run copies of a bench deck made from the first lines of signoff's
   run.sp ran slow_hot at 1.8 V, because signoff sets the corner's vdd with a
@@ -2125,5 +2125,6 @@ not faster than at 1e-4.
 
 The sessions' machines run a faster build of ngspice 45 than CI's stock one
 (FARM_NGSPICE selects it). ``.ci/run`` on a clean clone of this design took
-15.5 minutes and 93.0 CPU minutes with the faster build, and 121.7 CPU minutes
-with the stock one, with exactly the same figures (README, CPU time).
+15.5 minutes and 93.0 CPU minutes with the faster build, and 88.4 CPU minutes
+with the stock one on a quiet machine (121.7 beside other runs), with exactly
+the same figures (README, CPU time).

@@ -404,8 +404,8 @@ the run) and in the README (``make reference``, ``make grid``).
      - CI on a two-core machine: 220.9 CPU minutes.
      - medium
      - Shorter tank-model fits and startup runs, with the band choice's extra
-       runs counted in: 121.7 CPU minutes on a clean clone with CI's stock
-       ngspice build.
+       runs counted in: 88.4 CPU minutes on a clean clone with CI's stock
+       ngspice build on a quiet machine.
      - The README's CPU figure.
    * - 36
      - The tune bench's half-step reruns stopped at their first step at a

@@ -1,6 +1,6 @@
 # ANDOC
 
-ANDOC is a 77 GHz differential Colpitts VCO in IHP SG13G2, the local oscillator of an FMCW automotive radar. It tunes across 76.0 to 77.0 GHz at every corner of the specification from a 0.2 to 1.6 V tuning input in one of two bands, which a static band pin selects, runs from 1.8 V and drives 50 ohm per side. On the converged reference the nearer band edge lies 62 MHz beyond the band at slow_hot's top and 103 MHz at fast_cold's bottom, short of the 0.3 GHz window aimed for (Results). Its distinguishing part is a cap_cmim C1 across each base-emitter junction of the pair, which shunts the base resistance. A Tcl measurement compares the core's small-signal impedance from ngspice with the design equations and finds the C1 where the negative resistance peaks.
+ANDOC is a 77 GHz differential Colpitts VCO in IHP SG13G2, the local oscillator of an FMCW automotive radar. It tunes across 76.0 to 77.0 GHz at every corner of the specification from a 0.2 to 1.6 V tuning input in one of two bands, which a static band pin selects, runs from 1.8 V and drives 50 ohm per side. On the converged reference (`make reference`, extracted core) the nearer band edge lies 62 MHz beyond the band at slow_hot's top and 103 MHz at fast_cold's bottom, short of the 0.3 GHz window aimed for (Results). Its distinguishing part is a cap_cmim C1 across each base-emitter junction of the pair, which shunts the base resistance. A Tcl measurement compares the core's small-signal impedance from ngspice with the design equations and finds the C1 where the negative resistance peaks.
 
 The core (pair, C1, varactors with their gate resistors, tail mirror) is drawn in Magic by a short Tcl script, and every bench simulates its extracted netlist. The tank inductors, Rcm, the base bias, the varactor bias with its band switch and the buffer stay schematic cells outside the core. The datasheet is doc/datasheet.rst, with its plots beside it. The Verilog-A tank model (model/tank.va, compiled by OpenVAF) is fitted at each corner from block simulations of the extracted core (model/fit.tcl). The model bench judges the Kvco ratio on it, the agreement bench compares it with the transistors, and `make chirp` drives it with the 1 us triangular chirp (doc/chirp.rst).
 
@@ -157,7 +157,7 @@ The IP has no logic. Its band pin is a static level on the gate of one pMOS, set
 
 ## CPU time
 
-The `.ci/run` of this tree on a clean clone, with an empty HOME, a copy of shared/ beside it and CI's stock build of ngspice (FARM_NGSPICE=0), took 25.3 minutes of wall time and 121.7 minutes of CPU time (117.2 user, 4.5 system) on this 8-core machine, measured with /usr/bin/time, against the project's bound of 180 CPU minutes. `make grid` and hand-run decks shared the machine for about its first half, which lengthened the wall time more than the CPU time. The same run with the sessions' faster ngspice build took 15.5 minutes and 93.0 CPU minutes and gave exactly the same figures. Nearly all of it is `signoff run signoff/vco.toml`; the Tcl tests, the layout and `signoff run signoff/core.toml` take about a minute together. With the stock build the agreement bench took 6.5 to 6.7 CPU minutes a corner and the model bench 6.9 to 7.6 (their own counts), so the two fits of the tank model that benches sharing no results need are about 70 of the 122 minutes. On a 2-core machine CI would take about an hour if the benches kept both cores busy, an estimate from the CPU time, not a run, against CI's 120 minutes.
+The `.ci/run` of this tree on a clean clone, with an empty HOME, a copy of shared/ beside it and CI's stock build of ngspice (FARM_NGSPICE=0), took 14.1 minutes of wall time and 88.4 minutes of CPU time (84.8 user, 3.5 system) on this 8-core machine with nothing else running, measured with /usr/bin/time, against the project's bound of 180 CPU minutes. An earlier clean-clone run of the same code and figures, with `make grid` and hand-run decks sharing the machine for about half of it, took 121.7 CPU minutes, so the CPU time of a run grows with the machine's load. The sessions' faster ngspice build gives exactly the same figures. Nearly all of the time is `signoff run signoff/vco.toml`; the Tcl tests, the layout and `signoff run signoff/core.toml` take about a minute together. The two fits of the tank model that benches sharing no results need (the model and the agreement bench at every corner) are more than half of it. On a 2-core machine CI would take 45 to 60 minutes if the benches kept both cores busy, an estimate from the CPU time, not a run, against CI's 120 minutes.
 
 The cuts since the run of 220.9 CPU minutes that the design review measured:
 
