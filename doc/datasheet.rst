@@ -4,9 +4,12 @@ ANDOC datasheet
 ANDOC is a 77 GHz differential Colpitts VCO in IHP SG13G2, the local
 oscillator of an FMCW automotive radar. A tuning input of 0.2 to 1.6 V covers
 76.0 to 77.0 GHz at every corner of the specification in one of two bands,
-which a static band pin selects. On the converged reference (``make
-reference``, extracted core) the nearer edge lies 62 MHz beyond the band at
-slow_hot's top and 103 MHz at fast_cold's bottom (Results). The VCO runs from 1.8 V and drives 50 ohm on each output.
+which a static band pin selects, except at the slow process and 125 C from
+about 1.8 V of supply upward, where the top misses 77.0 GHz (by 77 MHz at
+1.89 V on the converged reference), a crossing listed as unmet. On the
+converged reference (``make reference``, extracted core) the nearer edge lies
+62 MHz beyond the band at slow_hot's top and 103 MHz at fast_cold's bottom
+(Results). The VCO runs from 1.8 V and drives 50 ohm on each output.
 
 The core is a common-collector Colpitts pair of npn13G2 with a cap_cmim C1
 across each base-emitter junction, which shunts the base resistance. Thick
@@ -44,8 +47,13 @@ Pins
    * - iref
      - input
      - Reference current of the tail mirror, 2.25 mA. Each side of the pair
-       runs at twice iref. The testbenches feed it from a current source with
-       50 kohm in parallel.
+       runs at twice iref. The testbenches feed it from a 2.25 mA source with
+       50 kohm from iref to gnd, and the band's margins hold at that current.
+       A higher current lowers the band. On the converged reference 2% more
+       current lowers slow_hot's top by 80 MHz and 2% less raises fast_cold's
+       bottom by 115 MHz, so either misses the band (hand-run copies of the
+       reference bench's decks at those two edges, extracted core). No
+       tolerance on iref has been characterised.
    * - outp, outn
      - output
      - Differential output from the emitter followers, AC-coupled through
@@ -84,7 +92,7 @@ Operating conditions
      -
      - 1.6
      - V
-   * - reference current iref (from the testbench)
+   * - reference current iref (2.25 mA source, 50 kohm to gnd)
      -
      - 2.25
      -
@@ -112,15 +120,20 @@ emitters would have given more step, but each loads slow_hot's core in band 0
 and costs it more negative resistance than its start-up margin allows (design
 notes, Band switch).
 
-The band is set once by the PLL's calibration and held:
+The band is counted by the PLL's calibration at the temperature where the VCO
+runs, and counted again when that temperature has moved, because at the fast
+process band 0, counted at 125 C, misses the bottom of the band at -40 C:
 
 - With band low, count the VCO at vtune 0.2 V and at 1.6 V.
 - If the mean of the two counts lies above 77.7 GHz, set band high, else keep
   it low.
 
 Of the corners only fast_cold chooses band 1 (band-0 mean 78.50 GHz, against
-77.08 GHz at fast_hot, the next highest, tune bench of the CI run). The band pin rests low at power-up,
-so start-up is shown in band 0.
+77.08 GHz at fast_hot, the next highest, tune bench of the CI run). Held in
+band 0 at fast_cold, the VCO's bottom is 76.098 GHz on the converged
+reference, 98 MHz above the band (``make reference``, the band-0 count at
+fast_cold and 1.6 V). The band pin rests low at power-up, so start-up is shown
+in band 0.
 
 Results
 -------

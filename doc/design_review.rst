@@ -413,3 +413,10 @@ the run) and in the README (``make reference``, ``make grid``).
      - medium
      - The reruns keep the full runs' first step (1 fs instead of 0.5 fs).
      - ``make grid``, recorded in the README.
+   * - 37
+     - The opening claims, the one-time band count and the iref pin hid
+       slow_hot's miss from 1.8 V, band 0's miss at fast_cold when counted
+       hot, and iref's 2% sensitivity.
+     - medium
+     - README and datasheet state each.
+     - ``crossing_slow_hot_high_supply``.

@@ -1,6 +1,6 @@
 # ANDOC
 
-ANDOC is a 77 GHz differential Colpitts VCO in IHP SG13G2, the local oscillator of an FMCW automotive radar. It tunes across 76.0 to 77.0 GHz at every corner of the specification from a 0.2 to 1.6 V tuning input in one of two bands, which a static band pin selects, runs from 1.8 V and drives 50 ohm per side. On the converged reference (`make reference`, extracted core) the nearer band edge lies 62 MHz beyond the band at slow_hot's top and 103 MHz at fast_cold's bottom, short of the 0.3 GHz window aimed for (Results). Its distinguishing part is a cap_cmim C1 across each base-emitter junction of the pair, which shunts the base resistance. A Tcl measurement compares the core's small-signal impedance from ngspice with the design equations and finds the C1 where the negative resistance peaks.
+ANDOC is a 77 GHz differential Colpitts VCO in IHP SG13G2, the local oscillator of an FMCW automotive radar. It tunes across 76.0 to 77.0 GHz at every corner of the specification from a 0.2 to 1.6 V tuning input in one of two bands, which a static band pin selects, except at the slow process and 125 C from about 1.8 V of supply upward, where the top misses 77.0 GHz (by 77 MHz at 1.89 V on the converged reference), a crossing listed as unmet. It runs from 1.8 V and drives 50 ohm per side. On the converged reference (`make reference`, extracted core) the nearer band edge lies 62 MHz beyond the band at slow_hot's top and 103 MHz at fast_cold's bottom, short of the 0.3 GHz window aimed for (Results). Its distinguishing part is a cap_cmim C1 across each base-emitter junction of the pair, which shunts the base resistance. A Tcl measurement compares the core's small-signal impedance from ngspice with the design equations and finds the C1 where the negative resistance peaks.
 
 The core (pair, C1, varactors with their gate resistors, tail mirror) is drawn in Magic by a short Tcl script, and every bench simulates its extracted netlist. The tank inductors, Rcm, the base bias, the varactor bias with its band switch and the buffer stay schematic cells outside the core. The datasheet is doc/datasheet.rst, with its plots beside it. The Verilog-A tank model (model/tank.va, compiled by OpenVAF) is fitted at each corner from block simulations of the extracted core (model/fit.tcl). The model bench judges the Kvco ratio on it, the agreement bench compares it with the transistors, and `make chirp` drives it with the 1 us triangular chirp (doc/chirp.rst).
 
@@ -34,7 +34,7 @@ The drawn core measures 6013 um2 and carries 213 fF of extracted wiring capacita
 
 ## Band
 
-Band 0 (band low) is the design as it was. Band 1 (band high) puts the late varactor gates at gnd, so both segments invert together, which lowers the bottom of the band by about 0.2 GHz and leaves its top (hand-run on the converged reference, extracted core: 0.20 GHz at fast_cold's bottom, 0.14 GHz at fast_hot's, less than 10 MHz at slow_hot's top). The PLL's calibration counts the VCO at 0.2 and 1.6 V in band 0 and sets band 1 when the mean of the two counts lies above 77.7 GHz. Of the corners only fast_cold does (band-0 mean 78.50 GHz, against 77.08 GHz at fast_hot, tune bench of the CI run). The tune, pushing, model, agreement and noise benches make the same choice from their own counts. The startup bench runs in band 0, where the pin rests at power-up. A switched capacitor on the bases and a third varactor segment were tried first and would have given the 0.3 GHz window, but each loads slow_hot's core in band 0 and costs it more negative resistance than the core's start-up row allows (design notes, Band switch).
+Band 0 (band low) is the design as it was. Band 1 (band high) puts the late varactor gates at gnd, so both segments invert together, which lowers the bottom of the band by about 0.2 GHz and leaves its top (hand-run on the converged reference, extracted core: 0.20 GHz at fast_cold's bottom, 0.14 GHz at fast_hot's, less than 10 MHz at slow_hot's top). The PLL's calibration counts the VCO at 0.2 and 1.6 V in band 0 and sets band 1 when the mean of the two counts lies above 77.7 GHz. Of the corners only fast_cold does (band-0 mean 78.50 GHz, against 77.08 GHz at fast_hot, tune bench of the CI run). It counts at the temperature where the VCO runs and again when that temperature has moved (datasheet, Band). The tune, pushing, model, agreement and noise benches make the same choice from their own counts. The startup bench runs in band 0, where the pin rests at power-up. A switched capacitor on the bases and a third varactor segment were tried first and would have given the 0.3 GHz window, but each loads slow_hot's core in band 0 and costs it more negative resistance than the core's start-up row allows (design notes, Band switch).
 
 ## Results
 
@@ -95,7 +95,7 @@ The tune bench across the specification's ranges at the slow and the fast proces
 | fast | 125 | 1.8 | yes | 1536.953 |
 | fast | 125 | 1.89 | yes | 1580.288 |
 
-Every point ran without a simulator stop, each in the band that its count chose (band 1 at the fast process at -40 C). The half-step reruns keep the full runs' first step of 1 fs, because at 0.5 fs they stopped at their first point in trials at the slow process and 125 C with band 1 forced, and the long runs end 50 ps past the check's window, because one that ended on it stopped at its last point at the slow process, 27 C and 1.8 V. At the slow process, 125 C and 1.89 V the top keeps only 8 MHz at the CI setting, and on the converged reference it misses by 77 MHz (`signoff sim reference/vco.toml reference --corner slow_hot --at vdd=1.89`), a crossing that `signoff/pending` lists; at the fast process, -40 C and 1.71 V the reference keeps 25 MHz at the bottom.
+Every point ran without a simulator stop, each in the band that its count chose (band 1 at the fast process at -40 and 27 C). The half-step reruns keep the full runs' first step of 1 fs, because at 0.5 fs they stopped at their first point in trials at the slow process and 125 C with band 1 forced, and the long runs end 50 ps past the check's window, because one that ended on it stopped at its last point at the slow process, 27 C and 1.8 V. At the slow process, 125 C and 1.89 V the top keeps only 8 MHz at the CI setting, and on the converged reference it misses by 77 MHz (`signoff sim reference/vco.toml reference --corner slow_hot --at vdd=1.89`), a crossing that `signoff/pending` lists. At 1.8 V the reference puts the top 5 MHz short on the count from 2 ns and 2 MHz over on the count from 5.5 ns (`--at vdd=1.8`), so the miss starts near nominal supply. At the fast process, -40 C and 1.71 V the reference keeps 25 MHz at the bottom.
 
 The project's own rows, from the same CI run, and the drawn core's rows from `signoff run signoff/core.toml`:
 
@@ -153,7 +153,7 @@ CI runs `.ci/run`, which installs the Debian packages it uses (tcl8.6, tcllib, m
 
 The crossings of the specification's ranges are configurations outside `signoff/`, run by hand with `signoff sim crossings/vco.toml BENCH --corner NAME` and `signoff sim crossings/core.toml rneg --corner NAME`; the design notes give their results.
 
-The IP has no logic. Its band pin is a static level on the gate of one pMOS, set once by the PLL's calibration, so the sign-off's logic checks (a self-checking logic bench, the Icarus reset test, the OpenROAD flow and a logic fault) have nothing to judge here.
+The IP has no logic. Its band pin is a static level on the gate of one pMOS, set by the PLL's calibration, so the sign-off's logic checks (a self-checking logic bench, the Icarus reset test, the OpenROAD flow and a logic fault) have nothing to judge here.
 
 ## CPU time
 
