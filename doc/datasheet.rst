@@ -5,8 +5,9 @@ ANDOC is a 77 GHz differential Colpitts VCO in IHP SG13G2, the local
 oscillator of an FMCW automotive radar. A tuning input of 0.2 to 1.6 V covers
 76.0 to 77.0 GHz at every corner of the specification in one of two bands,
 which a static band pin selects, except at the slow process and 125 C from
-about 1.8 V of supply upward, where the top misses 77.0 GHz (by 77 MHz at
-1.89 V on the converged reference), a crossing listed as unmet. On the
+just above 1.8 V of supply upward, where the top misses 77.0 GHz (by 68 MHz at
+1.89 V on the converged reference, counted from 8 ns in hand-run copies of
+the reference bench's deck, extracted core), a crossing listed as unmet. On the
 converged reference (``make reference``, extracted core) the nearer edge lies
 62 MHz beyond the band at slow_hot's top and 103 MHz at fast_cold's bottom
 (Results). The VCO runs from 1.8 V and drives 50 ohm on each output.
@@ -50,10 +51,12 @@ Pins
        runs at twice iref. The testbenches feed it from a 2.25 mA source with
        50 kohm from iref to gnd, and the band's margins hold at that current.
        A higher current lowers the band. On the converged reference 2% more
-       current lowers slow_hot's top by 80 MHz and 2% less raises fast_cold's
-       bottom by 115 MHz, so either misses the band (hand-run copies of the
-       reference bench's decks at those two edges, extracted core). No
-       tolerance on iref has been characterised.
+       current lowers slow_hot's top by 80 MHz, to 8 MHz under 77.0 GHz, and
+       2% less raises fast_cold's bottom by 115 MHz, to within about 10 MHz
+       of 76.0 GHz (hand-run copies of the reference bench's decks at those
+       two edges run to 12.5 ns, extracted core). The shifts agree within
+       1 MHz between counts from 2 and 11 ns. No tolerance on iref has been
+       characterised.
    * - outp, outn
      - output
      - Differential output from the emitter followers, AC-coupled through
@@ -130,9 +133,11 @@ process band 0, counted at 125 C, misses the bottom of the band at -40 C:
 
 Of the corners only fast_cold chooses band 1 (band-0 mean 78.50 GHz, against
 77.08 GHz at fast_hot, the next highest, tune bench of the CI run). Held in
-band 0 at fast_cold, the VCO's bottom is 76.098 GHz on the converged
-reference, 98 MHz above the band (``make reference``, the band-0 count at
-fast_cold and 1.6 V). The band pin rests low at power-up, so start-up is shown
+band 0 at fast_cold, the VCO's bottom at 1.6 V is 76.079 GHz on the converged
+reference, 79 MHz above the band, counted from 11 ns in a hand-run copy of the
+reference bench's band-0 deck run to 12.5 ns (extracted core). That count
+still falls by about 2 MHz per ns (76.098 GHz from 2 ns), so it has not
+settled. The band pin rests low at power-up, so start-up is shown
 in band 0.
 
 Results

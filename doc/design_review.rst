@@ -419,4 +419,4 @@ the run) and in the README (``make reference``, ``make grid``).
        hot, and iref's 2% sensitivity.
      - medium
      - README and datasheet state each.
-     - ``crossing_slow_hot_high_supply``.
+     - ``crossing_slow_hot_high_supply``, hand-run reference points.

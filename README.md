@@ -1,6 +1,6 @@
 # ANDOC
 
-ANDOC is a 77 GHz differential Colpitts VCO in IHP SG13G2, the local oscillator of an FMCW automotive radar. It tunes across 76.0 to 77.0 GHz at every corner of the specification from a 0.2 to 1.6 V tuning input in one of two bands, which a static band pin selects, except at the slow process and 125 C from about 1.8 V of supply upward, where the top misses 77.0 GHz (by 77 MHz at 1.89 V on the converged reference), a crossing listed as unmet. It runs from 1.8 V and drives 50 ohm per side. On the converged reference (`make reference`, extracted core) the nearer band edge lies 62 MHz beyond the band at slow_hot's top and 103 MHz at fast_cold's bottom, short of the 0.3 GHz window aimed for (Results). Its distinguishing part is a cap_cmim C1 across each base-emitter junction of the pair, which shunts the base resistance. A Tcl measurement compares the core's small-signal impedance from ngspice with the design equations and finds the C1 where the negative resistance peaks.
+ANDOC is a 77 GHz differential Colpitts VCO in IHP SG13G2, the local oscillator of an FMCW automotive radar. It tunes across 76.0 to 77.0 GHz at every corner of the specification from a 0.2 to 1.6 V tuning input in one of two bands, which a static band pin selects, except at the slow process and 125 C from just above 1.8 V of supply upward, where the top misses 77.0 GHz (by 68 MHz at 1.89 V on the converged reference, Results), a crossing listed as unmet. It runs from 1.8 V and drives 50 ohm per side. On the converged reference (`make reference`, extracted core) the nearer band edge lies 62 MHz beyond the band at slow_hot's top and 103 MHz at fast_cold's bottom, short of the 0.3 GHz window aimed for (Results). Its distinguishing part is a cap_cmim C1 across each base-emitter junction of the pair, which shunts the base resistance. A Tcl measurement compares the core's small-signal impedance from ngspice with the design equations and finds the C1 where the negative resistance peaks.
 
 The core (pair, C1, varactors with their gate resistors, tail mirror) is drawn in Magic by a short Tcl script, and every bench simulates its extracted netlist. The tank inductors, Rcm, the base bias, the varactor bias with its band switch and the buffer stay schematic cells outside the core. The datasheet is doc/datasheet.rst, with its plots beside it. The Verilog-A tank model (model/tank.va, compiled by OpenVAF) is fitted at each corner from block simulations of the extracted core (model/fit.tcl). The model bench judges the Kvco ratio on it, the agreement bench compares it with the transistors, and `make chirp` drives it with the 1 us triangular chirp (doc/chirp.rst).
 
@@ -95,7 +95,7 @@ The tune bench across the specification's ranges at the slow and the fast proces
 | fast | 125 | 1.8 | yes | 1536.953 |
 | fast | 125 | 1.89 | yes | 1580.288 |
 
-Every point ran without a simulator stop, each in the band that its count chose (band 1 at the fast process at -40 and 27 C). The half-step reruns keep the full runs' first step of 1 fs, because at 0.5 fs they stopped at their first point in trials at the slow process and 125 C with band 1 forced, and the long runs end 50 ps past the check's window, because one that ended on it stopped at its last point at the slow process, 27 C and 1.8 V. At the slow process, 125 C and 1.89 V the top keeps only 8 MHz at the CI setting, and on the converged reference it misses by 77 MHz (`signoff sim reference/vco.toml reference --corner slow_hot --at vdd=1.89`), a crossing that `signoff/pending` lists. At 1.8 V the reference puts the top 5 MHz short on the count from 2 ns and 2 MHz over on the count from 5.5 ns (`--at vdd=1.8`), so the miss starts near nominal supply. At the fast process, -40 C and 1.71 V the reference keeps 25 MHz at the bottom.
+Every point ran without a simulator stop, each in the band that its count chose (band 1 at the fast process at -40 and 27 C). The half-step reruns keep the full runs' first step of 1 fs, because at 0.5 fs they stopped at their first point in trials at the slow process and 125 C with band 1 forced, and the long runs end 50 ps past the check's window, because one that ended on it stopped at its last point at the slow process, 27 C and 1.8 V. At the slow process, 125 C and 1.89 V the top keeps only 8 MHz at the CI setting, and on the converged reference it misses by 68 MHz, a crossing that `signoff/pending` lists. At 1.8 V the reference keeps 4 MHz, so the miss starts just above nominal supply. Both reference figures are counted from 8 ns and agree within 1.3 MHz with counts from 11 ns. They come from the decks of `signoff sim reference/vco.toml reference --corner slow_hot --at vdd=1.8` (and `vdd=1.89`), extracted core, run by hand to 12.5 ns. That bench's own counts from 2 ns read about 9 MHz lower. At the fast process, -40 C and 1.71 V the reference keeps 25 MHz at the bottom.
 
 The project's own rows, from the same CI run, and the drawn core's rows from `signoff run signoff/core.toml`:
 
@@ -157,7 +157,7 @@ The IP has no logic. Its band pin is a static level on the gate of one pMOS, set
 
 ## CPU time
 
-The `.ci/run` of this tree on a clean clone, with an empty HOME, a copy of shared/ beside it and CI's stock build of ngspice (FARM_NGSPICE=0), took 14.1 minutes of wall time and 88.4 minutes of CPU time (84.8 user, 3.5 system) on this 8-core machine with nothing else running, measured with /usr/bin/time, against the project's bound of 180 CPU minutes. An earlier clean-clone run of the same code and figures, with `make grid` and hand-run decks sharing the machine for about half of it, took 121.7 CPU minutes, so the CPU time of a run grows with the machine's load. The sessions' faster ngspice build gives exactly the same figures. Nearly all of the time is `signoff run signoff/vco.toml`; the Tcl tests, the layout and `signoff run signoff/core.toml` take about a minute together. The two fits of the tank model that benches sharing no results need (the model and the agreement bench at every corner) are more than half of it. On a 2-core machine CI would take 45 to 60 minutes if the benches kept both cores busy, an estimate from the CPU time, not a run, against CI's 120 minutes.
+The `.ci/run` of this tree on a clean clone, with an empty HOME, a copy of shared/ beside it and CI's stock build of ngspice (FARM_NGSPICE=0), took 17.7 minutes of wall time and 110.6 minutes of CPU time (106.4 user, 4.2 system) on an 8-core machine with nothing else running, measured with /usr/bin/time, against the project's bound of 180 CPU minutes. The same benches took 88.4 CPU minutes in an earlier quiet clean-clone run on another machine of the same kind, and an earlier clean-clone run of the same code and figures, with `make grid` and hand-run decks sharing the machine for about half of it, took 121.7 CPU minutes, so the CPU time of a run grows with the machine's load. The sessions' faster ngspice build gives exactly the same figures. Nearly all of the time is `signoff run signoff/vco.toml`; the Tcl tests, the layout and `signoff run signoff/core.toml` take about a minute together. The two fits of the tank model that benches sharing no results need (the model and the agreement bench at every corner) are more than half of it. On a 2-core machine CI would take about 55 minutes if the benches kept both cores busy, an estimate from this run's CPU time, not a run, against CI's 120 minutes.
 
 The cuts since the run of 220.9 CPU minutes that the design review measured:
 
